@@ -1,0 +1,1 @@
+"""Generators that type out the clugain schematics in xschem/."""
