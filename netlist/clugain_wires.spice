@@ -1,0 +1,42 @@
+* Estimated wire loads of the undrawn blocks, on their port nets
+* Metal2 at about 0.2 fF/um over substrate; a drawn block drops its own subcircuit.
+
+.subckt clugain_dec_wires g2 g1 g0 sw1_2 sw1_1 sw1_0 sw2_1 sw2_0 vss
+* gain pins 100 um, switch lines to stage 1 200 um, to stage 2 300 um
+cg2 g2 vss 20f
+cg1 g1 vss 20f
+cg0 g0 vss 20f
+cs12 sw1_2 vss 40f
+cs11 sw1_1 vss 40f
+cs10 sw1_0 vss 40f
+cs21 sw2_1 vss 60f
+cs20 sw2_0 vss 60f
+.ends clugain_dec_wires
+
+.subckt clugain_bias_wires ibias vbn vss
+* vbn runs to all four tails and both CMFB amplifiers, about 400 um
+cib ibias vss 20f
+cvbn vbn vss 80f
+.ends clugain_bias_wires
+
+.subckt clugain_stage1_wires inp inn o1p o1n bleed1 vss
+* input pads to the pair 100 um, stage 1 to stage 2 and the sense resistors 150 um
+cinp inp vss 20f
+cinn inn vss 20f
+co1p o1p vss 30f
+co1n o1n vss 30f
+cbl bleed1 vss 10f
+.ends clugain_stage1_wires
+
+.subckt clugain_stage2_wires outp outn bleed2 vss
+* output pins and the sense resistors, 150 um
+coutp outp vss 30f
+coutn outn vss 30f
+cbl bleed2 vss 10f
+.ends clugain_stage2_wires
+
+.subckt clugain_cmfb_wires vcm vbp vss
+* vcm shared by both loops, vbp to the bleed gates
+cvcm vcm vss 20f
+cvbp vbp vss 10f
+.ends clugain_cmfb_wires
