@@ -1,0 +1,124 @@
+"""Stage-1 input noise at 1 MHz and code 5: the differential-pair formula against ngspice .noise."""
+
+import math
+import os
+import re
+import subprocess
+import sys
+from pathlib import Path
+
+if __package__ in (None, ""):
+    sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
+
+from measure.records import MeasureError, read_values, report
+
+BOLTZMANN = 1.380649e-23
+FREQUENCY = 1e6
+TAIL_MIN_A = 0.25e-3
+
+NAMES = [
+    "s1_tail_a", "s1_bleed_a", "s1_gm1_s", "s1_gmb_s", "s1_gm3_s", "s1_gds3_s",
+    "s1_sfl1_a2", "s1_sfl3_a2", "s1_rl_ohm", "s1_rsense_ohm", "s1_rs0_ohm", "s1_rs1_ohm",
+    "s1_rs2_ohm", "s1_gsw1_s", "s1_gsw2_s", "s1_gsw3_s", "s1_gain", "s1_onoise_v",
+]
+
+
+def thermal_density(gm1, gm3, rs, rl, temp_k):
+    """Input-referred thermal noise of the pair, bleeds, degeneration and loads, in V^2/Hz."""
+    kt = BOLTZMANN * temp_k
+    pair_and_bleed = 8 * kt * (2 / (3 * gm1) + 2 * gm3 / (3 * gm1**2))
+    degeneration = 4 * kt * 2 * rs
+    load = 8 * kt / (gm1**2 * rl)
+    return pair_and_bleed + degeneration + load
+
+
+def flicker_density(sfl1, sfl3, gm1, frequency):
+    """Flicker of both pair devices and both bleeds at the input, from each device's 1 Hz drain noise."""
+    return 2 * (sfl1 + sfl3) / (frequency * gm1**2)
+
+
+def degeneration_half(rs0, rs1, rs2, gsw1, gsw2, gsw3):
+    """Half of the source-to-source resistance with every switch on."""
+    conductance = 1 / rs0 + 1 / (rs1 + 1 / gsw1) + 1 / (rs2 + 1 / gsw2) + gsw3
+    return 0.5 / conductance
+
+
+def load_effective(rl, rsense, gds3):
+    return 1 / (1 / rl + 1 / rsense + gds3)
+
+
+def check_log(text):
+    """Fail on anything ngspice reports as an error or a failed analysis."""
+    for line in text.splitlines():
+        if re.search(r"\berror\b|\bfailed\b|fatal|timestep too small", line, re.IGNORECASE):
+            raise MeasureError(f"ngspice: {line.strip()}")
+
+
+def figures(values, temp_c):
+    if values["s1_tail_a"] < TAIL_MIN_A:
+        raise MeasureError(f"stage-1 tail carries {values['s1_tail_a']:.3g} A: the bias is off")
+    if values["s1_gain"] <= 0 or values["s1_onoise_v"] <= 0:
+        raise MeasureError("stage-1 gain or output noise is not positive")
+
+    gm1 = values["s1_gm1_s"]
+    rs = degeneration_half(values["s1_rs0_ohm"], values["s1_rs1_ohm"], values["s1_rs2_ohm"],
+                           values["s1_gsw1_s"], values["s1_gsw2_s"], values["s1_gsw3_s"])
+    density = thermal_density(gm1, values["s1_gm3_s"], rs, values["s1_rl_ohm"], temp_c + 273.15)
+    density += flicker_density(values["s1_sfl1_a2"], values["s1_sfl3_a2"], gm1, FREQUENCY)
+    hand_nv = math.sqrt(density) * 1e9
+    sim_nv = values["s1_onoise_v"] / values["s1_gain"] * 1e9
+    return {
+        "gm1_ms": gm1 * 1e3,
+        "gm3_ms": values["s1_gm3_s"] * 1e3,
+        "gmb_ms": values["s1_gmb_s"] * 1e3,
+        "rl_eff_ohm": load_effective(values["s1_rl_ohm"], values["s1_rsense_ohm"], values["s1_gds3_s"]),
+        "rs_ohm": rs,
+        "hand_nv": hand_nv,
+        "sim_nv": sim_nv,
+        "hand_err_db": abs(20 * math.log10(hand_nv / sim_nv)),
+    }
+
+
+def environment(name):
+    value = os.environ.get(name)
+    if not value:
+        raise MeasureError(f"{name} is not set")
+    return value
+
+
+def main():
+    root = Path.cwd()
+    work = Path(environment("SIGNOFF_DIR"))
+    header = Path(environment("SIGNOFF_HEADER")).resolve()
+    netlist = Path(environment("SIGNOFF_NETLIST")).resolve()
+    temp_c = float(environment("SIGNOFF_TEMP"))
+    work.mkdir(parents=True, exist_ok=True)
+
+    # signoff points ngspice at its own spiceinit, which loads the kit's OSDI models.
+    environment("SPICE_USERINIT_DIR")
+
+    deck = work / "stage1_noise.sp"
+    deck.write_text("\n".join([
+        "* stage-1 noise, code 5",
+        f".include {header}",
+        f".include {netlist}",
+        f".include {(root / 'bench/stage1_noise.sp').resolve()}",
+        ".end",
+        "",
+    ]))
+    log = work / "stage1_noise.log"
+    run = subprocess.run(["ngspice", "-b", deck.name], cwd=work,
+                         capture_output=True, text=True, timeout=900)
+    log.write_text(run.stdout + run.stderr)
+    if run.returncode != 0:
+        raise MeasureError(f"ngspice exited with {run.returncode}, see {log}")
+    check_log(log.read_text(errors="replace"))
+
+    report(**figures(read_values(log, NAMES), temp_c))
+
+
+if __name__ == "__main__":
+    try:
+        main()
+    except (MeasureError, OSError, subprocess.SubprocessError) as error:
+        sys.exit(f"stage1_noise: {error}")

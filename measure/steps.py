@@ -1,0 +1,35 @@
+"""Gain steps from the gain bench's per-code gains."""
+
+import argparse
+import sys
+
+from . import bias
+from .records import MeasureError, read_values, report
+
+STEP_DB = 6.0
+CODES = range(6)
+
+
+def step_errors(gains):
+    """|step - 6 dB| for each step from code 0 to code 5."""
+    return [abs(gains[code + 1] - gains[code] - STEP_DB) for code in CODES[:-1]]
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(description=__doc__)
+    parser.add_argument("log")
+    args = parser.parse_args(argv)
+    names = [f"gain_code{code}_db" for code in CODES]
+    values = read_values(args.log, names + list(bias.HALF_DESIGN_A))
+    bias.check(values)
+    errors = step_errors([values[name] for name in names])
+    for code, error in enumerate(errors):
+        report(**{f"step{code}{code + 1}_err_db": error})
+    report(step_err_max_db=max(errors))
+
+
+if __name__ == "__main__":
+    try:
+        main()
+    except MeasureError as error:
+        sys.exit(f"gain steps: {error}")

@@ -1,0 +1,105 @@
+import math
+
+import pytest
+
+from measure.records import MeasureError, read_values
+from measure.stage1_noise import (NAMES, check_log, degeneration_half, figures, flicker_density,
+                                  load_effective, thermal_density)
+
+KT_300 = 1.380649e-23 * 300
+
+LOG = """\
+Doing analysis at TEMP = 27.000000 and TNOM = 27.000000
+s1_ibias_a = 1.000000e-05
+s1_tail_a = 5.000000e-04
+s1_bleed_a = 3.000000e-04
+s1_gm1_s = 1.000000e-02
+s1_gmb_s = 1.000000e-03
+s1_gds1_s = 4.000000e-04
+s1_gm3_s = 2.000000e-03
+s1_gds3_s = 2.500000e-05
+s1_sfl1_a2 = 1.000000e-16
+s1_sfl3_a2 = 3.000000e-17
+s1_rl_ohm = 2.500000e+03
+s1_rsense_ohm = 6.000000e+03
+s1_rs0_ohm = 5.000000e+03
+s1_rs1_ohm = 2.000000e+03
+s1_rs2_ohm = 5.000000e+02
+s1_gsw1_s = 1.000000e-02
+s1_gsw2_s = 5.000000e-02
+s1_gsw3_s = 2.500000e-01
+s1_cm_v = 7.000000e-01
+s1_gain = 8.000000e+00
+s1_onoise_v = 2.400000e-08
+s1_inoise_v = 3.000000e-09
+"""
+
+
+def write_log(tmp_path, text):
+    path = tmp_path / "run.log"
+    path.write_text(text)
+    return path
+
+
+# formula terms, one at a time
+def test_pair_term_alone():
+    value = thermal_density(10e-3, 0.0, 0.0, math.inf, 300)
+    assert value == pytest.approx(2.2090384e-18, rel=1e-6)
+
+
+def test_every_term():
+    # pair 2.209e-18, bleed 4.418e-19, degeneration 3.314e-19, load 1.657e-19
+    value = thermal_density(10e-3, 2e-3, 10.0, 2000.0, 300)
+    assert value == pytest.approx(3.14787972e-18, rel=1e-6)
+
+
+def test_degeneration_counts_both_halves():
+    value = thermal_density(10e-3, 0.0, 10.0, math.inf, 300) - thermal_density(10e-3, 0.0, 0.0, math.inf, 300)
+    assert value == pytest.approx(8 * KT_300 * 10.0, rel=1e-6)
+
+
+def test_swapped_gm_changes_answer():
+    assert thermal_density(2e-3, 10e-3, 10.0, 2000.0, 300) > 3 * thermal_density(10e-3, 2e-3, 10.0, 2000.0, 300)
+
+
+def test_flicker():
+    assert flicker_density(1e-16, 3e-17, 10e-3, 1e6) == pytest.approx(2.6e-18, rel=1e-9)
+
+
+def test_degeneration_and_load():
+    assert degeneration_half(5000, 2000, 500, 1e-2, 5e-2, 0.25) == pytest.approx(1.9794198, rel=1e-6)
+    assert load_effective(2500, 6000, 25e-6) == pytest.approx(1690.14085, rel=1e-6)
+
+
+# log excerpt with a known answer
+def test_log_figures(tmp_path):
+    result = figures(read_values(write_log(tmp_path, LOG), NAMES), 26.85)
+    expected = math.sqrt(thermal_density(10e-3, 2e-3, 1.9794198, 2500, 300) + 2.6e-18) * 1e9
+    assert result["hand_nv"] == pytest.approx(expected, rel=1e-5)
+    assert result["sim_nv"] == pytest.approx(3.0, rel=1e-9)
+    assert result["gm1_ms"] == pytest.approx(10.0)
+    assert result["rs_ohm"] == pytest.approx(1.9794198, rel=1e-6)
+    assert result["hand_err_db"] == pytest.approx(abs(20 * math.log10(expected / 3.0)), rel=1e-6)
+
+
+# bad input must fail
+def test_missing_value(tmp_path):
+    text = "\n".join(line for line in LOG.splitlines() if not line.startswith("s1_gain"))
+    with pytest.raises(MeasureError, match="s1_gain"):
+        read_values(write_log(tmp_path, text), NAMES)
+
+
+def test_garbled_value(tmp_path):
+    with pytest.raises(MeasureError, match="not a number"):
+        read_values(write_log(tmp_path, LOG.replace("s1_gm3_s = 2.000000e-03", "s1_gm3_s = 2.0e-0x")), NAMES)
+
+
+def test_ngspice_error():
+    with pytest.raises(MeasureError, match="ngspice"):
+        check_log(LOG + "Error: no such vector s1_gain\n")
+
+
+def test_dead_bias(tmp_path):
+    values = read_values(write_log(tmp_path, LOG.replace("s1_tail_a = 5.000000e-04", "s1_tail_a = 1.0e-09")), NAMES)
+    with pytest.raises(MeasureError, match="bias is off"):
+        figures(values, 27.0)
