@@ -1,0 +1,132 @@
+# clugain
+
+clugain is a two-stage differential programmable-gain amplifier for the baseband of a low-power
+receiver on IHP SG13G2. It runs from the 1.2 V sg13_lv supply (1.08 to 1.32 V, -40 to 85 C) and
+gives 0 to 30 dB in 6 dB steps, set by three static gain pins. Each stage is an NMOS pair with
+switched rsil degeneration between its two tail sources, an rsil load and a PMOS bleed beside the
+load that a CMFB loop controls. A constant-gm bias holds gm times Rs over corners, so the gain
+steps are ratios of rsil resistors.
+
+```
+                G2 G1 G0
+                   |
+            +------v------+ sw1[2:0]        sw2[1:0]
+            | clugain_dec |---------+----------------------+
+            +-------------+         |                      |
+                             +------v-------+       +------v-------+
+  INP --[source 2x50 ohm]--->|clugain_stage1|-o1p-->|clugain_stage2|--> OUTP -+
+  INN ---------------------->| 0/6/12/18 dB |-o1n-->|  0/6/12 dB   |--> OUTN -+- 2 pF MIM (next stage)
+                             +--^--------^--+       +--^--------^--+
+                           vbp1 |        | vbn    vbp2 |        | vbn
+                             +--+--------+---+      +--+------------+
+                   VCM ----->| clugain_cmfb1 |      | clugain_cmfb2 |<---- VCM
+                             +---------------+      +---------------+
+  IBIAS --> clugain_bias (constant gm, rsil, start-up) --> vbn to every tail
+```
+
+## Results
+
+Every figure below comes from the schematic (xschem netlists with junction areas and estimated
+wire loads, no layout yet) in the run `signoff run signoff/clugain.toml` of this revision, which
+CI repeats. The worst value over the five locked corners is given, with the corner where it
+occurs. The model, the logic and the drawn input stage are not built yet (see signoff/pending).
+
+| Row | Limit | Worst | Corner | Source |
+|---|---|---|---|---|
+| function_typ, gain error of the 8 codes in transient | 1 dB | 0.11 dB | tt | schematic |
+| function_corners, the same at every corner | 2 dB | 1.58 dB | ff_cold_rwcs | schematic |
+| gain_steps, worst 6 dB step error | 0.5 dB | 0.35 dB | ff_cold_rwcs | schematic |
+| bandwidth at code 5 | 25 MHz min | 30.5 MHz | ss_hot | schematic |
+| noise at 1 MHz, code 5 | 8 nV/rtHz | 4.13 nV/rtHz | ss_hot | schematic |
+| noise_stretch | 5 nV/rtHz | 4.13 nV/rtHz | ss_hot | schematic |
+| hd3 at 400 mVppd, 1.08 V | -40 dBc | -54.9 dBc | ss_hot_rbcs | schematic |
+| hd3_stretch | -46 dBc | -54.9 dBc | ss_hot_rbcs | schematic |
+| mismatch_yield, 40 samples | 0.95 min | 1.0 | ss_cold and ss_hot | schematic |
+| cmfb1_phase_margin | 50 deg min | 66.8 deg | ff_cold_rwcs | schematic |
+| cmfb2_phase_margin (2 pF floating or 4 pF per side to ground) | 50 deg min | 81.9 deg | ss_hot | schematic |
+| power at code 5 | 4 mW | 3.22 mW | tt | schematic |
+| bias_startup, IBIAS with VDD or 20 us late | 10 us | 0.24 us | ss_hot | schematic |
+| model_gain | 0.3 dB | not built | | |
+| logic_bench, logic_reset, flow_* | 0 | not built | | |
+
+The noise figure is the amplifier's own, because the benches use noiseless 50 ohm source
+resistors. The two sources add 1.4 nV/rtHz at 85 C (1.3 nV/rtHz at 27 C), so with a 50 ohm
+source on each input the channel gives 4.4 nV/rtHz at ss_hot.
+
+![Frequency response at code 5](doc/response.png)
+
+The plot is made by `make plots` from the bandwidth bench of the same run (schematic).
+
+## Getting started
+
+clugain needs the `signoff` sign-off tool, ngspice, xschem and the IHP SG13G2 PDK under
+`$PDK_ROOT`. Only a run of `signoff` whose last line is `SIGNOFF PASS` is signed off. Today the
+run ends `SIGNOFF OPEN`, because the parts on signoff/pending are not built yet.
+
+On a fresh clone, set up and run the whole channel at typical (the function bench):
+
+```
+make setup sim
+```
+
+Run the tests:
+
+```
+make test
+```
+
+`make signoff` runs every row at every corner, and `bash .ci/run` is what CI runs.
+
+## Ports
+
+| Port | Direction | Description |
+|---|---|---|
+| INP, INN | input | differential input, DC-coupled, common mode at VCM |
+| OUTP, OUTN | output | differential output, common mode at VCM; the next stage may be 2 pF between OUTP and OUTN or up to 4 pF from each output to ground |
+| G2, G1, G0 | input | static gain code, CMOS levels of VDD; codes 6 and 7 give 30 dB |
+| VCM | input | common-mode reference, 0.70 V at every supply, draws no DC current |
+| IBIAS | input | 10 uA reference current sunk by the bias |
+| VDD, VSS | supply | 1.2 V sg13_lv supply and ground |
+
+## Noise technique
+
+We sized stage 1 from the differential-pair formula of the specification, 8kT(2/(3gm1) +
+2gm3/(3gm1^2)) + 4kT 2Rs + 8kT/(gm1^2 RL) plus the flicker terms, with gm1 the pair, gm3 the
+bleed, Rs half the degeneration and RL the load. The stage1_noise bench reads these from the
+operating point of the whole channel at code 5 and holds the hand figure within 2 dB of ngspice
+.noise at stage 1's output, referred back by stage 1's gain (a row of our own,
+stage1_noise_hand). The flicker terms are taken from each device's own 1 Hz drain noise.
+
+| Corner | gm1 | gm3 | gmb | RL_eff | Rs | Hand | .noise | Difference |
+|---|---|---|---|---|---|---|---|---|
+| tt | 8.29 mS | 3.09 mS | 0.86 mS | 1680 ohm | 1.5 ohm | 2.93 nV/rtHz | 3.20 nV/rtHz | 0.77 dB |
+| ss_hot | 6.05 mS | 2.66 mS | 0.65 mS | 2188 ohm | 2.9 ohm | 3.64 nV/rtHz | 4.05 nV/rtHz | 0.94 dB |
+
+These are schematic figures from the run above. The formula leaves out the sense resistors
+(about 0.4 of the load term), the tails, the switches' channel noise, the excess thermal noise of
+a short pair in moderate inversion, induced gate noise, stage 2 and the CMFB amplifiers, so it
+reads about 10% low.
+
+## What changed from the original topology
+
+The switched-degeneration receiver VGA was published for 1.8 V and higher supplies, where the
+resistive loads carry the whole tail current. At 1.08 V that leaves no headroom, so part of each
+load current is bled through a PMOS current source whose gate the CMFB loop drives. The bleed's
+share of the tail current moves from 42% in stage 1 and 20% in stage 2 at ff_cold_rwcs to 73%
+and 63% at ss_hot_rbcs (gain bench of the run above), and each bleed is sized to stay saturated
+on +100 mV output peaks at the high end. The cascodes of the original
+are dropped, because the pole at their source raises their noise gain at high frequency and they
+cost headroom. Each stage has two tail sources with the degeneration between them, so that no
+DC current flows in the degeneration.
+
+## Files
+
+| Folder | Holds |
+|---|---|
+| xschem/ | leaf schematics, typed out by the scripts in xschem/gen/ |
+| netlist/ | top level, estimated wire loads and the hand-written decoder from standard cells |
+| bench/ | one ngspice deck for each bench |
+| measure/ | Python measurements (tone fit, HD3, loop gain, start-up, gain steps, noise) |
+| tests/ | pytest tests of the measurements |
+| signoff/ | the sign-off configuration, the locked limits and the pending list |
+| doc/ | design review, design notes and the plots |
