@@ -19,6 +19,7 @@ T {6.2 kohm, 2.5 RL of stage 1} 15 -355 0 0 0.2 0.2 {}
 C {sg13g2_pr/rsil.sym} 0 -150 0 0 {name=RSN w=0.5e-6 l=450.4e-6 model=rsil body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 0 -180 0 0 {name=l3 lab=outn}
 C {lab_pin.sym} 0 -120 0 0 {name=l4 lab=sense}
+T {matches RSP} 15 -205 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 300 -300 0 0 {name=MP1 l=1u w=6u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
 as=2.04p ad=2.04p ps=12.68u pd=12.68u}
@@ -40,6 +41,7 @@ C {lab_pin.sym} 640 -300 0 0 {name=l10 lab=mirror}
 N 720 -270 720 -250 {lab=vbp}
 C {lab_pin.sym} 720 -250 0 0 {name=l11 lab=vbp}
 C {lab_pin.sym} 720 -300 0 0 {name=l12 lab=vdd}
+T {matches MP1} 790 -320 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 300 0 0 0 {name=MA l=2u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
 as=0.68p ad=0.68p ps=4.68u pd=4.68u}
@@ -61,6 +63,7 @@ C {lab_pin.sym} 640 0 0 0 {name=l18 lab=vcm}
 N 720 30 720 50 {lab=tail}
 C {lab_pin.sym} 720 50 0 0 {name=l19 lab=tail}
 C {lab_pin.sym} 720 0 0 0 {name=l20 lab=vss}
+T {matches MA} 790 -20 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 500 300 0 0 {name=MT l=0.5u w=5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
 as=1.7p ad=1.7p ps=10.68u pd=10.68u}

@@ -21,6 +21,7 @@ T {1150 ohm, bleed share 16% at ff_cold_rwcs} 515 -355 0 0 0.2 0.2 {}
 C {sg13g2_pr/rsil.sym} 0 -300 0 0 {name=RLN w=1e-6 l=164.63e-6 model=rsil body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 0 -330 0 0 {name=l3 lab=vdd}
 C {lab_pin.sym} 0 -270 0 0 {name=l4 lab=outn}
+T {matches RLP} 15 -355 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 750 -300 0 0 {name=MBP l=1.0u w=400u ng=40 m=1 model=sg13_lv_pmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
 as=79p ad=76p ps=435.8u pd=415.2u}
@@ -42,6 +43,7 @@ C {lab_pin.sym} 190 -300 0 0 {name=l10 lab=vbp}
 N 270 -270 270 -250 {lab=outn}
 C {lab_pin.sym} 270 -250 0 0 {name=l11 lab=outn}
 C {lab_pin.sym} 270 -300 0 0 {name=l12 lab=vdd}
+T {matches MBP} 340 -320 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 0 0 0 0 {name=M1 l=0.5u w=320u ng=64 m=1 model=sg13_lv_nmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
 as=62.3p ad=60.8p ps=354.9u pd=344.3u}
@@ -52,6 +54,7 @@ C {lab_pin.sym} -60 0 0 0 {name=l14 lab=inp}
 N 20 30 20 50 {lab=sp}
 C {lab_pin.sym} 20 50 0 0 {name=l15 lab=sp}
 C {lab_pin.sym} 20 0 0 0 {name=l16 lab=vss}
+T {matches M2} 90 -20 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 500 0 0 0 {name=M2 l=0.5u w=320u ng=64 m=1 model=sg13_lv_nmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
 as=62.3p ad=60.8p ps=354.9u pd=344.3u}
@@ -73,6 +76,7 @@ C {lab_pin.sym} -60 300 0 0 {name=l22 lab=vbn}
 N 20 330 20 350 {lab=vss}
 C {lab_pin.sym} 20 350 0 0 {name=l23 lab=vss}
 C {lab_pin.sym} 20 300 0 0 {name=l24 lab=vss}
+T {matches MTN} 90 280 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 500 300 0 0 {name=MTN l=0.5u w=320u ng=64 m=1 model=sg13_lv_nmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
 as=62.3p ad=60.8p ps=354.9u pd=344.3u}
@@ -87,6 +91,7 @@ T {64 fingers on vbn, 0.8 mA} 590 280 0 0 0.2 0.2 {}
 C {sg13g2_pr/rsil.sym} 1000 0 0 0 {name=RS0P w=1e-6 l=146.23e-6 model=rsil body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 1000 -30 0 0 {name=l29 lab=sp}
 C {lab_pin.sym} 1000 30 0 0 {name=l30 lab=m0}
+T {half of the 0 dB resistor} 1015 -55 0 0 0.2 0.2 {}
 C {sg13g2_pr/rsil.sym} 1000 150 0 0 {name=RS0N w=1e-6 l=146.23e-6 model=rsil body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 1000 120 0 0 {name=l31 lab=m0}
 C {lab_pin.sym} 1000 180 0 0 {name=l32 lab=sn}
@@ -94,6 +99,7 @@ T {0 dB with n gm Rs and tail ro} 1015 95 0 0 0.2 0.2 {}
 C {sg13g2_pr/rsil.sym} 1300 0 0 0 {name=RS1P w=1e-6 l=61.03e-6 model=rsil body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 1300 -30 0 0 {name=l33 lab=sp}
 C {lab_pin.sym} 1300 30 0 0 {name=l34 lab=a1}
+T {matches RS1N} 1315 -55 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1300 150 0 0 {name=MS1 l=0.13u w=160u ng=32 m=1 model=sg13_lv_nmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
 as=31.9p ad=30.4p ps=182.8u pd=172.2u}
@@ -112,6 +118,7 @@ T {6 dB branch, Ron taken out} 1315 245 0 0 0.2 0.2 {}
 C {sg13g2_pr/rsil.sym} 1700 0 0 0 {name=RS2P w=1e-6 l=13.76e-6 model=rsil body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 1700 -30 0 0 {name=l41 lab=sp}
 C {lab_pin.sym} 1700 30 0 0 {name=l42 lab=a2}
+T {matches RS2N} 1715 -55 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1700 150 0 0 {name=MS2 l=0.13u w=320u ng=64 m=1 model=sg13_lv_nmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
 as=62.3p ad=60.8p ps=354.9u pd=344.3u}

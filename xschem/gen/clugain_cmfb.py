@@ -12,15 +12,15 @@ def cmfb(cell, stage, sense_ohms, sense_note):
 
     # output CM sense
     sheet.rsil("RSP", 0, -300, "outp", "sense", 0.5, ohms=sense_ohms, note=sense_note)
-    sheet.rsil("RSN", 0, -150, "outn", "sense", 0.5, ohms=sense_ohms)
+    sheet.rsil("RSN", 0, -150, "outn", "sense", 0.5, ohms=sense_ohms, note="matches RSP")
 
     # mirror load
     sheet.mos("pmos", "MP1", 300, -300, "mirror", "mirror", "vdd", "vdd", 6, 1, 1, "near bleed density at tt")
-    sheet.mos("pmos", "MP2", 700, -300, "vbp", "mirror", "vdd", "vdd", 6, 1, 1)
+    sheet.mos("pmos", "MP2", 700, -300, "vbp", "mirror", "vdd", "vdd", 6, 1, 1, "matches MP1")
 
     # input pair
     sheet.mos("nmos", "MA", 300, 0, "mirror", "sense", "tail", "vss", 2, 2, 1, "gm 60 uS, tail node above 0.2 V")
-    sheet.mos("nmos", "MB", 700, 0, "vbp", "vcm", "tail", "vss", 2, 2, 1)
+    sheet.mos("nmos", "MB", 700, 0, "vbp", "vcm", "tail", "vss", 2, 2, 1, "matches MA")
 
     # tail
     sheet.mos("nmos", "MT", 500, 300, "tail", "vbn", "vss", "vss", 5, 0.5, 1, "one finger on vbn, 12.5 uA")
