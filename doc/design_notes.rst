@@ -50,6 +50,12 @@ stage 1) and clugain_cmfb2 with 3.45 kohm (3 RL of stage 2). The error at tt dro
 150 MHz (bandwidth bench, f3db_stage1_mhz). The channel still gives 30.5 MHz at ss_hot, but the
 margin on the 25 MHz row is thinner than planned.
 
+**Maximum gain sags at ss_hot.** Code 5 gives 28.9 dB at ss_hot, and the worst of the 40
+mismatch samples there gives 28.06 dB, only 0.06 dB above the yield row's 28 dB (mismatch bench of
+the sign-off run). The constant-gm bias holds gm times R_B, but RL_eff also holds the pair's and
+the bleed's output conductance, which grow at the high bleed share of the hot corners. It is
+met, but a larger RL_eff in stage 2 would buy margin.
+
 Benches
 -------
 

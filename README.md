@@ -49,6 +49,10 @@ occurs. The model, the logic and the drawn input stage are not built yet (see si
 | model_gain | 0.3 dB | not built | | |
 | logic_bench, logic_reset, flow_* | 0 | not built | | |
 
+Maximum gain is the weak point at ss_hot: code 5 gives 28.9 dB there (1.1 dB low), and the
+lowest of the 40 mismatch samples is 28.06 dB against the 28 dB of the yield row. The output
+common mode of those samples stays within 7.7 mV of VCM.
+
 The noise figure is the amplifier's own, because the benches use noiseless 50 ohm source
 resistors. The two sources add 1.4 nV/rtHz at 85 C (1.3 nV/rtHz at 27 C), so with a 50 ohm
 source on each input the channel gives 4.4 nV/rtHz at ss_hot.
