@@ -52,9 +52,9 @@ margin on the 25 MHz row is thinner than planned.
 
 **Maximum gain sags at ss_hot.** Code 5 gives 28.9 dB at ss_hot, and the worst of the 40
 mismatch samples there gives 28.06 dB, only 0.06 dB above the yield row's 28 dB (mismatch bench of
-the sign-off run). The constant-gm bias holds gm times R_B, but RL_eff also holds the pair's and
-the bleed's output conductance, which grow at the high bleed share of the hot corners. It is
-met, but a larger RL_eff in stage 2 would buy margin.
+the sign-off run). The constant-gm bias holds gm times R_B, but RL_eff also holds the output
+conductance of the pair and the bleed, which the bias does not track; we have not yet split the
+loss between them. The row is met, but the margin is small.
 
 Benches
 -------
