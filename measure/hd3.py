@@ -9,6 +9,9 @@ from . import bias
 from .records import MeasureError, read_table, read_values, report
 
 TONE_HZ = 1e6
+OUTPUT_PPD_V = 0.4
+# The deck sets the input from the small-signal gain; a record far from 400 mVppd measured something else.
+OUTPUT_TOLERANCE = 0.1
 
 
 def harmonics(time, signal, frequency, periods):
@@ -27,6 +30,13 @@ def harmonics(time, signal, frequency, periods):
     return abs(spectrum[periods]), abs(spectrum[3 * periods])
 
 
+def hd3_at_level(first, third):
+    """HD3 in dBc from the two amplitudes, once the output is at the row's level."""
+    if abs(2 * first / OUTPUT_PPD_V - 1) > OUTPUT_TOLERANCE:
+        raise MeasureError(f"the output is {2e3 * first:.0f} mVppd, not {OUTPUT_PPD_V * 1e3:.0f} mVppd")
+    return 20 * np.log10(max(third, 1e-12) / first)
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("record")
@@ -36,9 +46,7 @@ def main(argv=None):
     bias.check(read_values(args.log, list(bias.HALF_DESIGN_A)))
     columns = read_table(args.record, ["time", "vout"])
     first, third = harmonics(columns["time"], columns["vout"], TONE_HZ, args.periods)
-    if first == 0:
-        raise MeasureError("the output carries no tone")
-    report(vout_ppd_mv=2e3 * first, hd3_dbc=20 * np.log10(max(third, 1e-12) / first))
+    report(vout_ppd_mv=2e3 * first, hd3_dbc=hd3_at_level(first, third))
 
 
 if __name__ == "__main__":

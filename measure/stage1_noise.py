@@ -10,11 +10,11 @@ from pathlib import Path
 if __package__ in (None, ""):
     sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
 
+from measure import bias
 from measure.records import MeasureError, read_values, report
 
 BOLTZMANN = 1.380649e-23
 FREQUENCY = 1e6
-TAIL_MIN_A = 0.25e-3
 
 NAMES = [
     "s1_tail_a", "s1_bleed_a", "s1_gm1_s", "s1_gmb_s", "s1_gm3_s", "s1_gds3_s",
@@ -55,7 +55,7 @@ def check_log(text):
 
 
 def figures(values, temp_c):
-    if values["s1_tail_a"] < TAIL_MIN_A:
+    if not values["s1_tail_a"] >= bias.HALF_DESIGN_A["i_tail1p"]:
         raise MeasureError(f"stage-1 tail carries {values['s1_tail_a']:.3g} A: the bias is off")
     if values["s1_gain"] <= 0 or values["s1_onoise_v"] <= 0:
         raise MeasureError("stage-1 gain or output noise is not positive")

@@ -1,7 +1,7 @@
 import numpy as np
 import pytest
 
-from measure.hd3 import harmonics
+from measure.hd3 import harmonics, hd3_at_level
 from measure.records import MeasureError
 
 
@@ -43,3 +43,13 @@ def test_short_record_is_refused():
     time, wave = tone(-50, periods=2)
     with pytest.raises(MeasureError, match="fewer than"):
         harmonics(time, wave, 1e6, 8)
+
+
+def test_level_is_400_mvppd_peak_to_peak():
+    assert hd3_at_level(0.2, 0.002) == pytest.approx(-40)
+
+
+@pytest.mark.parametrize("first", [0.1, 0.4, 0.0])
+def test_wrong_output_level_is_refused(first):
+    with pytest.raises(MeasureError, match="mVppd"):
+        hd3_at_level(first, 1e-4)

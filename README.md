@@ -54,8 +54,8 @@ lowest of the 40 mismatch samples is 28.06 dB against the 28 dB of the yield row
 common mode of those samples stays within 7.7 mV of VCM.
 
 The noise figure is the amplifier's own, because the benches use noiseless 50 ohm source
-resistors. The two sources add 1.4 nV/rtHz at 85 C (1.3 nV/rtHz at 27 C), so with a 50 ohm
-source on each input the channel gives 4.4 nV/rtHz at ss_hot.
+resistors. By hand (4kT times 100 ohm), the two sources add 1.4 nV/rtHz at 85 C (1.3 nV/rtHz at
+27 C), so with a 50 ohm source on each input the channel gives about 4.4 nV/rtHz at ss_hot.
 
 ![Frequency response at code 5](doc/response.png)
 
