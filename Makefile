@@ -4,7 +4,7 @@ PYTHON ?= python3
 CELLS := clugain_stage1 clugain_stage2 clugain_cmfb1 clugain_cmfb2 clugain_bias
 NETLISTS := $(CELLS:%=build/xschem/%.spice)
 
-.PHONY: all setup netlists schematics sim test signoff plots clean
+.PHONY: all setup netlists sim test signoff plots clean
 
 all: netlists
 
@@ -18,9 +18,6 @@ build/xschem/%.spice: xschem/%.sch
 	@mkdir -p $(@D) $(HOME)/.xschem
 	xschem -n -s -q -x --rcfile $(XSCHEMRC) --tcl 'set top_is_subckt 1; set undo_type memory' -o $(@D) -N $(@F) $<
 	@grep -q '^\.subckt $*' $@ || { echo "$@: no .subckt $*"; rm -f $@; exit 1; }
-
-schematics:
-	$(PYTHON) -m xschem.gen
 
 sim: netlists
 	signoff sim signoff/clugain.toml function --corner tt

@@ -1,1 +1,0 @@
-"""Generators that type out the clugain schematics in xschem/."""

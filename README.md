@@ -127,7 +127,7 @@ DC current flows in the degeneration.
 
 | Folder | Holds |
 |---|---|
-| xschem/ | leaf schematics, typed out by the scripts in xschem/gen/ |
+| xschem/ | leaf schematics, drawn by hand with wires; each .sch is the source of its netlist |
 | netlist/ | top level, estimated wire loads and the hand-written decoder from standard cells |
 | bench/ | one ngspice deck for each bench |
 | measure/ | Python measurements (tone fit, HD3, loop gain, start-up, gain steps, noise) |
