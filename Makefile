@@ -1,10 +1,12 @@
 XSCHEMRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/xschem/xschemrc
+MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 PYTHON ?= python3
+KLAYOUT_PYTHON ?= $(or $(PYTHON_EXE),python3)
 
 CELLS := clugain_stage1 clugain_stage2 clugain_cmfb1 clugain_cmfb2 clugain_bias
 NETLISTS := $(CELLS:%=build/xschem/%.spice)
 
-.PHONY: all setup netlists sim test signoff plots clean
+.PHONY: all setup netlists sim test rules signoff plots layout layout-png crossings clean
 
 all: netlists
 
@@ -19,14 +21,39 @@ build/xschem/%.spice: xschem/%.sch
 	xschem -n -s -q -x --rcfile $(XSCHEMRC) --tcl 'set top_is_subckt 1; set undo_type memory' -o $(@D) -N $(@F) $<
 	@grep -q '^\.subckt $*' $@ || { echo "$@: no .subckt $*"; rm -f $@; exit 1; }
 
-sim: netlists
+sim: netlists layout
 	signoff sim signoff/clugain.toml function --corner tt
 
 test:
 	$(PYTHON) -m pytest -q tests
 
-signoff: netlists
+rules: build/layout/clugain_stage1.gds
+	$(KLAYOUT_PYTHON) layout/rule_check.py $< --cell clugain_stage1
+
+signoff: netlists layout
 	signoff run signoff/clugain.toml
+	signoff run signoff/clugain_stage1.toml
+
+# the crossings beyond the locked corners, run once and recorded in doc/design_notes.rst
+crossings: netlists layout
+	signoff run crossings/clugain_crossings.toml
+
+layout: build/layout/clugain_stage1.gds
+
+# Magic would load a stale .mag of the same name and paint over it, so each run starts from an
+# empty folder. Magic exits 0 even after a script error, and the GDS is written last, which
+# makes it the proof of a full run.
+build/layout/clugain_stage1.gds: layout/clugain_stage1.tcl
+	rm -rf $(@D)
+	mkdir -p $(@D)
+	magic -dnull -noconsole -rcfile $(MAGICRC) $< < /dev/null > build/magic_stage1.log 2>&1
+	@if grep -q '^Error' build/magic_stage1.log || [ ! -s $@ ]; then \
+		grep '^Error' build/magic_stage1.log; echo "$@ not written; see build/magic_stage1.log"; rm -f $@; exit 1; fi
+
+layout-png: doc/clugain_stage1_layout.png
+
+doc/clugain_stage1_layout.png: build/layout/clugain_stage1.gds layout/render_png.py
+	$(KLAYOUT_PYTHON) layout/render_png.py $< $@ 1200
 
 # from the last signoff run
 plots:

@@ -29,7 +29,7 @@ def segments(time, codes):
     return [(int(codes[start]), time[start], time[end - 1]) for start, end in zip(starts, ends)]
 
 
-def code_gains(time, stimulus, response, codes, frequency=TONE_HZ, periods=WINDOW_PERIODS):
+def code_gains(time, stimulus, response, codes, frequency=TONE_HZ, periods=WINDOW_PERIODS, expected=range(8)):
     """{code: (in-phase gain dB, phase deg)} over the last periods of each code's run."""
     gains = {}
     window = periods / frequency
@@ -42,7 +42,9 @@ def code_gains(time, stimulus, response, codes, frequency=TONE_HZ, periods=WINDO
             raise MeasureError(f"code {code} is applied twice")
         chosen = (time >= end - window) & (time <= end)
         gains[code] = in_phase_gain_db(time[chosen], stimulus[chosen], response[chosen], frequency)
-    missing = sorted(set(range(8)) - set(gains))
+    if set(gains) - set(expected):
+        raise MeasureError(f"the record holds code {', '.join(map(str, sorted(set(gains) - set(expected))))}, which it should not")
+    missing = sorted(set(expected) - set(gains))
     if missing:
         raise MeasureError(f"the record never applies code {', '.join(map(str, missing))}")
     return gains

@@ -11,15 +11,19 @@ CODES = range(6)
 
 
 def step_errors(gains):
-    """|step - 6 dB| for each step from code 0 to code 5."""
-    return [abs(gains[code + 1] - gains[code] - STEP_DB) for code in CODES[:-1]]
+    """|step - 6 dB| for each step between neighbouring codes."""
+    return [abs(gains[code + 1] - gains[code] - STEP_DB) for code in range(len(gains) - 1)]
 
 
 def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("log")
+    parser.add_argument("--prefix", default="gain_code", help="name of each code's gain, before the code")
+    parser.add_argument("--codes", type=int, default=len(CODES), help="codes from 0 that step by 6 dB")
     args = parser.parse_args(argv)
-    names = [f"gain_code{code}_db" for code in CODES]
+    if args.codes < 2:
+        raise MeasureError("at least two codes are needed for a step")
+    names = [f"{args.prefix}{code}_db" for code in range(args.codes)]
     values = read_values(args.log, names + list(bias.HALF_DESIGN_A))
     bias.check(values)
     errors = step_errors([values[name] for name in names])

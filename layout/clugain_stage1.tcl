@@ -1,0 +1,390 @@
+# clugain_stage1 layout from the kit's device generators, run by make layout from the project root
+
+# sizes
+#                 model         w(um)  l(um)  fingers  units
+set size(pair)  {sg13_lv_nmos   200    0.5    20       4}
+set size(tail)  {sg13_lv_nmos   200    0.5    40       4}
+set size(bleed) {sg13_lv_pmos   240    1      24       4}
+set size(ms1)   {sg13_lv_nmos   20     0.13   2        1}
+set size(ms2)   {sg13_lv_nmos   80     0.13   8        1}
+set size(ms3)   {sg13_lv_nmos   400    0.13   40       2}
+#                 w(um)  l(um)  segments (RS0 is drawn as two series halves)
+set size(rl)    {1      360    10}
+set size(rs0)   {1      762    24}
+set size(rs1)   {1      134    4}
+set size(rs2)   {1      37.6   2}
+
+# spacing (um)
+set gap 0.6
+set strip 0.8
+set ntap 1.0
+set pitch 1.2
+set stub 0.8
+
+file mkdir build/layout
+cd build/layout
+drc off
+crashbackups stop
+load clugain_stage1
+
+# geometry helpers
+
+proc um {value} { format %.3fum [expr {round($value / 0.005) * 0.005}] }
+
+proc rect {layer x0 y0 x1 y1} {
+    box [um $x0] [um $y0] [um $x1] [um $y1]
+    paint $layer
+}
+
+proc finger {model} { lassign $::size($model) type w l fingers units; expr {double($w) / $fingers} }
+proc unit_fingers {model} { lassign $::size($model) type w l fingers units; expr {$fingers / $units} }
+proc length {model} { lindex $::size($model) 2 }
+proc width {l nf} { expr {$nf * ($l + 0.38) + 0.3} }
+
+# tap strip, contacts inset, metal1 over all
+proc tap {kind x0 y0 x1 y1} {
+    rect ${kind}d $x0 $y0 $x1 $y1
+    rect ${kind}c [expr {$x0 + 0.15}] [expr {$y0 + 0.15}] [expr {$x1 - 0.15}] [expr {$y1 - 0.15}]
+    rect metal1 $x0 $y0 $x1 $y1
+}
+
+# Tracks are metal2 runs at named levels. Each net on a level spans the vias dropped on it.
+proc level {name y0 y1} { set ::level($name) [list $y0 $y1] }
+
+proc via {name net x half} {
+    lassign $::level($name) y0 y1
+    rect via1 [expr {$x - $half}] [expr {$y0 + 0.06}] [expr {$x + $half}] [expr {$y1 - 0.06}]
+    set key $name|$net
+    if {[info exists ::span($key)]} {
+        lassign $::span($key) a b
+        set ::span($key) [list [expr {min($a, $x - $half)}] [expr {max($b, $x + $half)}]]
+    } else {
+        set ::span($key) [list [expr {$x - $half}] [expr {$x + $half}]]
+    }
+}
+
+proc reach {name net x} {
+    lassign $::span($name|$net) a b
+    set ::span($name|$net) [list [expr {min($a, $x)}] [expr {max($b, $x)}]]
+}
+
+# A metal1 stub from y down or up to the far edge of its level, with its via.
+proc stub {name net x y} {
+    lassign $::level($name) y0 y1
+    set half [expr {$::stub / 2}]
+    if {$y > $y1} { rect metal1 [expr {$x - $half}] $y0 [expr {$x + $half}] $y } \
+    else { rect metal1 [expr {$x - $half}] $y [expr {$x + $half}] $y1 }
+    via $name $net $x $half
+}
+
+proc tracks {} {
+    foreach key [array names ::span] {
+        lassign [split $key |] name net
+        lassign $::level($name) y0 y1
+        lassign $::span($key) x0 x1
+        rect metal2 [expr {$x0 - 0.2}] $y0 [expr {$x1 + 0.2}] $y1
+        lappend ::drawn($net) [list [expr {$x0 - 0.2}] $y0 [expr {$x1 + 0.2}] $y1]
+    }
+}
+
+# A metal3 riser with via2 wherever it crosses a track of its own net.
+proc riser {net x y0 y1 {w 1.6}} {
+    set x0 [expr {$x - $w / 2}]
+    set x1 [expr {$x + $w / 2}]
+    rect metal3 $x0 $y0 $x1 $y1
+    foreach run $::drawn($net) {
+        lassign $run a b c d
+        if {$a <= $x0 && $c >= $x1 && $b >= $y0 && $d <= $y1} {
+            rect via2 [expr {$x0 + 0.06}] [expr {$b + 0.06}] [expr {$x1 - 0.06}] [expr {$d - 0.06}]
+        }
+    }
+}
+
+# The generators place a cell by its bounding box, which reaches 0.18 um (poly) or 0.37 um
+# (gate contact) below the diffusion and takes 0.31 um of well around a PMOS. The offsets
+# below put the diffusion's lower left corner at x y.
+proc fet {name model nf x y side} {
+    lassign $::size($model) type w l
+    set dx 0
+    set dy [expr {$side eq "top" ? 0.18 : 0.37}]
+    if {$type eq "sg13_lv_pmos"} {
+        set dx 0.31
+        set dy [expr {$side eq "top" ? 0.31 : 0.37}]
+    }
+    box [um [expr {$x - $dx}]] [um [expr {$y - $dy}]] [um [expr {$x - $dx}]] [um [expr {$y - $dy}]]
+    magic::gencell sg13g2::$type $name w [finger $model] l $l nf $nf \
+        viasrc 0 viadrn 0 viagate 0 topc [expr {$side eq "top"}] botc [expr {$side ne "top"}]
+}
+
+# One row of units {name model fingers even-net odd-net gate-net}, left edge at x.
+# Supply stripes run to the tap on the side away from the gates. The others drop a via on
+# the row's level for their net. Returns {name x width gate bar-centre} for each unit.
+proc row {tag x y side units} {
+    set placed {}
+    foreach unit $units {
+        lassign $unit name model nf even odd gate
+        set l [length $model]
+        set w [finger $model]
+        set wide [width $l $nf]
+        fet $name $model $nf $x $y $side
+        for {set k 0} {$k <= $nf} {incr k} {
+            set xs [expr {$x + 0.15 + $k * ($l + 0.38)}]
+            set net [expr {$k % 2 ? $odd : $even}]
+            if {$net in {vss vdd} && $side eq "top"} {
+                rect metal1 [expr {$xs - 0.13}] [expr {$y - $::gap - 0.3}] [expr {$xs + 0.13}] [expr {$y + 0.3}]
+            } elseif {$net in {vss vdd}} {
+                rect metal1 [expr {$xs - 0.13}] [expr {$y + $w - 0.3}] [expr {$xs + 0.13}] [expr {$y + $w + $::gap + 0.3}]
+            } else {
+                via $tag.$net $net $xs 0.1
+            }
+        }
+        # gate bar, and for a dummy a comb onto its own stripes
+        if {$side eq "top"} {
+            lassign [list [expr {$y + $w + 0.14}] [expr {$y + $w + 0.5}] [expr {$y + $w - 0.5}]] b0 b1 c0
+            set c1 $b1
+        } else {
+            lassign [list [expr {$y - 0.5}] [expr {$y - 0.14}] [expr {$y + 0.5}]] b0 b1 c1
+            set c0 $b0
+        }
+        rect metal1 [expr {$x + 0.02}] $b0 [expr {$x + $wide - 0.02}] $b1
+        if {$gate in {vss vdd}} { rect metal1 [expr {$x + 0.02}] $c0 [expr {$x + $wide - 0.02}] $c1 }
+        lappend placed [list $name $x $wide $gate [expr {($b0 + $b1) / 2}]]
+        set x [expr {$x + $wide + $::gap}]
+    }
+    return $placed
+}
+
+# Row width and the left edge that centres it on x = 0.
+proc centred {model units dummy} {
+    set l [length $model]
+    set total [expr {2 * [width $l $dummy] + $units * [width $l [unit_fingers $model]] + ($units + 1) * $::gap}]
+    expr {-$total / 2}
+}
+
+# Two resistors interleaved A B A B, each in straight segments in series. Terminal nets
+# drop onto the named bottom levels, and inner nodes jump on level JA or JB, in the bottom
+# band or just above the tops.
+proc bank {tag x yb model parts a b bottom} {
+    lassign $::size($model) w l count
+    set count [expr {$count / $parts}]
+    if {$count % 2} { error "$model: each resistor needs an even number of segments" }
+    set len [expr {double($l) / $parts / $count}]
+    set top [expr {$yb + $len + 0.2}]
+    level $tag.JA [expr {$top + 0.35}] [expr {$top + 1.35}]
+    level $tag.JB [expr {$top + 1.65}] [expr {$top + 2.65}]
+    for {set i 0} {$i < $count} {incr i} {
+        foreach res [list $a $b] side {A B} {
+            lassign $res name start end
+            set xc [expr {$x + 0.5 + $::pitch * (2 * $i + ($side eq "B"))}]
+            box [um [expr {$xc - $w / 2.0}]] [um [expr {$yb - 0.35}]] [um [expr {$xc - $w / 2.0}]] [um [expr {$yb - 0.35}]]
+            magic::gencell sg13g2::rsil ${name}_$i w $w l $len bar 0 guard 0 vias 0
+            set nodes {}
+            foreach k [list $i [expr {$i + 1}]] {
+                lappend nodes [expr {$k == 0 ? $start : $k == $count ? $end : "$name.$k"}]
+            }
+            if {$i % 2} { set nodes [lreverse $nodes] }
+            lassign $nodes low high
+            if {[dict exists $bottom $low]} { stub [dict get $bottom $low] $low $xc [expr {$yb - 0.2}] } \
+            else { stub [dict get $bottom J$side] $low $xc [expr {$yb - 0.2}] }
+            stub $tag.J$side $high $xc $top
+        }
+    }
+    return [expr {$x + 2 * $count * $::pitch}]
+}
+
+proc label_at {text layer x y {port ""}} {
+    box [um $x] [um $y] [um $x] [um $y]
+    label $text c $layer
+    if {$port ne ""} {
+        select area label
+        port make $port
+    }
+}
+
+# rows, bottom to top
+
+set base 0
+set ms_y [expr {$base + $strip + 1.0}]
+set s1_y [expr {$ms_y + [finger ms3] + $gap}]
+set t1_y [expr {$s1_y + $strip + $gap}]
+set t2_y [expr {$t1_y + [finger tail] + 1.2}]
+set s2_y [expr {$t2_y + [finger tail] + $gap}]
+set pa1_y [expr {$s2_y + $strip + $gap}]
+set pa2_y [expr {$pa1_y + [finger pair] + 3.15}]
+set s3_y [expr {$pa2_y + [finger pair] + $gap}]
+set band_y [expr {$s3_y + $strip + 0.3}]
+set n0_y [expr {$band_y + 5.2}]
+set p1_y [expr {$n0_y + $ntap + $gap}]
+set p2_y [expr {$p1_y + [finger bleed] + 1.2}]
+set n1_y [expr {$p2_y + [finger bleed] + $gap}]
+
+# track levels
+foreach {net lo hi} {sp 0.45 1.95  sn 2.25 3.75  d2p 4.05 4.55  d2n 4.85 5.35  d1p 5.65 6.15
+                     d1n 6.45 6.95  mid 7.25 7.75  JA 8.05 8.55  JB 8.85 9.35} {
+    level ms.$net [expr {$ms_y + $lo}] [expr {$ms_y + $hi}]
+}
+foreach tag {t1 t2} {
+    level $tag.sp [expr {[set ${tag}_y] + 0.35}] [expr {[set ${tag}_y] + 2.3}]
+    level $tag.sn [expr {[set ${tag}_y] + 2.7}] [expr {[set ${tag}_y] + 4.65}]
+}
+foreach tag {pa1 pa2} {
+    foreach {net lo hi} {outp 0.4 1.4  sp 2.2 4.1  sn 5.9 7.8  outn 8.6 9.6} {
+        level $tag.$net [expr {[set ${tag}_y] + $lo}] [expr {[set ${tag}_y] + $hi}]
+    }
+}
+level gates.inp [expr {$pa1_y + [finger pair] + 0.85}] [expr {$pa1_y + [finger pair] + 1.45}]
+level gates.inn [expr {$pa1_y + [finger pair] + 1.75}] [expr {$pa1_y + [finger pair] + 2.35}]
+foreach {net lo hi} {outp 0 1  JA 1.3 2.3  outn 2.6 3.6  JB 3.9 4.9} {
+    level band.$net [expr {$band_y + $lo}] [expr {$band_y + $hi}]
+}
+level band.vdd $n0_y [expr {$n0_y + $ntap}]
+foreach tag {p1 p2} {
+    level $tag.outp [expr {[set ${tag}_y] + 0.4}] [expr {[set ${tag}_y] + 1.4}]
+    level $tag.outn [expr {[set ${tag}_y] + 8.6}] [expr {[set ${tag}_y] + 9.6}]
+}
+
+# switches: MS3 in two mirrored halves centred on x = 0, then MS2 and MS1
+set n3 [unit_fingers ms3]
+set x [expr {-[width [length ms3] $n3] - $gap / 2}]
+set switches [row ms $x $ms_y bottom [list \
+    [list ms3a ms3 $n3 sp sn sw2] [list ms3b ms3 $n3 sn sp sw2] \
+    [list ms2 ms2 [unit_fingers ms2] d2p d2n sw1] [list ms1 ms1 [unit_fingers ms1] d1p d1n sw0]]]
+
+# tails, A B A B over B A B A, dummies at the ends
+set n [unit_fingers tail]
+set x [centred tail 4 1]
+set tail1 [row t1 $x $t1_y top [list [list t1d0 tail 1 vss vss vss] \
+    [list t1a tail $n vss sp vbn] [list t1b tail $n vss sn vbn] [list t1c tail $n vss sp vbn] \
+    [list t1e tail $n vss sn vbn] [list t1d1 tail 1 vss vss vss]]]
+set tail2 [row t2 $x $t2_y bottom [list [list t2d0 tail 1 vss vss vss] \
+    [list t2a tail $n vss sn vbn] [list t2b tail $n vss sp vbn] [list t2c tail $n vss sn vbn] \
+    [list t2e tail $n vss sp vbn] [list t2d1 tail 1 vss vss vss]]]
+
+# input pair, A B B A over B A A B, with the units right of centre mirrored
+set n [unit_fingers pair]
+set x [centred pair 4 1]
+set pair1 [row pa1 $x $pa1_y top [list [list pa1d0 pair 1 vss vss vss] \
+    [list pa1a pair $n sp outn inp] [list pa1b pair $n sn outp inn] \
+    [list pa1c pair $n outp sn inn] [list pa1e pair $n outn sp inp] [list pa1d1 pair 1 vss vss vss]]]
+set pair2 [row pa2 $x $pa2_y bottom [list [list pa2d0 pair 1 vss vss vss] \
+    [list pa2a pair $n sn outp inn] [list pa2b pair $n sp outn inp] \
+    [list pa2c pair $n outn sp inp] [list pa2e pair $n outp sn inn] [list pa2d1 pair 1 vss vss vss]]]
+
+# Gate stubs of the two pair rows sit 1 um either side of the unit centre, so that a
+# stub crossing the other net's track never meets the stub from the other row.
+foreach unit [lrange $pair1 1 end-1] {
+    lassign $unit name x wide gate yb
+    stub gates.$gate $gate [expr {$x + $wide / 2 - 1.0}] $yb
+}
+foreach unit [lrange $pair2 1 end-1] {
+    lassign $unit name x wide gate yb
+    stub gates.$gate $gate [expr {$x + $wide / 2 + 1.0}] $yb
+}
+
+# bleeds, A B A B over B A B A in one well
+set n [unit_fingers bleed]
+set x [centred bleed 4 1]
+set bleed1 [row p1 $x $p1_y top [list [list p1d0 bleed 1 vdd vdd vdd] \
+    [list p1a bleed $n vdd outp vbp] [list p1b bleed $n vdd outn vbp] [list p1c bleed $n vdd outp vbp] \
+    [list p1e bleed $n vdd outn vbp] [list p1d1 bleed 1 vdd vdd vdd]]]
+set bleed2 [row p2 $x $p2_y bottom [list [list p2d0 bleed 1 vdd vdd vdd] \
+    [list p2a bleed $n vdd outn vbp] [list p2b bleed $n vdd outp vbp] [list p2c bleed $n vdd outn vbp] \
+    [list p2e bleed $n vdd outp vbp] [list p2d1 bleed 1 vdd vdd vdd]]]
+
+# Row tracks run over every active unit, so both nets of a pair see the same length
+# and every riser lands.
+foreach {tag units nets} [list t1 $tail1 {sp sn} t2 $tail2 {sp sn} pa1 $pair1 {sp sn outp outn} \
+        pa2 $pair2 {sp sn outp outn} p1 $bleed1 {outp outn} p2 $bleed2 {outp outn}] {
+    set x0 [expr {[lindex $units 1 1] + 0.1}]
+    set x1 [expr {[lindex $units end-1 1] + [lindex $units end-1 2] - 0.1}]
+    foreach net $nets {
+        reach $tag.$net $net $x0
+        reach $tag.$net $net $x1
+    }
+}
+
+# gate plates of the tails and bleeds, MS3's two bars joined
+foreach {lower upper} [list $tail1 $tail2 $bleed1 $bleed2] {
+    set x0 [lindex $lower 1 1]
+    set x1 [expr {[lindex $lower end-1 1] + [lindex $lower end-1 2]}]
+    rect metal1 [expr {$x0 + 0.02}] [expr {[lindex $lower 1 4] - 0.18}] [expr {$x1 - 0.02}] [expr {[lindex $upper 1 4] + 0.18}]
+}
+# The end dummies' combs of two facing rows are joined too. Left 0.2 um apart they would break
+# the wide-metal space on Metal1 (0.22 um beside a line wider than 0.3 um), which the kit's
+# deck passed between two wide lines.
+foreach {lower upper} [list $tail1 $tail2 $bleed1 $bleed2] {
+    foreach index {0 end} {
+        lassign [lindex $lower $index] - x wide - y0
+        lassign [lindex $upper $index] - - - - y1
+        rect metal1 [expr {$x + 0.02}] [expr {$y0 - 0.18}] [expr {$x + $wide - 0.02}] [expr {$y1 + 0.18}]
+    }
+}
+lassign [lindex $switches 0] - a
+lassign [lindex $switches 1] - b wide - yb
+rect metal1 [expr {$a + 0.02}] [expr {$yb - 0.18}] [expr {$b + $wide - 0.02}] [expr {$yb + 0.18}]
+
+# substrate ring with a strip under and over each pair of rows
+set edge [expr {-[centred tail 4 1] + $gap + $strip}]
+set xl [expr {-$edge}]
+foreach y [list $base $s1_y $s2_y $s3_y] { tap ps $xl $y $edge [expr {$y + $strip}] }
+tap ps $xl $base [expr {$xl + $strip}] [expr {$s3_y + $strip}]
+tap ps [expr {$edge - $strip}] $base $edge [expr {$s3_y + $strip}]
+
+# n-tap ring and well around the bleeds
+set xn [expr {-[centred bleed 4 1] + $gap}]
+set n1_top [expr {$n1_y + $ntap}]
+tap ns [expr {-$xn - $ntap}] $n0_y [expr {$xn + $ntap}] [expr {$n0_y + $ntap}]
+tap ns [expr {-$xn - $ntap}] $n1_y [expr {$xn + $ntap}] $n1_top
+tap ns [expr {-$xn - $ntap}] $n0_y [expr {-$xn}] $n1_top
+tap ns $xn $n0_y [expr {$xn + $ntap}] $n1_top
+rect nwell [expr {-$xn - $ntap - 0.4}] [expr {$n0_y - 0.4}] [expr {$xn + $ntap + 0.4}] [expr {$n1_top + 0.4}]
+
+# resistor banks right of the transistors
+set bank_x [expr {$edge + 0.8}]
+set bottom {sp ms.sp sn ms.sn d1p ms.d1p d1n ms.d1n d2p ms.d2p d2n ms.d2n mid ms.mid JA ms.JA JB ms.JB}
+set yb [expr {[lindex $level(ms.JB) 1] + 0.45}]
+set x [bank rs2 $bank_x $yb rs2 1 {rs2p sp d2p} {rs2n sn d2n} $bottom]
+set x [bank rs1 $x $yb rs1 1 {rs1p sp d1p} {rs1n sn d1n} $bottom]
+bank rs0 $x $yb rs0 2 {rs0a sp mid} {rs0b sn mid} $bottom
+set bottom {outp band.outp outn band.outn vdd band.vdd JA band.JA JB band.JB}
+bank rl $bank_x [expr {$n0_y + $ntap + 0.6}] rl 1 {rl1 outp vdd} {rl2 outn vdd} $bottom
+
+# Both load tracks reach back past the farthest riser, which keeps outp and outn equal in length.
+reach band.outp outp -9.2
+reach band.outn outn -9.2
+reach band.vdd vdd -$xn
+rect via1 -$xn [expr {$n0_y + 0.15}] $xn [expr {$n0_y + $ntap - 0.15}]
+
+# wiring
+tracks
+# Risers alternate output and source nets to keep the two outputs apart.
+foreach {net x} {sp -6.0 sp 1.2 sn 6.0 sn -1.2} {
+    riser $net $x [expr {$ms_y + 0.45}] [expr {$pa2_y + 9.6}]
+}
+foreach {net x} {outp -8.4 outp 3.6 outn 8.4 outn -3.6} {
+    riser $net $x [expr {$pa1_y + 0.4}] [expr {$p2_y + 9.6}]
+}
+
+# ports, in the schematic's order
+set lanes [expr {$pa1_y + [finger pair]}]
+label_at inp metal2 0 [expr {$lanes + 1.15}] 1
+label_at inn metal2 0 [expr {$lanes + 2.05}] 2
+label_at outp metal3 -8.4 [expr {$pa1_y + 5}] 3
+label_at outn metal3 8.4 [expr {$pa1_y + 5}] 4
+lassign [lindex $switches 0] - x - - yb
+label_at sw\[2\] metal1 [expr {$x + 1}] $yb 5
+lassign [lindex $switches 2] - x - - yb
+label_at sw\[1\] metal1 [expr {$x + 1}] $yb 6
+lassign [lindex $switches 3] - x - - yb
+label_at sw\[0\] metal1 [expr {$x + 0.6}] $yb 7
+label_at vbp metal1 0 [expr {$p1_y + [finger bleed] + 0.6}] 8
+label_at vbn metal1 0 [expr {$t1_y + [finger tail] + 0.6}] 9
+label_at vdd metal1 0 [expr {$n1_top - 0.05}] 10
+label_at vss metal1 0 [expr {$base + 0.05}] 11
+label_at sp metal3 -6.0 [expr {$t1_y + 1}]
+label_at sn metal3 6.0 [expr {$t1_y + 1}]
+
+select top cell
+writeall force
+gds write clugain_stage1.gds
+quit -noprompt
