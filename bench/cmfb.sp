@@ -26,14 +26,16 @@ iinj1 0 bleed1 dc 0 ac 0
 vinj2 bleed2 vbp2 dc 0 ac 0
 iinj2 0 bleed2 dc 0 ac 0
 
-* 4 pF from each output to ground: the same differential load, with common-mode current
-xgnd inp_g inn_g outp_g outn_g g2 g1 g0 vcm_g ibias_g vbp1_g bleed1_g vbp2_g bleed2_g vdd 0 clugain_open
+* 4 pF from each output to ground: the same differential load, with common-mode current. Its own
+* supply keeps the supply balance of xdut in probes.spice.
+vdd_g vdd_g 0 {vdd}
+xgnd inp_g inn_g outp_g outn_g g2 g1 g0 vcm_g ibias_g vbp1_g bleed1_g vbp2_g bleed2_g vdd_g 0 clugain_open
 xload_p outp_g 0 cap_cmim w=51.6u l=51.6u
 xload_n outn_g 0 cap_cmim w=51.6u l=51.6u
 rsp_g src_p inp_g r=50 noisy=0
 rsn_g src_n inn_g r=50 noisy=0
 rvcm_g vcm_src vcm_g 1k
-xmirror_out_g ibias_g mirror vdd vdd sg13_lv_pmos w=4u l=2u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
+xmirror_out_g ibias_g mirror vdd_g vdd_g sg13_lv_pmos w=4u l=2u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
 vshort1_g bleed1_g vbp1_g dc 0
 vinj2_g bleed2_g vbp2_g dc 0 ac 0
 iinj2_g 0 bleed2_g dc 0 ac 0

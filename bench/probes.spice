@@ -1,6 +1,9 @@
 * bias, tail and bleed currents and both output common modes, printed after the deck's analysis
 * A transient gives its last value.
 
+* The drawn stage 1 is simulated from its extracted netlist, whose devices are renumbered, so its
+* tail current comes from the supply balance instead: every other block's current from VDD is
+* read from its own devices, and stage 1 draws exactly its two tail currents from VDD.
 .control
 let probe = @n.xmirror_out.nsg13_lv_pmos[ids]
 if length(probe) > 1
@@ -12,16 +15,6 @@ if length(probe) > 1
   let probe = probe[length(probe) - 1]
 end
 let i_vbn_ref = probe
-let probe = @n.xdut.xch.xs1.xmt1.nsg13_lv_nmos[ids]
-if length(probe) > 1
-  let probe = probe[length(probe) - 1]
-end
-let i_tail1p = probe
-let probe = @n.xdut.xch.xs1.xmt2.nsg13_lv_nmos[ids]
-if length(probe) > 1
-  let probe = probe[length(probe) - 1]
-end
-let i_tail1n = probe
 let probe = @n.xdut.xch.xs2.xmtp.nsg13_lv_nmos[ids]
 if length(probe) > 1
   let probe = probe[length(probe) - 1]
@@ -32,16 +25,6 @@ if length(probe) > 1
   let probe = probe[length(probe) - 1]
 end
 let i_tail2n = probe
-let probe = @n.xdut.xch.xs1.xmb1.nsg13_lv_pmos[ids]
-if length(probe) > 1
-  let probe = probe[length(probe) - 1]
-end
-let i_bleed1p = probe
-let probe = @n.xdut.xch.xs1.xmb2.nsg13_lv_pmos[ids]
-if length(probe) > 1
-  let probe = probe[length(probe) - 1]
-end
-let i_bleed1n = probe
 let probe = @n.xdut.xch.xs2.xmbp.nsg13_lv_pmos[ids]
 if length(probe) > 1
   let probe = probe[length(probe) - 1]
@@ -52,6 +35,21 @@ if length(probe) > 1
   let probe = probe[length(probe) - 1]
 end
 let i_bleed2n = probe
+
+* supply balance
+let probe = @n.xdut.xch.xbias.xmp1.nsg13_lv_pmos[ids] + @n.xdut.xch.xbias.xmp2.nsg13_lv_pmos[ids]
+let probe = probe + @n.xdut.xch.xbias.xmp3.nsg13_lv_pmos[ids] + @n.xdut.xch.xbias.xmp4.nsg13_lv_pmos[ids]
+let probe = probe + @n.xdut.xch.xcm1.xmt.nsg13_lv_nmos[ids] + @n.xdut.xch.xcm2.xmt.nsg13_lv_nmos[ids]
+if length(probe) > 1
+  let probe = probe[length(probe) - 1]
+end
+let i_bias_cmfb = probe
+let probe = -i(vdd)
+if length(probe) > 1
+  let probe = probe[length(probe) - 1]
+end
+let i_tail1 = (probe - i_ibias - i_bias_cmfb - i_tail2p - i_tail2n) / 2
+
 let probe = (v(xdut.xch.o1p) + v(xdut.xch.o1n)) / 2
 if length(probe) > 1
   let probe = probe[length(probe) - 1]
@@ -62,6 +60,6 @@ if length(probe) > 1
   let probe = probe[length(probe) - 1]
 end
 let v_out_cm = probe
-print i_ibias i_vbn_ref i_tail1p i_tail1n i_tail2p i_tail2n
-print i_bleed1p i_bleed1n i_bleed2p i_bleed2n v_o1_cm v_out_cm
+print i_ibias i_vbn_ref i_bias_cmfb i_tail1 i_tail2p i_tail2n
+print i_bleed2p i_bleed2n v_o1_cm v_out_cm
 .endc

@@ -6,9 +6,9 @@ import sys
 from .records import MeasureError, read_values
 
 # Half of each current's design value at tt; a tail below it means the bias or a loop is dead.
+# i_tail1 is the mean of the two stage-1 tails, from the supply balance.
 HALF_DESIGN_A = {
-    "i_tail1p": 0.25e-3,
-    "i_tail1n": 0.25e-3,
+    "i_tail1": 0.25e-3,
     "i_tail2p": 0.40e-3,
     "i_tail2n": 0.40e-3,
 }

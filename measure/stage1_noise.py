@@ -10,7 +10,7 @@ from pathlib import Path
 if __package__ in (None, ""):
     sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
 
-from measure import bias
+from measure import bias, stage1_points
 from measure.records import MeasureError, read_values, report
 
 BOLTZMANN = 1.380649e-23
@@ -47,15 +47,22 @@ def load_effective(rl, rsense, gds3):
     return 1 / (1 / rl + 1 / rsense + gds3)
 
 
+# A failed gmin step is one of ngspice's fallbacks on the way to an operating point; the
+# solution it lands on is checked by the tail current.
+FALLBACK = re.compile(r"gmin stepping failed", re.IGNORECASE)
+
+
 def check_log(text):
     """Fail on anything ngspice reports as an error or a failed analysis."""
     for line in text.splitlines():
+        if FALLBACK.search(line):
+            continue
         if re.search(r"\berror\b|\bfailed\b|fatal|timestep too small", line, re.IGNORECASE):
             raise MeasureError(f"ngspice: {line.strip()}")
 
 
 def figures(values, temp_c):
-    if not values["s1_tail_a"] >= bias.HALF_DESIGN_A["i_tail1p"]:
+    if not values["s1_tail_a"] >= bias.HALF_DESIGN_A["i_tail1"]:
         raise MeasureError(f"stage-1 tail carries {values['s1_tail_a']:.3g} A: the bias is off")
     if values["s1_gain"] <= 0 or values["s1_onoise_v"] <= 0:
         raise MeasureError("stage-1 gain or output noise is not positive")
@@ -79,6 +86,27 @@ def figures(values, temp_c):
     }
 
 
+def control(groups):
+    """The deck's control block: operating point, the probes of stage 1, its gain and its output noise."""
+    lets, names = stage1_points.probes(groups)
+    return [
+        ".control",
+        "op",
+        *lets,
+        "let s1_rsense_ohm = @n.xdut.xch.xcm1.xrsp.nr1[r_dc]",
+        "let s1_cm_v = (v(xdut.xch.o1p) + v(xdut.xch.o1n)) / 2",
+        *(f"print {name}" for name in names + ["s1_rsense_ohm", "s1_cm_v"]),
+        "ac lin 1 1meg 1meg",
+        "let s1_gain = abs(v(xdut.xch.o1p) - v(xdut.xch.o1n))",
+        "print s1_gain",
+        "noise v(xdut.xch.o1p, xdut.xch.o1n) vdiff lin 1 1meg 1meg",
+        "setplot noise1",
+        "let s1_onoise_v = mean(onoise_spectrum)",
+        "print s1_onoise_v",
+        ".endc",
+    ]
+
+
 def environment(name):
     value = os.environ.get(name)
     if not value:
@@ -97,12 +125,14 @@ def main():
     # signoff points ngspice at its own spiceinit, which loads the kit's OSDI models.
     environment("SPICE_USERINIT_DIR")
 
+    groups = stage1_points.points(stage1_points.read_cell(netlist.read_text(), "clugain_stage1"))
     deck = work / "stage1_noise.sp"
     deck.write_text("\n".join([
         "* stage-1 noise, code 5",
         f".include {header}",
         f".include {netlist}",
         f".include {(root / 'bench/stage1_noise.sp').resolve()}",
+        *control(groups),
         ".end",
         "",
     ]))

@@ -19,15 +19,6 @@ cib ibias vss 20f
 cvbn vbn vss 80f
 .ends clugain_bias_wires
 
-.subckt clugain_stage1_wires inp inn o1p o1n bleed1 vss
-* input pads to the pair 100 um, stage 1 to stage 2 and the sense resistors 150 um
-cinp inp vss 20f
-cinn inn vss 20f
-co1p o1p vss 30f
-co1n o1n vss 30f
-cbl bleed1 vss 10f
-.ends clugain_stage1_wires
-
 .subckt clugain_stage2_wires outp outn bleed2 vss
 * output pins and the sense resistors, 150 um
 coutp outp vss 30f

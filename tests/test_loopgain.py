@@ -75,7 +75,7 @@ def test_pm2_is_the_worse_load_in_either_order(tmp_path, capsys, floating, groun
     write_loop(tmp_path, "loop1", frequency, [1e4, 1e9])
     write_loop(tmp_path, "loop2_floating", frequency, floating)
     write_loop(tmp_path, "loop2_grounded", frequency, grounded)
-    (tmp_path / "run.log").write_text("i_tail1p = 5e-4\ni_tail1n = 5e-4\ni_tail2p = 8e-4\ni_tail2n = 8e-4\n")
+    (tmp_path / "run.log").write_text("i_tail1 = 5e-4\ni_tail2p = 8e-4\ni_tail2n = 8e-4\n")
     loopgain.main([str(tmp_path)])
     printed = dict(line.split(" = ") for line in capsys.readouterr().out.splitlines())
     worse = min(float(printed["loop2_floating_pm_deg"]), float(printed["loop2_grounded_pm_deg"]))
@@ -84,8 +84,8 @@ def test_pm2_is_the_worse_load_in_either_order(tmp_path, capsys, floating, groun
 
 
 def test_a_dead_bias_voids_the_loop_run(tmp_path):
-    (tmp_path / "run.log").write_text("i_tail1p = 1e-9\ni_tail1n = 5e-4\ni_tail2p = 8e-4\ni_tail2n = 8e-4\n")
-    with pytest.raises(MeasureError, match="bias is off: i_tail1p"):
+    (tmp_path / "run.log").write_text("i_tail1 = 1e-9\ni_tail2p = 8e-4\ni_tail2n = 8e-4\n")
+    with pytest.raises(MeasureError, match="bias is off: i_tail1 "):
         loopgain.main([str(tmp_path)])
 
 

@@ -10,7 +10,6 @@ KT_300 = 1.380649e-23 * 300
 
 LOG = """\
 Doing analysis at TEMP = 27.000000 and TNOM = 27.000000
-s1_ibias_a = 1.000000e-05
 s1_tail_a = 5.000000e-04
 s1_bleed_a = 3.000000e-04
 s1_gm1_s = 1.000000e-02
@@ -31,7 +30,6 @@ s1_gsw3_s = 2.500000e-01
 s1_cm_v = 7.000000e-01
 s1_gain = 8.000000e+00
 s1_onoise_v = 2.400000e-08
-s1_inoise_v = 3.000000e-09
 """
 
 
@@ -103,3 +101,9 @@ def test_dead_bias(tmp_path):
     values = read_values(write_log(tmp_path, LOG.replace("s1_tail_a = 5.000000e-04", "s1_tail_a = 1.0e-09")), NAMES)
     with pytest.raises(MeasureError, match="bias is off"):
         figures(values, 27.0)
+
+
+def test_a_failed_gmin_step_is_a_fallback_not_an_error():
+    check_log(LOG + "Warning: Dynamic gmin stepping failed\nNote: Source stepping completed\n")
+    with pytest.raises(MeasureError, match="source stepping failed"):
+        check_log(LOG + "Warning: Dynamic gmin stepping failed\nWarning: source stepping failed\n")
