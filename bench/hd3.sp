@@ -1,4 +1,4 @@
-* clugain hd3: third harmonic at 400 mVppd output, 1 MHz, code 5
+* clugain hd3: third harmonic at 400 mVppd output, 1 MHz, code 5 unless the row sets code
 
 .include fixture.spice
 
@@ -13,9 +13,10 @@ iref mirror 0 dc 10u
 vsp src_p 0 dc 0.7 ac 0.5 sin(0.7 {amplitude / 2} 1meg)
 vsn src_n 0 dc 0.7 ac -0.5 sin(0.7 {-amplitude / 2} 1meg)
 
-vg2 gate2 0 dc {vdd}
-vg1 gate1 0 dc 0
-vg0 gate0 0 dc {vdd}
+.param code=5
+vg2 gate2 0 dc {vdd * floor(code / 4)}
+vg1 gate1 0 dc {vdd * (floor(code / 2) - 2 * floor(code / 4))}
+vg0 gate0 0 dc {vdd * (code - 2 * floor(code / 2))}
 
 .control
 set wr_singlescale

@@ -9,6 +9,8 @@ from . import bias
 from .records import MeasureError, read_table, report
 
 IBIAS_A = 10e-6
+# IBIAS counts from its first 5%, so a late IBIAS measures the core's own start-up.
+IBIAS_START = 0.05
 SETTLED = 0.02
 FINAL_WINDOW_S = 2e-6
 TAILS = list(bias.HALF_DESIGN_A)
@@ -34,9 +36,11 @@ def settle_time(time, current, half_design):
 def t_settle(columns, vdd):
     time = columns["time"]
     supply = first_time(time, columns["vdd"], 0.95 * vdd)
-    reference = first_time(time, columns["i_ibias"], 0.95 * IBIAS_A)
-    if supply is None or reference is None:
-        raise MeasureError("VDD or IBIAS never reaches 95% of its final value")
+    reference = first_time(time, columns["i_ibias"], IBIAS_START * IBIAS_A)
+    if supply is None:
+        raise MeasureError("VDD never reaches 95% of its final value")
+    if reference is None:
+        raise MeasureError(f"IBIAS never reaches {IBIAS_START:.0%} of {IBIAS_A * 1e6:.0f} uA")
     start = max(supply, reference)
     if time[-1] - start < 5 * FINAL_WINDOW_S:
         raise MeasureError(f"the record ends {(time[-1] - start) * 1e6:.2f} us after VDD and IBIAS are up, too soon to call anything settled")
@@ -44,12 +48,28 @@ def t_settle(columns, vdd):
     return max(0.0, worst - start), start
 
 
+def largest_tail(columns, window=FINAL_WINDOW_S):
+    """The largest tail current over the last window of the record, as a share of its half design value."""
+    time = columns["time"]
+    if time[-1] - time[0] < 2 * window:
+        raise MeasureError(f"the record is shorter than {2 * window * 1e6:.0f} us")
+    late = time >= time[-1] - window
+    return max(np.max(columns[name][late]) / half for name, half in bias.HALF_DESIGN_A.items())
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("record")
     parser.add_argument("--vdd", type=float, required=True)
+    parser.add_argument("--without-ibias", action="store_true",
+                        help="IBIAS is left out: report how far the tails are from off, and no start-up time")
     args = parser.parse_args(argv)
     columns = read_table(args.record, ["time", "vdd", "i_ibias", *TAILS])
+    if args.without_ibias:
+        if np.max(np.abs(columns["i_ibias"])) > IBIAS_START * IBIAS_A:
+            raise MeasureError(f"IBIAS reaches {np.max(columns['i_ibias']) * 1e6:.2f} uA in a record meant to have none")
+        report(tail_of_half_design=largest_tail(columns))
+        return
     settle, start = t_settle(columns, args.vdd)
     report(t_start_us=start * 1e6, t_settle_us=settle * 1e6)
 

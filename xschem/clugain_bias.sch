@@ -19,18 +19,18 @@ N 280 -560 300 -560 {lab=vdd}
 N 300 -560 520 -560 {lab=vdd}
 N 520 -560 540 -560 {lab=vdd}
 
-C {sg13g2_pr/sg13_lv_pmos.sym} -260 -500 0 1 {name=MP1 l=2u w=10u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X
+C {sg13g2_pr/sg13_lv_pmos.sym} -260 -500 0 1 {name=MP1 l=2u w=40u ng=8 m=1 model=sg13_lv_pmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
-as=3.4p ad=1.9p ps=21.36u pd=10.76u}
-C {sg13g2_pr/sg13_lv_pmos.sym} -20 -500 0 0 {name=MP2 l=2u w=10u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X
+as=9.1p ad=7.6p ps=53.64u pd=43.04u}
+C {sg13g2_pr/sg13_lv_pmos.sym} -20 -500 0 0 {name=MP2 l=2u w=40u ng=8 m=1 model=sg13_lv_pmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
-as=3.4p ad=1.9p ps=21.36u pd=10.76u}
-C {sg13g2_pr/sg13_lv_pmos.sym} 260 -500 0 0 {name=MP4 l=2u w=5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X
+as=9.1p ad=7.6p ps=53.64u pd=43.04u}
+C {sg13g2_pr/sg13_lv_pmos.sym} 260 -500 0 0 {name=MP4 l=2u w=20u ng=4 m=1 model=sg13_lv_pmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
-as=1.7p ad=1.7p ps=10.68u pd=10.68u}
-C {sg13g2_pr/sg13_lv_pmos.sym} 500 -500 0 0 {name=MP3 l=2u w=10u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X
+as=5.3p ad=3.8p ps=32.12u pd=21.52u}
+C {sg13g2_pr/sg13_lv_pmos.sym} 500 -500 0 0 {name=MP3 l=2u w=40u ng=8 m=1 model=sg13_lv_pmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
-as=3.4p ad=1.9p ps=21.36u pd=10.76u}
+as=9.1p ad=7.6p ps=53.64u pd=43.04u}
 N -280 -530 -280 -560 {lab=vdd}
 N -280 -500 -300 -500 {lab=vdd}
 N -300 -500 -300 -560 {lab=vdd}
@@ -45,7 +45,7 @@ N 520 -500 540 -500 {lab=vdd}
 N 540 -500 540 -560 {lab=vdd}
 T {L = 2 um so the copies match} -480 -540 0 0 0.2 0.2 {}
 T {mirror diode} 60 -540 0 0 0.2 0.2 {}
-T {half the current, biases the cascodes} 300 -455 0 0 0.2 0.2 {}
+T {half the current, for the cascode gates} 300 -455 0 0 0.2 0.2 {}
 T {copies the core current into MREF} 580 -540 0 0 0.2 0.2 {}
 
 N -240 -500 -100 -500 {lab=core_p}
@@ -69,12 +69,12 @@ N -440 -420 -440 -240 {lab=core_n}
 N -440 -240 -320 -240 {lab=core_n}
 C {lab_wire.sym} -340 -420 0 0 {name=l3 lab=core_n}
 
-C {sg13g2_pr/sg13_lv_nmos.sym} -300 -340 0 0 {name=MC1 l=0.5u w=20u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X
+C {sg13g2_pr/sg13_lv_nmos.sym} -300 -340 0 0 {name=MC1 l=0.5u w=80u ng=16 m=1 model=sg13_lv_nmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
-as=5.3p ad=3.8p ps=32.12u pd=21.52u}
-C {sg13g2_pr/sg13_lv_nmos.sym} 20 -340 0 1 {name=MC2 l=0.5u w=20u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X
+as=16.7p ad=15.2p ps=96.68u pd=86.08u}
+C {sg13g2_pr/sg13_lv_nmos.sym} 20 -340 0 1 {name=MC2 l=0.5u w=80u ng=16 m=1 model=sg13_lv_nmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
-as=5.3p ad=3.8p ps=32.12u pd=21.52u}
+as=16.7p ad=15.2p ps=96.68u pd=86.08u}
 N -320 -340 -340 -340 {lab=cascode}
 C {lab_pin.sym} -340 -340 0 0 {name=l4 lab=cascode}
 N -280 -340 -20 -340 {lab=vss}
@@ -85,13 +85,13 @@ C {lab_wire.sym} 180 -340 0 0 {name=l5 lab=cascode}
 T {holds the M1 drain near 0.2 V} -240 -390 0 0 0.2 0.2 {}
 T {matches MC1, so the M2 drain follows} 60 -390 0 0 0.2 0.2 {}
 
-C {sg13g2_pr/sg13_lv_nmos.sym} -300 -240 0 0 {name=M1 l=0.5u w=5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X
-format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
-as=1.7p ad=1.7p ps=10.68u pd=10.68u}
-C {sg13g2_pr/sg13_lv_nmos.sym} 20 -240 0 1 {name=M2 l=0.5u w=20u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X
+C {sg13g2_pr/sg13_lv_nmos.sym} -300 -240 0 0 {name=M1 l=0.5u w=20u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
 as=5.3p ad=3.8p ps=32.12u pd=21.52u}
-C {sg13g2_pr/rsil.sym} 0 -150 0 0 {name=RB w=0.5e-6 l=358e-6 model=rsil body=vss spiceprefix=X b=0 m=1}
+C {sg13g2_pr/sg13_lv_nmos.sym} 20 -240 0 1 {name=M2 l=0.5u w=80u ng=16 m=1 model=sg13_lv_nmos spiceprefix=X
+format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
+as=16.7p ad=15.2p ps=96.68u pd=86.08u}
+C {sg13g2_pr/rsil.sym} 0 -150 0 0 {name=RB w=0.5e-6 l=88.9e-6 model=rsil body=vss spiceprefix=X b=0 m=1}
 N -280 -310 -280 -270 {lab=drain_1}
 C {lab_wire.sym} -280 -290 0 0 {name=l6 lab=drain_1}
 N 0 -310 0 -270 {lab=drain_2}
@@ -111,11 +111,11 @@ N 0 -120 0 -80 {lab=vss}
 T {2.5 uA/um like
 both input pairs} -180 -265 0 0 0.2 0.2 {}
 T {four times M1} 60 -280 0 0 0.2 0.2 {}
-T {sets 12.5 uA and the gm of M1} 20 -105 0 0 0.2 0.2 {}
+T {sets 50 uA and the gm of M1} 20 -105 0 0 0.2 0.2 {}
 
-C {sg13g2_pr/sg13_lv_nmos.sym} 260 -240 0 0 {name=MCB l=4u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X
+C {sg13g2_pr/sg13_lv_nmos.sym} 260 -240 0 0 {name=MCB l=4u w=8u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
-as=0.68p ad=0.68p ps=4.68u pd=4.68u}
+as=2.12p ad=1.52p ps=14.12u pd=9.52u}
 N 280 -470 280 -340 {lab=cascode}
 N 280 -340 280 -300 {lab=cascode}
 N 280 -300 280 -270 {lab=cascode}
@@ -127,12 +127,12 @@ N 280 -190 280 -80 {lab=vss}
 N 280 -240 300 -240 {lab=vss}
 N 300 -240 300 -190 {lab=vss}
 N 300 -190 280 -190 {lab=vss}
-T {long weak diode
-for the cascode gates} 320 -180 0 0 0.2 0.2 {}
+T {long weak diode, four fingers
+carrying 25 uA, for the cascode gates} 320 -180 0 0 0.2 0.2 {}
 
-C {sg13g2_pr/sg13_lv_nmos.sym} 500 -240 0 0 {name=MREF l=0.5u w=5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X
+C {sg13g2_pr/sg13_lv_nmos.sym} 500 -240 0 0 {name=MREF l=0.5u w=20u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
-as=1.7p ad=1.7p ps=10.68u pd=10.68u}
+as=5.3p ad=3.8p ps=32.12u pd=21.52u}
 N 520 -470 520 -380 {lab=vbn}
 N 520 -380 520 -300 {lab=vbn}
 N 520 -300 520 -270 {lab=vbn}
@@ -145,11 +145,11 @@ N 520 -190 520 -80 {lab=vss}
 N 520 -240 540 -240 {lab=vss}
 N 540 -240 540 -190 {lab=vss}
 N 540 -190 520 -190 {lab=vss}
-T {one tail finger at 12.5 uA} 580 -280 0 0 0.2 0.2 {}
+T {four tail fingers at 50 uA, for matching} 580 -280 0 0 0.2 0.2 {}
 
-C {sg13g2_pr/sg13_lv_nmos.sym} -500 -420 0 1 {name=MX l=0.5u w=20u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X
+C {sg13g2_pr/sg13_lv_nmos.sym} -500 -420 0 1 {name=MX l=0.5u w=80u ng=16 m=1 model=sg13_lv_nmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
-as=5.3p ad=3.8p ps=32.12u pd=21.52u}
+as=16.7p ad=15.2p ps=96.68u pd=86.08u}
 C {sg13g2_pr/sg13_lv_nmos.sym} -600 -300 0 0 {name=MS l=1u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
 as=0.68p ad=0.68p ps=4.68u pd=4.68u}
