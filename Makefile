@@ -57,7 +57,8 @@ doc/clugain_stage1_layout.png: build/layout/clugain_stage1.gds layout/render_png
 
 # from the last signoff run
 plots:
-	$(PYTHON) -m measure.plot_response build/signoff/clugain/spec/bandwidth doc/response.png
+	$(PYTHON) -m measure.plot_response build/signoff/clugain/spec/bandwidth doc/response.png \
+		--source "stage 1 extracted, other blocks schematic"
 
 clean:
 	rm -rf build spec

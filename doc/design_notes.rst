@@ -2,9 +2,11 @@ Design notes
 ============
 
 Each note is a failure we met while building the channel, with its cause and what we did about
-it. Figures are from the schematic. Where a note names scratch runs, those were one-off ngspice
-decks around a single block, with stand-ins for the blocks that did not exist yet; they are not
-in the project.
+it. Each figure says whether it comes from the schematic or from the channel with the drawn input
+stage extracted (the other blocks from their schematics). "Run 1" is `signoff run
+signoff/clugain.toml` of this revision, which CI repeats. Where a note names scratch runs, those
+were one-off ngspice decks or copies of a bench with one thing changed; they are not in the
+project.
 
 Bias
 ----
@@ -21,9 +23,24 @@ core is off, and MX takes all of IBIAS once M1 conducts, which turns MS off.
 **The tails do not copy vbn exactly over corners.** The vbn diode sits at Vds = vbn (0.32 to
 0.41 V) while a stage-1 tail sits at 0.20 to 0.32 V, so at L = 0.5 um the tails copy 12% low at
 ss_cold and 3% high at ff_cold_rwcs (scratch runs). The pair's gm then tracks R_B within -8% to
-+8% instead of the 2% of the step budget. The gain steps still hold in the sign-off run (0.35 dB
-worst, at ff_cold_rwcs). This is open: longer or cascoded tails would fix it at the cost of
++8% instead of the 2% of the step budget. The gain steps still hold in run 1 (0.40 dB worst, at
+ff_cold_rwcs, extracted). This is open: longer or cascoded tails would fix it at the cost of
 headroom.
+
+**The bias core was too small to match.** In 300 samples at ss_hot_rbcs on the schematic, 7
+gave less than 28 dB at code 5 (sigma 0.25 dB). With the bias devices' mismatch switched off, sigma fell to
+0.017 dB (schematic, scratch runs), so nearly all of the spread came from the single-finger
+reference device and the small core, which move every tail together. The core, its mirrors, the
+start-up sink MX and the reference device are now four times wider at four times the current,
+with R_B a quarter as long, so the tails keep their current density. The extracted runs are in
+the gain stages' notes below.
+
+**The scaled bias converged only through the transient fallback at ss_cold.** The first scaled
+core left the cascode bias branch (MP4 and the weak diode MCB) at its old width, so it carried an
+eighth of a core branch instead of half, and every operating point at ss_cold fell through gmin
+and source stepping to ngspice's transient operating point. stage1_noise_hand, which refuses a
+failed operating point, failed there. MP4 and MCB are now scaled with the rest, which restores
+the cascode voltage; no bench of run 1 falls back to a transient operating point.
 
 Gain stages
 -----------
@@ -46,15 +63,106 @@ sense resistors at 2.5 RL.
 tt (1.6 dB error at code 0). The CMFB is now two cells, clugain_cmfb1 with 6.2 kohm (2.5 RL of
 stage 1) and clugain_cmfb2 with 3.45 kohm (3 RL of stage 2). The error at tt dropped to 0.11 dB.
 
-**The stage-1 pole is below its budget.** It is 120 MHz at tt and 105 MHz at ss_hot against
-150 MHz (bandwidth bench, f3db_stage1_mhz). The channel still gives 30.5 MHz at ss_hot, but the
-margin on the 25 MHz row is thinner than planned.
+**The stage-1 pole is below its budget.** On the schematic it was 120 MHz at tt and 105 MHz at
+ss_hot against 150 MHz (bandwidth bench, f3db_stage1_mhz). With the stage extracted it is
+110 MHz at tt and 96 MHz at ss_hot (run 1). The channel still gives 30.2 MHz at ss_hot
+(extracted, run 1; 30.5 MHz on the schematic), but the margin on the 25 MHz row is thinner than
+planned.
 
-**Maximum gain sags at ss_hot.** Code 5 gives 28.9 dB at ss_hot, and the worst of the 40
-mismatch samples there gives 28.06 dB, only 0.06 dB above the yield row's 28 dB (mismatch bench of
-the sign-off run). The constant-gm bias holds gm times R_B, but RL_eff also holds the output
-conductance of the pair and the bleed, which the bias does not track; we have not yet split the
-loss between them. The row is met, but the margin is small.
+**Maximum gain sags at slow and hot.** Code 5 gave 28.9 dB at ss_hot, and 7 of 300 mismatch
+samples at ss_hot_rbcs fell below the 28 dB of the yield row. We split the loss of each stage
+from tt with the gain formula, from the operating-point gm and gds of the pair and the bleed at
+code 5 (schematic, scratch runs, before the bias was scaled):
+
+.. list-table::
+   :header-rows: 1
+
+   * - Stage, corner
+     - Loss from tt
+     - gm R_B tracking
+     - pair gds
+     - bleed gds
+   * - stage 1, ss_hot
+     - -0.72 dB
+     - -0.16 dB
+     - -0.38 dB
+     - -0.16 dB
+   * - stage 1, ss_hot_rbcs
+     - -0.89 dB
+     - -0.57 dB
+     - -0.05 dB
+     - -0.22 dB
+   * - stage 2, ss_hot
+     - -0.47 dB
+     - -0.17 dB
+     - -0.33 dB
+     - -0.13 dB
+   * - stage 2, ss_hot_rbcs
+     - -0.65 dB
+     - -0.56 dB
+     - -0.04 dB
+     - -0.17 dB
+
+The three terms of stage 2 add to more than its loss; the remainder (+0.16 and +0.12 dB) is
+left unsplit. At ss_hot_rbcs the largest term is gm R_B tracking: the bias core's gm R_B falls
+from 0.987 at tt to 0.951 there, and the pair's gm falls a further 3% against the core's. The
+pair's gds costs most at ss_hot, where rsil is high. The spread of the samples came from the
+bias (see the bias notes), so the fix went there. With the scaled bias and the input stage
+extracted, 300 fixed-seed samples give (`signoff sim signoff/clugain.toml mismatch --corner C
+--samples 300`):
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Mean at code 5
+     - Sigma
+     - Lowest
+     - Below 28 dB
+     - Largest CM error
+   * - ss_hot (before: schematic, old bias)
+     - 28.93 dB
+     - 0.28 dB
+     - 28.06 dB
+     - 0 of 300
+     -
+   * - ss_hot (extracted)
+     - 29.01 dB
+     - 0.127 dB
+     - 28.55 dB
+     - 0 of 300
+     - 9.8 mV
+   * - ss_hot_rbcs (before: schematic, old bias)
+     - 28.6 dB
+     -
+     -
+     - 7 of 300
+     -
+   * - ss_hot_rbcs (extracted)
+     - 28.67 dB
+     - 0.115 dB
+     - 28.25 dB
+     - 0 of 300
+     - 10.3 mV
+
+The corner loss itself is not mended: the mean at ss_hot_rbcs is still 1.3 dB below 30 dB.
+
+**The CMFB amplifier's tail has 45 mV of margin at ss_hot_rbcs.** The tail and the input devices
+share the headroom below the bleed gate. Widening the input devices to 4 um gave the tail 117 mV
+but left the input devices 12 mV (schematic, scratch operating points), so the sizes stay.
+Mismatch does not move the loops: over 40 samples at ss_hot_rbcs, pm1 stays within 76.0 to
+77.2 deg against 76.7 nominal and pm2 within 82.8 to 83.8 deg against 83.3 (extracted, run 1,
+rows cmfb1_margin_mismatch and cmfb2_margin_mismatch); an earlier 300-sample run on the
+schematic, before the cascode bias branch was scaled, gave 76.7 to 78.1 and 82.9 to 84.0 deg.
+
+**HD3 at code 0 reaches triode in both pairs.** At 0 dB and 400 mVppd each pair's gate rises by
+100 mV on a peak, its source follows by about 90 mV through the large degeneration, and its drain
+falls by 100 mV, so Vds falls by about 0.19 V. At ff, 1.08 V, 85 C and bcs rsil the DC margin
+Vds - Vdsat of the stage-1 pair is 0.14 V, small because the threshold is lowest there, and stage 1 alone gives -41.1 dBc (schematic, scratch runs). The channel gives
+-37.8 dBc there (extracted, make crossings). At 0 dB the output swing is the input swing, so only
+a higher Vgs - Vdsat of the pair or a different split of the gain at code 0 mends it; both
+change the drawn stage and the plan, and the case stays on signoff/pending. At the locked corners
+our row hd3_code0 holds it within -40 dBc (worst -48.3 dBc at ss_hot_rbcs, extracted, run 1).
 
 Benches
 -------
@@ -70,17 +178,51 @@ few nanoseconds. measure/function.py skips runs shorter than 50 ns as edges.
 operating point converged only through ngspice's transient fallback. The decks that power up
 (function, power, startup) now start from zero with uic, as a real power-up does.
 
-**The bias starts before a late IBIAS.** With IBIAS 20 us late, the core starts about 2 us after
-VDD through the leakage into the start-up device's gate (ibias floats up while nothing sinks it),
-so the start-up time counted from IBIAS is 0 at every corner. Start-up with IBIAS arriving with
-VDD takes 0.05 to 0.24 us.
+**The core does not start by leakage at every corner.** An earlier note said that with IBIAS
+20 us late the core starts about 2 us after VDD through leakage into the start-up device's gate.
+That holds at tt, ss_hot, ss_hot_rbcs and ff_cold_rwcs, but not at ss_cold: with IBIAS left out
+for 25 us the tails there stay at 0.016% of half their design value (extracted, run 1, row
+bias_off_without_ibias). The start-up time read 0 us at every corner because it was counted from
+IBIAS at 95%, after the core had settled on the rising IBIAS. It is now counted from the first 5%
+of IBIAS: at ss_cold with IBIAS 20 us late the core settles 0.43 us after that (extracted,
+run 1); with IBIAS arriving with VDD it takes 0 to 0.17 us.
+
+Drawing the input stage
+-----------------------
+
+**Magic reports success after a script error.** Magic exits 0 when a Tcl command of the script
+fails, and it loads a stale .mag of the same name and paints over it. The Makefile starts each
+layout run from an empty folder and treats a log line starting with Error, or a missing GDS
+(written last), as a failed build.
+
+**The generators place a cell by its bounding box.** The box reaches 0.18 um (poly) or 0.37 um
+(gate contact) below the diffusion and takes 0.31 um of well around a PMOS, so devices placed by
+their box landed off the rows. The script offsets each placement so that the diffusion's lower
+left corner lands where it is meant to.
+
+**End dummies broke the wide-metal space on Metal1.** The Metal1 combs of the end dummies of two
+facing rows stood 0.2 um apart, beside lines wider than 0.3 um over more than 1 um, where M1.e
+asks 0.22 um. The kit's DRC deck passed it; our rule script (make rules) found it. The combs are
+now joined into one plate, and the script reports no violation.
+
+**Device probes lost their names in the extracted netlist.** Extraction renumbers the devices
+(X0, X1, ...) and splits each finger into a device of its own, so the benches' probes of the
+stage-1 tail and bleed by instance name failed. The stage-1 tail current is now taken from the
+supply balance (VDD current less IBIAS, the bias branches, the CMFB tails and the stage-2
+tails), and the noise bench finds the stage-1 devices by their connections, which works on the
+schematic and on the extracted netlist alike (tests/test_stage1_points.py).
+
+**The worst gain step grew.** The worst 6 dB step error rose from 0.35 dB (schematic, before the
+bias was scaled) to 0.40 dB (extracted, run 1), both at ff_cold_rwcs, and the stage alone gives
+0.40 dB there (signoff/clugain_stage1.toml). We have not split the rise between the layout and
+the bias. The limit is 0.5 dB.
 
 Crossings
 ---------
 
-The crossings that the ranges allow beyond the locked corners were run once, outside CI, from a
-scratch copy of signoff/clugain.toml whose corners were replaced by these three (all rows, every
-bench, schematic):
+`make crossings` runs the shortest bench of each block once at the crossings that the ranges
+allow beyond the locked corners, from crossings/clugain_crossings.toml, which CI does not run.
+The run of this revision (input stage extracted):
 
 .. list-table::
    :header-rows: 1
@@ -90,14 +232,14 @@ bench, schematic):
      - Result
    * - ff_hot_low (fastest CMFB)
      - ff, 1.08 V, 85 C, bcs
-     - every row met; pm1 69.7 deg, pm2 82.6 deg; HD3 at code 5 -49.7 dBc
+     - HD3 at code 0 and 400 mVppd -37.8 dBc, missed (see the gain stages' notes); stage-1 steps
+       0.23 dB, channel steps 0.23 dB, HD3 at code 5 -49.8 dBc, pm1 73.8 deg, pm2 82.9 deg,
+       start-up 0 us
    * - ss_cold_rbcs (tail headroom)
      - ss, 1.08 V, -40 C, bcs
-     - every row met; HD3 at code 0 and 400 mVppd -57.1 dBc
+     - every row met; HD3 at code 0 -56.8 dBc, at code 5 -58.3 dBc; stage-1 steps 0.21 dB,
+       pm1 77.6 deg, pm2 84.6 deg, start-up 0.36 us with IBIAS 20 us late
    * - ff_cold_rbcs
      - ff, 1.32 V, -40 C, bcs
-     - every row met; gain steps 0.33 dB
-
-One case failed there: HD3 at code 0 and 400 mVppd is -37.9 dBc at ff_hot_low. No row of the
-specification holds code 0 (the HD3 row is at 30 dB), so it stays on signoff/pending as a listed
-case until the model's HD3 sweep covers code 0.
+     - every row met; stage-1 steps 0.36 dB, channel steps 0.36 dB, HD3 at code 0 -63.3 dBc,
+       pm1 73.7 deg, pm2 85.0 deg

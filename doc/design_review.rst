@@ -4,7 +4,8 @@ Design review
 The plan of clugain was reviewed before any circuit was drawn, by reviewers who had only the
 specification and the plan. Each finding below came with a failing case worked by hand. The plan
 was fixed before the blocks were sized, and no requirement was eased. The second table holds the
-cases of a later review of the plan; they were checked against the circuit as built.
+cases of a later review of the plan; they were checked against the circuit as built. The third
+holds the review of the landed channel (RV1 to RV5), with the runs that answer it.
 
 First review
 ------------
@@ -99,4 +100,103 @@ Second review
      - clugain_stage1 gets its own configuration of kind analog, with its layout, its schematic,
        an extracted-netlist bench, zero DRC errors and an LVS match, and the planted layout fault
        attached to it.
-     - not built yet: the layout and its configuration are on signoff/pending
+     - signoff/clugain_stage1.toml (drc and lvs of the drawn stage, stage1_steps on its
+       extracted netlist) and its fault tests/faults/stage1_pair_dummy_gate_open.patch, which LVS
+       catches
+
+Review of the landed channel
+----------------------------
+
+Figures marked extracted come from runs with the drawn input stage extracted and the other blocks
+from their schematics; "run 1" is `signoff run signoff/clugain.toml` of this revision, which CI
+repeats.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 32 8 30 24
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - RV1
+     - The leaf schematics were net-label sheets typed out by a sheet writer, with no wires and a
+       second source for every size.
+     - medium
+     - Every leaf is drawn by hand in xschem with wires and the reason for each size beside the
+       device; the .sch is the source and the writer is gone. The netlists hold the same devices
+       (compared sorted), and every figure of a tt run stayed equal within 5e-8 relative
+       (schematic).
+     - make netlists; the tt run of the commit that drew the sheets
+   * - RV2
+     - The start-up time was counted from IBIAS at 95%, so a late IBIAS read 0 us; the note that
+       the core starts by leakage at every corner was wrong at ss_cold.
+     - medium
+     - measure/startup.py counts from the first 5% of IBIAS. The startup_off bench leaves IBIAS
+       out: at ss_cold the tails stay at 0.016% of half their design value (extracted, run 1),
+       so only the start-up brings the core up there. The design note is corrected.
+     - bias_startup (0.43 us worst, ss_cold with IBIAS 20 us late, extracted, run 1) and our row
+       bias_off_without_ibias; tests/test_startup.py
+   * - RV3
+     - Maximum gain had little margin at slow and hot: 7 of 300 samples below 28 dB at
+       ss_hot_rbcs.
+     - medium
+     - The sag was split (design notes, schematic): the spread of the samples came from the
+       bias, and most of the corner loss from the pair's gds and gm R_B tracking. The bias core, mirrors and
+       reference device are four times wider at four times the current (R_B a quarter), which
+       costs 0.14 mW at tt. 300 samples, extracted: ss_hot_rbcs mean 28.67 dB, sigma 0.115 dB,
+       lowest 28.25 dB, none below 28 dB; ss_hot mean 29.01 dB, sigma 0.127 dB, lowest 28.55 dB.
+     - mismatch_yield at ss_cold and ss_hot and our row mismatch_yield_rbcs (40 samples in CI);
+       `signoff sim signoff/clugain.toml mismatch --corner ss_hot_rbcs --samples 300`
+   * - RV4
+     - The CMFB amplifier's tail has 45 mV of Vds margin at ss_hot_rbcs, so mismatch could lower
+       the CM loop gain.
+     - low
+     - Sizes kept: the tail and input device share the headroom below the bleed gate, and
+       widening the input devices to 4 um gives the tail 117 mV but leaves the input device
+       12 mV (schematic, scratch operating points). Over 40 mismatch samples at ss_hot_rbcs (extracted, run 1) pm1 stays within 76.0
+       to 77.2 deg (76.7 nominal) and pm2 within 82.8 to 83.8 deg (83.3 nominal); over 300
+       samples there the output CM error stays within 10.3 mV (extracted).
+     - our rows cmfb1_margin_mismatch and cmfb2_margin_mismatch (40 samples, ss_hot_rbcs); the
+       mismatch bench's CM check
+   * - RV5
+     - HD3 at code 0 and 400 mVppd was -37.9 dBc at ff, 1.08 V, 85 C, bcs rsil.
+     - medium
+     - Cause found, not mended: at 0 dB each pair's gate rises 100 mV on a peak while its source
+       follows by about 90 mV and its drain falls 100 mV, so Vds falls by about 0.19 V against a
+       DC margin Vds - Vdsat of 0.14 V where the threshold is lowest. Stage 1 alone gives
+       -41.1 dBc there (schematic, scratch runs of bench/hd3.sp at that crossing). A mend moves the pair's operating point or the gain plan at code 0, which
+       is a plan change for the drawn stage. Kept as our row hd3_code0 at every locked corner
+       (worst -48.3 dBc at ss_hot_rbcs, extracted, run 1) and listed on signoff/pending with
+       -37.8 dBc at the crossing (extracted, make crossings).
+     - our row hd3_code0 (bench/hd3.sp at code 0); crossings/clugain_crossings.toml
+
+Plan changes
+------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 32 8 30 24
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix or reason for none
+     - Covered by
+   * - PC1
+     - The bias core at 12.5 uA a branch with a single-finger reference device spread the tail
+       currents enough to put 7 of 300 samples below 28 dB at ss_hot_rbcs (RV3).
+     - medium
+     - The bias runs at four times the current with every device four times wider (the cascode
+       bias branch too, which keeps its voltages) and R_B a quarter as long; the tails' current
+       density is unchanged.
+     - mismatch rows; power (3.36 mW at tt, extracted, run 1)
+   * - PC2
+     - Left at its old width, the cascode bias branch (MP4 and MCB) ran at an eighth of a core
+       branch instead of a half, and every operating point at ss_cold converged only through
+       ngspice's transient fallback.
+     - low
+     - MP4 and MCB scaled with the rest, which brings back the cascode voltage and lets gmin
+       stepping converge at ss_cold.
+     - every bench at ss_cold; stage1_noise_hand at ss_cold (0.77 dB, extracted, run 1)

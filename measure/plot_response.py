@@ -16,6 +16,8 @@ def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("runs", help="folder that holds one bandwidth run folder per corner")
     parser.add_argument("output")
+    parser.add_argument("--source", required=True,
+                        help="what the run simulated, for the title, such as 'stage 1 extracted'")
     args = parser.parse_args(argv)
     records = sorted(Path(args.runs).glob("*/bandwidth.txt"))
     if not records:
@@ -29,7 +31,7 @@ def main(argv=None):
     axes.set_ylim(0, 35)
     axes.grid(True, which="both", alpha=0.3)
     axes.legend(fontsize=7)
-    axes.set_title("clugain code 5, schematic, bandwidth bench", fontsize=9)
+    axes.set_title(f"clugain code 5, {args.source}, bandwidth bench", fontsize=9)
     figure.tight_layout()
     figure.savefig(args.output)
 

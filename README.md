@@ -26,32 +26,50 @@ steps are ratios of rsil resistors.
 
 ## Results
 
-Every figure below comes from the schematic (xschem netlists with junction areas and estimated
-wire loads, no layout yet) in the run `signoff run signoff/clugain.toml` of this revision, which
-CI repeats. The worst value over the five locked corners is given, with the corner where it
-occurs. The model, the logic and the drawn input stage are not built yet (see signoff/pending).
+Every figure below comes from the run `signoff run signoff/clugain.toml` of this revision, which
+CI repeats ("run 1" in doc/design_notes.rst). In that run the input stage clugain_stage1 is its
+extracted layout (Magic, capacitance only), and the other blocks are their schematics (xschem
+netlists with junction areas and estimated wire loads). signoff's table marks every row "on the
+schematic" because not every block is extracted; its notes list the blocks simulated from their
+schematics, and clugain_stage1 is not among them. The worst value over the five locked corners is
+given, with the corner where it occurs. The model and the logic are not built yet (see
+signoff/pending).
 
 | Row | Limit | Worst | Corner | Source |
 |---|---|---|---|---|
-| function_typ, gain error of the 8 codes in transient | 1 dB | 0.11 dB | tt | schematic |
-| function_corners, the same at every corner | 2 dB | 1.58 dB | ff_cold_rwcs | schematic |
-| gain_steps, worst 6 dB step error | 0.5 dB | 0.35 dB | ff_cold_rwcs | schematic |
-| bandwidth at code 5 | 25 MHz min | 30.5 MHz | ss_hot | schematic |
-| noise at 1 MHz, code 5 | 8 nV/rtHz | 4.13 nV/rtHz | ss_hot | schematic |
-| noise_stretch | 5 nV/rtHz | 4.13 nV/rtHz | ss_hot | schematic |
-| hd3 at 400 mVppd, 1.08 V | -40 dBc | -54.9 dBc | ss_hot_rbcs | schematic |
-| hd3_stretch | -46 dBc | -54.9 dBc | ss_hot_rbcs | schematic |
-| mismatch_yield, 40 samples | 0.95 min | 1.0 | ss_cold and ss_hot | schematic |
-| cmfb1_phase_margin | 50 deg min | 66.8 deg | ff_cold_rwcs | schematic |
-| cmfb2_phase_margin (2 pF floating or 4 pF per side to ground) | 50 deg min | 81.9 deg | ss_hot | schematic |
-| power at code 5 | 4 mW | 3.22 mW | tt | schematic |
-| bias_startup, IBIAS with VDD or 20 us late | 10 us | 0.24 us | ss_hot | schematic |
+| function_typ, gain error of the 8 codes in transient | 1 dB | 0.18 dB | tt | stage 1 extracted |
+| function_corners, the same at every corner | 2 dB | 1.66 dB | ff_cold_rwcs | stage 1 extracted |
+| gain_steps, worst 6 dB step error | 0.5 dB | 0.40 dB | ff_cold_rwcs | stage 1 extracted |
+| bandwidth at code 5 | 25 MHz min | 30.2 MHz | ss_hot | stage 1 extracted |
+| noise at 1 MHz, code 5 | 8 nV/rtHz | 4.14 nV/rtHz | ss_hot | stage 1 extracted |
+| noise_stretch | 5 nV/rtHz | 4.14 nV/rtHz | ss_hot | stage 1 extracted |
+| hd3 at 400 mVppd, 1.08 V | -40 dBc | -55.0 dBc | ss_hot_rbcs | stage 1 extracted |
+| hd3_stretch | -46 dBc | -55.0 dBc | ss_hot_rbcs | stage 1 extracted |
+| mismatch_yield, 40 samples | 0.95 min | 1.0 | ss_cold and ss_hot | stage 1 extracted |
+| cmfb1_phase_margin | 50 deg min | 72.2 deg | ff_cold_rwcs | stage 1 extracted |
+| cmfb2_phase_margin (2 pF floating or 4 pF per side to ground) | 50 deg min | 82.2 deg | ss_hot | stage 1 extracted |
+| power at code 5 | 4 mW | 3.36 mW | tt | stage 1 extracted |
+| bias_startup, IBIAS with VDD or 20 us late, from IBIAS's first 5% | 10 us | 0.43 us | ss_cold, 20 us late | stage 1 extracted |
+| stage1_steps, the input stage alone, codes 0 to 3 (signoff/clugain_stage1.toml) | 0.5 dB | 0.40 dB | ff_cold_rwcs | extracted |
+| DRC and LVS of the drawn input stage (signoff/clugain_stage1.toml) | clean, match | clean, match | | layout |
 | model_gain | 0.3 dB | not built | | |
 | logic_bench, logic_reset, flow_* | 0 | not built | | |
 
-Maximum gain is the weak point at ss_hot: code 5 gives 28.9 dB there (1.1 dB low), and the
-lowest of the 40 mismatch samples is 28.06 dB against the 28 dB of the yield row. The output
-common mode of those samples stays within 7.7 mV of VCM.
+Rows of our own in the same run: mismatch_yield_rbcs (1.0 of 40 samples at ss_hot_rbcs),
+cmfb1_margin_mismatch and cmfb2_margin_mismatch (lowest 76.0 and 82.8 deg over 40 samples at
+ss_hot_rbcs), hd3_code0 (-48.3 dBc at ss_hot_rbcs, code 0), bias_off_without_ibias (tails at
+0.016% of half their design value at ss_cold with IBIAS left out) and stage1_noise_hand
+(0.95 dB worst, ss_hot). `signoff run signoff/clugain_stage1.toml` ends SIGNOFF PASS, with its
+planted layout fault caught by LVS; the drawn stage takes 8641 um^2.
+
+Maximum gain is the weak point at slow and hot. In 300 fixed-seed mismatch samples with the stage
+extracted, code 5 gives a mean of 28.67 dB at ss_hot_rbcs (lowest 28.25 dB) and 29.01 dB at
+ss_hot (lowest 28.55 dB), none below the 28 dB of the yield row; the output common mode stays
+within 10.3 mV of VCM (`signoff sim signoff/clugain.toml mismatch --corner C --samples 300`).
+
+HD3 at code 0 and 400 mVppd misses -40 dBc at one crossing beyond the locked corners (-37.8 dBc at
+ff, 1.08 V, 85 C, low rsil; `make crossings`, stage 1 extracted); the cause is in
+doc/design_notes.rst and the case is on signoff/pending.
 
 The noise figure is the amplifier's own, because the benches use noiseless 50 ohm source
 resistors. By hand (4kT times 100 ohm), the two sources add 1.4 nV/rtHz at 85 C (1.3 nV/rtHz at
@@ -59,12 +77,18 @@ resistors. By hand (4kT times 100 ohm), the two sources add 1.4 nV/rtHz at 85 C 
 
 ![Frequency response at code 5](doc/response.png)
 
-The plot is made by `make plots` from the bandwidth bench of the same run (schematic).
+The plot is made by `make plots` from the bandwidth bench of the same run (stage 1 extracted).
+
+![Layout of the input stage](doc/clugain_stage1_layout.png)
+
+The drawn input stage (layout/clugain_stage1.tcl): the common-centroid input pair with its tails
+and switches in the substrate ring, the bleeds in their n-well above, and the interdigitated
+degeneration and load resistors at the right. Made by `make layout-png` from `make layout`.
 
 ## Getting started
 
-clugain needs the `signoff` sign-off tool, ngspice, xschem and the IHP SG13G2 PDK under
-`$PDK_ROOT`. Only a run of `signoff` whose last line is `SIGNOFF PASS` is signed off. Today the
+clugain needs the `signoff` sign-off tool, ngspice, xschem, Magic and the IHP SG13G2 PDK under
+`$PDK_ROOT`, and Python with the klayout module for the rule script. Only a run of `signoff` whose last line is `SIGNOFF PASS` is signed off. Today the
 run ends `SIGNOFF OPEN`, because the parts on signoff/pending are not built yet.
 
 On a fresh clone, set up and run the whole channel at typical (the function bench):
@@ -79,7 +103,10 @@ Run the tests:
 make test
 ```
 
-`make signoff` runs every row at every corner, and `bash .ci/run` is what CI runs.
+`make layout` draws the input stage (build/layout/clugain_stage1.gds), `make rules` measures
+LU.b and the wide-metal spacing rules on it, `make signoff` runs every row at every corner of both
+configurations, `make crossings` runs the crossings beyond the locked corners (not in CI), and
+`bash .ci/run` is what CI runs.
 
 ## Ports
 
@@ -103,10 +130,10 @@ stage1_noise_hand). The flicker terms are taken from each device's own 1 Hz drai
 
 | Corner | gm1 | gm3 | gmb | RL_eff | Rs | Hand | .noise | Difference |
 |---|---|---|---|---|---|---|---|---|
-| tt | 8.29 mS | 3.09 mS | 0.86 mS | 1680 ohm | 1.5 ohm | 2.93 nV/rtHz | 3.20 nV/rtHz | 0.77 dB |
-| ss_hot | 6.05 mS | 2.66 mS | 0.65 mS | 2188 ohm | 2.9 ohm | 3.64 nV/rtHz | 4.05 nV/rtHz | 0.94 dB |
+| tt | 8.26 mS | 3.11 mS | 0.86 mS | 1715 ohm | 1.5 ohm | 2.94 nV/rtHz | 3.21 nV/rtHz | 0.77 dB |
+| ss_hot | 6.04 mS | 2.67 mS | 0.65 mS | 2228 ohm | 2.9 ohm | 3.64 nV/rtHz | 4.06 nV/rtHz | 0.95 dB |
 
-These are schematic figures from the run above. The formula leaves out the sense resistors
+These figures come from the run above, with stage 1 extracted. The formula leaves out the sense resistors
 (about 0.4 of the load term), the tails, the switches' channel noise, the excess thermal noise of
 a short pair in moderate inversion, induced gate noise, stage 2 and the CMFB amplifiers, so it
 reads about 10% low.
@@ -117,7 +144,7 @@ The switched-degeneration receiver VGA was published for 1.8 V and higher suppli
 resistive loads carry the whole tail current. At 1.08 V that leaves no headroom, so part of each
 load current is bled through a PMOS current source whose gate the CMFB loop drives. The bleed's
 share of the tail current moves from 42% in stage 1 and 20% in stage 2 at ff_cold_rwcs to 73%
-and 63% at ss_hot_rbcs (gain bench of the run above), and each bleed is sized to stay saturated
+and 63% at ss_hot_rbcs (gain bench on the schematic, before the input stage was drawn), and each bleed is sized to stay saturated
 on +100 mV output peaks at the high end. The cascodes of the original
 are dropped, because the pole at their source raises their noise gain at high frequency and they
 cost headroom. Each stage has two tail sources with the degeneration between them, so that no
@@ -129,8 +156,10 @@ DC current flows in the degeneration.
 |---|---|
 | xschem/ | leaf schematics, drawn by hand with wires; each .sch is the source of its netlist |
 | netlist/ | top level, estimated wire loads and the hand-written decoder from standard cells |
+| layout/ | the Magic script that draws clugain_stage1 from the kit's device generators, our rule script (LU.b and wide-metal spacing) and the PNG renderer |
 | bench/ | one ngspice deck for each bench |
 | measure/ | Python measurements (tone fit, HD3, loop gain, start-up, gain steps, noise) |
-| tests/ | pytest tests of the measurements |
-| signoff/ | the sign-off configuration, the locked limits and the pending list |
-| doc/ | design review, design notes and the plots |
+| tests/ | pytest tests of the measurements and the rule script; tests/cases/ holds the small inputs we wrote, tests/faults/ the planted faults |
+| signoff/ | the sign-off configurations (the channel, and the drawn input stage of kind analog), the locked limits and the pending list |
+| crossings/ | the configuration of the crossings beyond the locked corners, run by `make crossings` and not by CI |
+| doc/ | design review, design notes, the plots and the layout picture (made by `make layout-png`) |
