@@ -32,7 +32,7 @@ gave less than 28 dB at code 5 (sigma 0.25 dB). With the bias devices' mismatch 
 0.017 dB (schematic, scratch runs), so nearly all of the spread came from the single-finger
 reference device and the small core, which move every tail together. The core, its mirrors, the
 start-up sink MX and the reference device are now four times wider at four times the current,
-with R_B a quarter as long, so the tails keep their current density. The extracted runs are in
+with R_B about a quarter as long, so the tails keep their current density. The extracted runs are in
 the gain stages' notes below.
 
 **The scaled bias converged only through the transient fallback at ss_cold.** The first scaled

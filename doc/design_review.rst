@@ -144,7 +144,7 @@ repeats.
      - medium
      - The sag was split (design notes, schematic): the spread of the samples came from the
        bias, and most of the corner loss from the pair's gds and gm R_B tracking. The bias core, mirrors and
-       reference device are four times wider at four times the current (R_B a quarter); power at
+       reference device are four times wider at four times the current (R_B about a quarter as long); power at
        tt went from 3.22 mW (schematic, old bias) to 3.36 mW (extracted, run 1). 300 samples, extracted: ss_hot_rbcs mean 28.67 dB, sigma 0.115 dB,
        lowest 28.25 dB, none below 28 dB; ss_hot mean 29.01 dB, sigma 0.127 dB, lowest 28.55 dB.
      - mismatch_yield at ss_cold and ss_hot and our row mismatch_yield_rbcs (40 samples in CI);
@@ -190,7 +190,7 @@ Plan changes
      - medium
      - The bias runs at four times the current, with the core, its mirrors, the cascode bias
        branch, the start-up sink MX and the reference device four times wider (which keeps their
-       voltages) and R_B a quarter as long; the start-up device MS is unchanged, and the tails'
+       voltages) and R_B about a quarter as long (88.9 um against 358 um); the start-up device MS is unchanged, and the tails'
        current density is unchanged.
      - mismatch rows; power (3.36 mW at tt, extracted, run 1)
    * - PC2
