@@ -5,6 +5,7 @@
 .include ../build/xschem/clugain_cmfb1.spice
 .include ../build/xschem/clugain_stage2.spice
 .include ../build/xschem/clugain_cmfb2.spice
+.include ../netlist/clugain_wires.spice
 
 * stage 1 with its bias and CM loop, loaded by stage 2 at 0 dB and the 2 pF next stage
 xbias ibias vbn vdd 0 clugain_bias
@@ -13,6 +14,14 @@ xcm1 o1p o1n vcm vbp1 vbn vdd 0 clugain_cmfb1
 xs2 o1p o1n outp outn lo2 lo2 vbp2 vbn vdd 0 clugain_stage2
 xcm2 outp outn vcm vbp2 vbn vdd 0 clugain_cmfb2
 xload outp outn cap_cmim w=36.5u l=36.5u
+
+* the estimated wire loads of the blocks around it, as in the channel (the gain pins are not
+* driven here, so their wire loads sit on vss)
+xdec_w 0 0 0 sw2 sw1 sw0 lo2 lo2 0 clugain_dec_wires
+xbias_w ibias vbn 0 clugain_bias_wires
+xcm1_w vcm vbp1 0 clugain_cmfb_wires
+xs2_w outp outn vbp2 0 clugain_stage2_wires
+xcm2_w vcm vbp2 0 clugain_cmfb_wires
 
 vdd vdd 0 pwl(0 0 1u {vdd})
 vdd_ref vdd_ref 0 pwl(0 0 1u {vdd})

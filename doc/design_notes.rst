@@ -209,8 +209,10 @@ now joined into one plate, and the script reports no violation.
 (X0, X1, ...) and splits each finger into a device of its own, so the benches' probes of the
 stage-1 tail and bleed by instance name failed. The stage-1 tail current is now taken from the
 supply balance (VDD current less IBIAS, the bias branches, the CMFB tails and the stage-2
-tails), and the noise bench finds the stage-1 devices by their connections, which works on the
-schematic and on the extracted netlist alike (tests/test_stage1_points.py).
+tails). On the schematic at tt the balance gives 0.5030407 mA against 0.5030401 mA read from
+the tail devices themselves (scratch run of the gain bench). The noise bench finds the stage-1
+devices by their connections, which works on the schematic and on the extracted netlist alike
+(tests/test_stage1_points.py).
 
 **The worst gain step grew.** The worst 6 dB step error rose from 0.35 dB (schematic, before the
 bias was scaled) to 0.40 dB (extracted, run 1), both at ff_cold_rwcs, and the stage alone gives

@@ -1,6 +1,6 @@
 # clugain_stage1 layout from the kit's device generators, run by make layout from the project root
 
-# sizes
+# sizes, those of xschem/clugain_stage1.sch, where each has its reason beside the device
 #                 model         w(um)  l(um)  fingers  units
 set size(pair)  {sg13_lv_nmos   200    0.5    20       4}
 set size(tail)  {sg13_lv_nmos   200    0.5    40       4}
@@ -201,6 +201,22 @@ proc label_at {text layer x y {port ""}} {
     }
 }
 
+# Two rows of four units, A B A B over B A B A, with a dummy at each end: a matched pair of
+# devices whose sources sit on rail and whose drains are a and b.
+proc cross_rows {kind tags ys rail gate a b} {
+    set n [unit_fingers $kind]
+    set x [centred $kind 4 1]
+    set rows {}
+    foreach tag $tags y $ys side {top bottom} order [list [list $a $b] [list $b $a]] {
+        lassign $order first second
+        lappend rows [row $tag $x $y $side [list [list ${tag}d0 $kind 1 $rail $rail $rail] \
+            [list ${tag}a $kind $n $rail $first $gate] [list ${tag}b $kind $n $rail $second $gate] \
+            [list ${tag}c $kind $n $rail $first $gate] [list ${tag}e $kind $n $rail $second $gate] \
+            [list ${tag}d1 $kind 1 $rail $rail $rail]]]
+    }
+    return $rows
+}
+
 # rows, bottom to top
 
 set base 0
@@ -251,14 +267,7 @@ set switches [row ms $x $ms_y bottom [list \
     [list ms2 ms2 [unit_fingers ms2] d2p d2n sw1] [list ms1 ms1 [unit_fingers ms1] d1p d1n sw0]]]
 
 # tails, A B A B over B A B A, dummies at the ends
-set n [unit_fingers tail]
-set x [centred tail 4 1]
-set tail1 [row t1 $x $t1_y top [list [list t1d0 tail 1 vss vss vss] \
-    [list t1a tail $n vss sp vbn] [list t1b tail $n vss sn vbn] [list t1c tail $n vss sp vbn] \
-    [list t1e tail $n vss sn vbn] [list t1d1 tail 1 vss vss vss]]]
-set tail2 [row t2 $x $t2_y bottom [list [list t2d0 tail 1 vss vss vss] \
-    [list t2a tail $n vss sn vbn] [list t2b tail $n vss sp vbn] [list t2c tail $n vss sn vbn] \
-    [list t2e tail $n vss sp vbn] [list t2d1 tail 1 vss vss vss]]]
+lassign [cross_rows tail {t1 t2} [list $t1_y $t2_y] vss vbn sp sn] tail1 tail2
 
 # input pair, A B B A over B A A B, with the units right of centre mirrored
 set n [unit_fingers pair]
@@ -282,14 +291,7 @@ foreach unit [lrange $pair2 1 end-1] {
 }
 
 # bleeds, A B A B over B A B A in one well
-set n [unit_fingers bleed]
-set x [centred bleed 4 1]
-set bleed1 [row p1 $x $p1_y top [list [list p1d0 bleed 1 vdd vdd vdd] \
-    [list p1a bleed $n vdd outp vbp] [list p1b bleed $n vdd outn vbp] [list p1c bleed $n vdd outp vbp] \
-    [list p1e bleed $n vdd outn vbp] [list p1d1 bleed 1 vdd vdd vdd]]]
-set bleed2 [row p2 $x $p2_y bottom [list [list p2d0 bleed 1 vdd vdd vdd] \
-    [list p2a bleed $n vdd outn vbp] [list p2b bleed $n vdd outp vbp] [list p2c bleed $n vdd outn vbp] \
-    [list p2e bleed $n vdd outp vbp] [list p2d1 bleed 1 vdd vdd vdd]]]
+lassign [cross_rows bleed {p1 p2} [list $p1_y $p2_y] vdd vbp outp outn] bleed1 bleed2
 
 # Row tracks run over every active unit, so both nets of a pair see the same length
 # and every riser lands.

@@ -8,7 +8,7 @@ import numpy as np
 from . import bias
 from .function import code_gains
 from .records import MeasureError, read_table, read_values, report
-from .steps import step_errors
+from .steps import report_steps
 
 CODES = range(4)
 # A line pattern that is not a thermometer code may show for a sample or two on an edge.
@@ -36,10 +36,7 @@ def main(argv=None):
     gains = code_gains(columns["time"], columns["vin"], columns["vo1"], codes, expected=CODES)
     for code in CODES:
         report(**{f"stage1_code{code}_db": gains[code][0]})
-    errors = step_errors([gains[code][0] for code in CODES])
-    for code, error in enumerate(errors):
-        report(**{f"step{code}{code + 1}_err_db": error})
-    report(step_err_max_db=max(errors))
+    report_steps([gains[code][0] for code in CODES])
 
 
 if __name__ == "__main__":

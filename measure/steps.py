@@ -15,6 +15,14 @@ def step_errors(gains):
     return [abs(gains[code + 1] - gains[code] - STEP_DB) for code in range(len(gains) - 1)]
 
 
+def report_steps(gains):
+    """Print each step's error and the worst, for gains of neighbouring codes from code 0."""
+    errors = step_errors(gains)
+    for code, error in enumerate(errors):
+        report(**{f"step{code}{code + 1}_err_db": error})
+    report(step_err_max_db=max(errors))
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("log")
@@ -26,10 +34,7 @@ def main(argv=None):
     names = [f"{args.prefix}{code}_db" for code in range(args.codes)]
     values = read_values(args.log, names + list(bias.HALF_DESIGN_A))
     bias.check(values)
-    errors = step_errors([values[name] for name in names])
-    for code, error in enumerate(errors):
-        report(**{f"step{code}{code + 1}_err_db": error})
-    report(step_err_max_db=max(errors))
+    report_steps([values[name] for name in names])
 
 
 if __name__ == "__main__":

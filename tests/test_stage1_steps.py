@@ -64,3 +64,16 @@ def test_a_missing_record_fails(tmp_path):
     (tmp_path / "stage1.txt").unlink()
     with pytest.raises(MeasureError, match="no such file"):
         stage1_steps.main(arguments)
+
+
+def test_an_inverted_code_has_no_in_phase_gain(tmp_path, capsys):
+    # code 2 with its outputs swapped: the in-phase gain lands on the -120 dB floor
+    path = write(tmp_path, [0, 6, 12, 18])
+    record = np.loadtxt(path[0], skiprows=1)
+    code2 = (record[:, 0] >= 8e-6) & (record[:, 0] < 12e-6)
+    record[code2, 2] *= -1
+    np.savetxt(path[0], record, header="time vin vo1 sw0 sw1 sw2", comments="")
+    stage1_steps.main(path)
+    result = figures(capsys.readouterr().out)
+    assert result["stage1_code2_db"] == pytest.approx(-120)
+    assert result["step_err_max_db"] > 100
