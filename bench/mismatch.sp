@@ -18,7 +18,9 @@ vg0 gate0 0 dc {vdd}
 .control
 op
 let cm_err_mv = ((v(outp) + v(outn)) / 2 - v(vcm)) * 1e3
+let out_offset_mv = (v(outp) - v(outn)) * 1e3
 print cm_err_mv
+print out_offset_mv
 .endc
 
 .include probes.spice

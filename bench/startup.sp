@@ -18,7 +18,7 @@ vg1 gate1 0 dc 0
 vg0 gate0 0 pwl(0 0 1u {vdd})
 
 * stage 1's tails come from the supply balance, as in probes.spice
-.save v(vdd) i(vdd) @n.xmirror_out.nsg13_lv_pmos[ids]
+.save v(vdd) i(vdd) @iref[current] @n.xmirror_out.nsg13_lv_pmos[ids]
 .save @n.xdut.xch.xbias.xmp1.nsg13_lv_pmos[ids] @n.xdut.xch.xbias.xmp2.nsg13_lv_pmos[ids]
 .save @n.xdut.xch.xbias.xmp3.nsg13_lv_pmos[ids] @n.xdut.xch.xbias.xmp4.nsg13_lv_pmos[ids]
 .save @n.xdut.xch.xcm1.xmt.nsg13_lv_nmos[ids] @n.xdut.xch.xcm2.xmt.nsg13_lv_nmos[ids]
@@ -33,6 +33,7 @@ set wr_singlescale
 set wr_vecnames
 run
 let vdd = v(vdd)
+let i_offered = @iref[current]
 let i_ibias = @n.xmirror_out.nsg13_lv_pmos[ids]
 let i_bias_cmfb = @n.xdut.xch.xbias.xmp1.nsg13_lv_pmos[ids] + @n.xdut.xch.xbias.xmp2.nsg13_lv_pmos[ids]
 let i_bias_cmfb = i_bias_cmfb + @n.xdut.xch.xbias.xmp3.nsg13_lv_pmos[ids] + @n.xdut.xch.xbias.xmp4.nsg13_lv_pmos[ids]
@@ -41,7 +42,7 @@ let i_tail2p = @n.xdut.xch.xs2.xmtp.nsg13_lv_nmos[ids]
 let i_tail2n = @n.xdut.xch.xs2.xmtn.nsg13_lv_nmos[ids]
 let i_tail1 = (-i(vdd) - i_ibias - i_bias_cmfb - i_tail2p - i_tail2n) / 2
 let i_vbn_ref = @n.xdut.xch.xbias.xmref.nsg13_lv_nmos[ids]
-wrdata startup.txt vdd i_ibias i_tail1 i_tail2p i_tail2n i_vbn_ref
+wrdata startup.txt vdd i_offered i_ibias i_tail1 i_tail2p i_tail2n i_vbn_ref
 .endc
 
 .include probes.spice
