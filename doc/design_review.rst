@@ -201,3 +201,15 @@ Plan changes
      - MP4 and MCB scaled with the rest, which brings back the cascode voltage and lets gmin
        stepping converge at ss_cold.
      - every bench at ss_cold; stage1_noise_hand at ss_cold (0.77 dB, extracted, run 1)
+   * - PC3
+     - A start-up slip that holds the core off (the start-up device's drain on core_n) also stops
+       the bias taking IBIAS, so the mirror delivered nothing, the start-up measure found no
+       start and the run was void. A void run hides which row the slip breaks.
+     - medium
+     - Start-up counts from the first 5% of the reference current offered to the IBIAS mirror,
+       and a core that never starts is given the record's length after that start (24 us or
+       more) as its start-up time, a lower bound that fails the 10 us row. A core that starts
+       and then dies still voids the run. With IBIAS offered 20 us late the time grows from
+       0.43 to 0.45 us at ss_cold (extracted, `signoff sim signoff/clugain.toml startup
+       --corner ss_cold,tt`).
+     - bias_startup; planted fault tests/faults/bias_startup_on_core_n.patch; tests/test_startup.py
