@@ -6,7 +6,7 @@ KLAYOUT_PYTHON ?= $(or $(PYTHON_EXE),python3)
 CELLS := clugain_stage1 clugain_stage2 clugain_cmfb1 clugain_cmfb2 clugain_bias
 NETLISTS := $(CELLS:%=build/xschem/%.spice)
 
-.PHONY: all setup netlists sim test rules signoff plots layout layout-png crossings clean
+.PHONY: all setup netlists sim test rules signoff plots layout layout-png crossings rtl-sim flow dec-netlist clean
 
 all: netlists
 
@@ -37,6 +37,16 @@ signoff: netlists layout
 # the crossings beyond the locked corners, run once and recorded in doc/design_notes.rst
 crossings: netlists layout
 	signoff run crossings/clugain_crossings.toml
+
+# the gain decoder: Icarus testbench, stock OpenROAD flow, routed netlist for the channel
+rtl-sim:
+	$(PYTHON) -m measure.logic --work build/logic
+
+flow:
+	flow/run.sh
+
+dec-netlist: flow
+	cp build/flow/clugain_dec.spice netlist/clugain_dec.spice
 
 layout: build/layout/clugain_stage1.gds
 

@@ -219,6 +219,69 @@ bias was scaled) to 0.40 dB (extracted, run 1), both at ff_cold_rwcs, and the st
 0.40 dB there (signoff/clugain_stage1.toml). We have not split the rise between the layout and
 the bias. The limit is 0.5 dB.
 
+Gain decoder
+------------
+
+The decoder (rtl/clugain_dec.sv) is one case statement with an arm for codes 5, 6 and 7 and a
+default. flow/run.sh takes it through the stock OpenROAD flow for ihp-sg13g2 in build/flow, with a
+100 MHz virtual clock, 2 ns input and output delays, a 5% derate, and the slow (1.08 V, 125 C) and
+fast (1.32 V, -40 C) Liberty corners. The switch lines are loaded with the gate capacitance of
+the switches they drive plus the estimated wires of clugain_dec_wires. We took the gate
+capacitance from the PSP operating point (Cgg, gate at the supply, source and drain at 0.35 V)
+at ff, -40 C and 1.32 V, the largest of the corners we read (scratch ngspice run):
+
+.. list-table::
+   :header-rows: 1
+
+   * - Line
+     - Switch
+     - Cgg
+     - Wire
+     - set_load
+   * - sw1[0]
+     - 20 um
+     - 14 fF
+     - 40 fF
+     - 55 fF
+   * - sw1[1]
+     - 80 um
+     - 58 fF
+     - 40 fF
+     - 100 fF
+   * - sw1[2]
+     - 400 um
+     - 289 fF
+     - 40 fF
+     - 330 fF
+   * - sw2[0]
+     - 160 um
+     - 116 fF
+     - 60 fF
+     - 180 fF
+   * - sw2[1]
+     - 320 um
+     - 231 fF
+     - 60 fF
+     - 295 fF
+
+The routed block has 13 cells and no violation. The flow drives sw1[2] and sw2[1] from buf_8
+and the other lines from buf_1, so sw2[0] has a 1.2 ns edge at the slow corner. The lines are
+static, and the channel's figures did not move when the routed netlist replaced the hand-written
+one (function 0.182 dB and gain steps 0.095 dB at tt, before and after). netlist/routed_to_spice.py
+types the flow's 6_final.v out as SPICE of the kit's cells, and the [[rebuilt]] entry of
+signoff/clugain.toml compares the committed file with the one that the flow bench writes.
+
+**The stock flow stops on the planted fault before it counts a latch.** Yosys's Verilog front end
+refuses a latch inferred in an always_comb block ("Latch inferred for signal"), so the RTL with
+tests/faults/decoder_no_default.patch never reaches the latch count. On a scratch copy with the
+same patch and always_comb written as always @*, the flow synthesised five sg13g2_dllrq_1
+latches, flow/registers.tcl counted them, and measure/flow.py failed on the outputs that had no
+timed path. We keep always_comb.
+
+**The slang front end turns the missing default into loops.** On the same faulty RTL, read_slang
+in Yosys gives no error and no latch but combinational loops through the switch lines, which a
+latch count does not see. The flow uses the default Verilog front end.
+
 Crossings
 ---------
 

@@ -63,9 +63,11 @@ First review
    * - DR7
      - A case statement without a default latches the decoder on codes 6 and 7.
      - medium
-     - The decoder is combinational standard cells. The function bench applies 0, 6, 1, 7, 2, 5,
-       3, 4. The logic bench, power-up test and latch count come with the RTL decoder.
-     - function rows; logic_bench and logic_reset (not yet built)
+     - The RTL decoder decodes codes 6 and 7 in their own arm and has a default. Its testbench
+       applies every ordered pair of codes and a power-up with codes 6 and 7 first, and the flow
+       counts latches and flip-flops. The function bench applies 0, 6, 1, 7, 2, 5, 3, 4.
+     - function rows; logic_bench, logic_reset, flow_sequential; planted fault
+       tests/faults/decoder_no_default.patch
    * - DR8
      - .noise counts the two 50 ohm source resistors against the amplifier.
      - low

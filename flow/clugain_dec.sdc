@@ -1,0 +1,23 @@
+# clugain_dec timing constraints
+
+current_design clugain_dec
+
+# The gain pins are static, so the 100 MHz clock is virtual and only bounds the path.
+set clk_period 10.0
+set io_delay [expr {0.2 * $clk_period}]
+create_clock -name gain_clk -period $clk_period
+
+set_input_delay  $io_delay -clock gain_clk [all_inputs]
+set_output_delay $io_delay -clock gain_clk [all_outputs]
+set_driving_cell -lib_cell sg13g2_buf_1 -pin X [all_inputs]
+
+# Switch line loads in pF: the switch gates' Cgg at ff, -40 C and 1.32 V (the largest of the
+# corners, from the PSP operating point), plus the estimated wires of clugain_dec_wires.
+set_load 0.055 [get_ports {sw1[0]}]
+set_load 0.100 [get_ports {sw1[1]}]
+set_load 0.330 [get_ports {sw1[2]}]
+set_load 0.180 [get_ports {sw2[0]}]
+set_load 0.295 [get_ports {sw2[1]}]
+
+set_timing_derate -early 0.95
+set_timing_derate -late 1.05

@@ -32,8 +32,7 @@ extracted layout (Magic, capacitance only), and the other blocks are their schem
 netlists with junction areas and estimated wire loads). signoff's table marks every row "on the
 schematic" because not every block is extracted; its notes list the blocks simulated from their
 schematics, and clugain_stage1 is not among them. The worst value over the five locked corners is
-given, with the corner where it occurs. The model and the logic are not built yet (see
-signoff/pending).
+given, with the corner where it occurs. The model is not built yet (see signoff/pending).
 
 | Row | Limit | Worst | Corner | Source |
 |---|---|---|---|---|
@@ -53,7 +52,11 @@ signoff/pending).
 | stage1_steps, the input stage alone, codes 0 to 3 (signoff/clugain_stage1.toml) | 0.5 dB | 0.40 dB | ff_cold_rwcs | extracted |
 | DRC and LVS of the drawn input stage (signoff/clugain_stage1.toml) | clean, match | clean, match | | layout |
 | model_gain | 0.3 dB | not built | | |
-| logic_bench, logic_reset, flow_* | 0 | not built | | |
+| logic_bench, failures of the decoder's testbench | 0 | 0 | one run | RTL |
+| logic_reset, unknown outputs after power-up with codes 6 and 7 | 0 | 0 | one run | RTL |
+| flow_violations, detailed-route violations | 0 | 0 | one run | routed block |
+| flow_setup_slack, slow corner, 5% derate | 0 ns min | 4.79 ns | slow Liberty | routed block |
+| flow_hold_slack, fast corner, 5% derate | 0 ns min | 4.25 ns | fast Liberty | routed block |
 
 Rows of our own in the same run: mismatch_yield_rbcs (1.0 of 40 samples at ss_hot_rbcs),
 cmfb1_margin_mismatch and cmfb2_margin_mismatch (lowest 76.0 and 82.8 deg over 40 samples at
@@ -61,6 +64,10 @@ ss_hot_rbcs), hd3_code0 (-48.3 dBc at ss_hot_rbcs, code 0), bias_off_without_ibi
 0.016% of half their design value at ss_cold with IBIAS left out) and stage1_noise_hand
 (0.95 dB worst, ss_hot). `signoff run signoff/clugain_stage1.toml` ends SIGNOFF PASS, with its
 planted layout fault caught by LVS; the drawn stage takes 8641 um^2.
+
+The decoder's five rows and our own row flow_sequential (0 latches and flip-flops in the
+synthesised decoder) come from `signoff sim signoff/clugain.toml logic flow -j 2` of this
+revision, not from the whole run above.
 
 Maximum gain is the weak point at slow and hot. In 300 fixed-seed mismatch samples with the stage
 extracted, code 5 gives a mean of 28.67 dB at ss_hot_rbcs (lowest 28.25 dB) and 29.01 dB at
@@ -87,7 +94,8 @@ degeneration and load resistors at the right. Made by `make layout-png` from `ma
 
 ## Getting started
 
-clugain needs the `signoff` sign-off tool, ngspice, xschem, Magic and the IHP SG13G2 PDK under
+clugain needs the `signoff` sign-off tool, ngspice, xschem, Magic, Icarus Verilog, Yosys,
+OpenROAD with OpenROAD-flow-scripts under `$FLOW_HOME`, and the IHP SG13G2 PDK under
 `$PDK_ROOT`, and Python with the klayout module for the rule script. Only a run of `signoff` whose last line is `SIGNOFF PASS` is signed off. Today the
 run ends `SIGNOFF OPEN`, because the parts on signoff/pending are not built yet.
 
@@ -103,7 +111,10 @@ Run the tests:
 make test
 ```
 
-`make layout` draws the input stage (build/layout/clugain_stage1.gds), `make rules` measures
+`make rtl-sim` runs the decoder's testbench in Icarus, `make flow` takes the decoder through the
+stock OpenROAD flow in build/flow (about 35 s), and `make dec-netlist` runs the flow and copies
+its routed netlist, typed out as SPICE, to netlist/clugain_dec.spice. `make layout` draws the
+input stage (build/layout/clugain_stage1.gds), `make rules` measures
 LU.b and the wide-metal spacing rules on it, `make signoff` runs every row at every corner of both
 configurations, `make crossings` runs the crossings beyond the locked corners (not in CI), and
 `bash .ci/run` is what CI runs.
@@ -155,10 +166,12 @@ DC current flows in the degeneration.
 | Folder | Holds |
 |---|---|
 | xschem/ | leaf schematics, drawn by hand with wires; each .sch is the source of its netlist |
-| netlist/ | top level, estimated wire loads and the hand-written decoder from standard cells |
+| rtl/ | the gain decoder in SystemVerilog and its testbench (rtl/tb/) |
+| flow/ | the decoder's ORFS configuration, constraints and run script, and our timing and register reports |
+| netlist/ | top level, estimated wire loads, and the routed decoder with the script that types it out |
 | layout/ | the Magic script that draws clugain_stage1 from the kit's device generators, our rule script (LU.b and wide-metal spacing) and the PNG renderer |
 | bench/ | one ngspice deck for each bench |
-| measure/ | Python measurements (tone fit, HD3, loop gain, start-up, gain steps, noise) |
+| measure/ | Python measurements (tone fit, HD3, loop gain, start-up, gain steps, noise) and the logic and flow figures |
 | tests/ | pytest tests of the measurements and the rule script; tests/cases/ holds the small inputs we wrote, tests/faults/ the planted faults |
 | signoff/ | the sign-off configurations (the channel, and the drawn input stage of kind analog), the locked limits and the pending list |
 | crossings/ | the configuration of the crossings beyond the locked corners, run by `make crossings` and not by CI |
