@@ -6,7 +6,7 @@ KLAYOUT_PYTHON ?= $(or $(PYTHON_EXE),python3)
 CELLS := clugain_stage1 clugain_stage2 clugain_cmfb1 clugain_cmfb2 clugain_bias
 NETLISTS := $(CELLS:%=build/xschem/%.spice)
 
-.PHONY: all setup netlists sim test rules signoff plots layout layout-png crossings clean
+.PHONY: all setup netlists model sim test rules signoff plots layout layout-png crossings hd3-sweep clean
 
 all: netlists
 
@@ -21,6 +21,12 @@ build/xschem/%.spice: xschem/%.sch
 	xschem -n -s -q -x --rcfile $(XSCHEMRC) --tcl 'set top_is_subckt 1; set undo_type memory' -o $(@D) -N $(@F) $<
 	@grep -q '^\.subckt $*' $@ || { echo "$@: no .subckt $*"; rm -f $@; exit 1; }
 
+model: build/model/clugain.osdi
+
+build/model/clugain.osdi: model/clugain.va
+	@mkdir -p $(@D)
+	openvaf $< -o $@
+
 sim: netlists layout
 	signoff sim signoff/clugain.toml function --corner tt
 
@@ -30,7 +36,7 @@ test:
 rules: build/layout/clugain_stage1.gds
 	$(KLAYOUT_PYTHON) layout/rule_check.py $< --cell clugain_stage1
 
-signoff: netlists layout
+signoff: netlists layout model
 	signoff run signoff/clugain.toml
 	signoff run signoff/clugain_stage1.toml
 
@@ -54,6 +60,10 @@ layout-png: doc/clugain_stage1_layout.png
 
 doc/clugain_stage1_layout.png: build/layout/clugain_stage1.gds layout/render_png.py
 	$(KLAYOUT_PYTHON) layout/render_png.py $< $@ 1200
+
+# the model's HD3 over code and level at tt and the worst HD3 corner, checked against transistors
+hd3-sweep: netlists layout model
+	$(PYTHON) -m measure.hd3_sweep --corners tt,ss_hot_rbcs --vdd 1.08
 
 # from the last signoff run
 plots:

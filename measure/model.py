@@ -1,0 +1,366 @@
+"""Verilog-A model of clugain: fitted from stage benches at the corner, then held to the transistor channel."""
+
+import json
+import math
+import os
+import subprocess
+import sys
+from pathlib import Path
+
+import numpy as np
+from scipy.interpolate import CubicSpline
+
+if __package__ in (None, ""):
+    sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
+
+from measure import bias, stage1_points
+from measure.records import MeasureError, read_table, read_values, report
+from measure.stage1_noise import check_log
+
+FREQUENCY = 1e6
+NOISE_LOW_HZ = 1e5
+# The cubic term is matched where the HD3 row is judged: 400 mVppd at the stage's output.
+# The DC sweep runs 10% past 800 mVppd, the top of the HD3 sweep, so that the sweep can compare
+# the cubic with the transfer itself without extrapolating.
+MATCH_PEAK_V = 0.2
+SWEEP_PEAK_V = 0.44
+SWEEP_POINTS = 81
+
+STAGE1_CODES = range(4)
+# channel codes 4 and 5 hold stage 1 at its code 3 and only give its pole under stage 2's gain
+STAGE1_POLE_CODES = range(6)
+STAGE2_CODES = range(3)
+CHANNEL_CODES = range(8)
+
+PARAMETERS = (
+    [f"a1_{code}" for code in STAGE1_CODES] + [f"a2_{code}" for code in STAGE2_CODES]
+    + [f"fp1_{code}" for code in STAGE1_POLE_CODES] + [f"fp2_{code}" for code in STAGE2_CODES]
+    + [f"k1_{code}" for code in STAGE1_CODES] + [f"k2_{code}" for code in STAGE2_CODES]
+    + [f"nw1_{code}" for code in STAGE1_CODES] + [f"nf1_{code}" for code in STAGE1_CODES]
+    + [f"nw2_{code}" for code in STAGE2_CODES] + [f"nf2_{code}" for code in STAGE2_CODES]
+)
+
+PARAMETER_FILE = "model_params.spice"
+RUN_FILE = "model_run.json"
+
+
+# fits
+
+def value_at(frequency, values, at):
+    """Value at one frequency, interpolated in log frequency; the record must span it."""
+    frequency, values = np.asarray(frequency, float), np.asarray(values, float)
+    if frequency.size < 2 or np.any(np.diff(frequency) <= 0):
+        raise MeasureError("a frequency record must rise and hold at least two points")
+    if not frequency[0] * (1 - 1e-9) <= at <= frequency[-1] * (1 + 1e-9):
+        raise MeasureError(f"the record from {frequency[0]:.3g} to {frequency[-1]:.3g} Hz misses {at:.3g} Hz")
+    return float(np.interp(math.log(at), np.log(frequency), values))
+
+
+def gain_and_pole(frequency, gain):
+    """Pole where the gain has fallen 3 dB from its 1 MHz value (log interpolation), and the gain
+    that gives the 1 MHz value behind that pole."""
+    frequency, gain = np.asarray(frequency, float), np.abs(np.asarray(gain, float))
+    if np.any(gain <= 0):
+        raise MeasureError("a gain in the record is zero")
+    level = value_at(frequency, 20 * np.log10(gain), FREQUENCY)
+    above = frequency > FREQUENCY
+    decibels = 20 * np.log10(gain[above]) - level + 3.0
+    below = np.nonzero(decibels < 0)[0]
+    if not below.size or below[0] == 0:
+        raise MeasureError("the gain does not fall by 3 dB within the record above 1 MHz")
+    index = below[0]
+    span = frequency[above][index - 1:index + 1]
+    edge = decibels[index - 1:index + 1]
+    share = edge[0] / (edge[0] - edge[1])
+    pole = math.exp(math.log(span[0]) + share * math.log(span[1] / span[0]))
+    return 10 ** (level / 20) * math.hypot(1, FREQUENCY / pole), pole
+
+
+def noise_terms(frequency, density):
+    """White level (V^2/Hz) and flicker coefficient (V^2 at 1 Hz) from input noise in V/rtHz at 100 kHz and 1 MHz."""
+    low = value_at(frequency, np.log(density), NOISE_LOW_HZ)
+    high = value_at(frequency, np.log(density), FREQUENCY)
+    power_low, power_high = math.exp(2 * low), math.exp(2 * high)
+    flicker = (power_low - power_high) / (1 / NOISE_LOW_HZ - 1 / FREQUENCY)
+    if flicker < 0:
+        raise MeasureError("the input noise is lower at 100 kHz than at 1 MHz, which is no flicker shape")
+    return power_high - flicker / FREQUENCY, flicker
+
+
+def harmonic_ratio(transfer, amplitude, samples=1024):
+    """First harmonic and signed ratio of third to first harmonic of transfer(amplitude cos t)."""
+    angle = 2 * np.pi * np.arange(samples) / samples
+    output = transfer(amplitude * np.cos(angle))
+    first = 2 * np.mean(output * np.cos(angle))
+    third = 2 * np.mean(output * np.cos(3 * angle))
+    return first, third / first
+
+
+def cubic_term(vin, vout, peak=MATCH_PEAK_V):
+    """k of y = a (x + k x^3) that gives the DC transfer's own HD3 for the input tone that the
+    small-signal gain maps to peak volts, which is how the hd3 bench sets its tone.
+
+    The transfer is read through a cubic spline of the sweep. A polynomial fit of the whole sweep
+    is not used because the knee where the pairs reach triode spoils it: at degree 7 it put
+    stage 1 at -102 dBc where the transfer gives -57 dBc.
+    """
+    vin, vout = np.asarray(vin, float), np.asarray(vout, float)
+    if vin.size < 11:
+        raise MeasureError("a DC transfer needs at least 11 points")
+    if np.any(np.diff(vin) <= 0):
+        raise MeasureError("the DC transfer's input must rise")
+    transfer = CubicSpline(vin, vout)
+    slope = float(transfer(0.0, 1))
+    if slope <= 0:
+        raise MeasureError("the DC transfer is inverted or dead")
+    amplitude = peak / slope
+    if amplitude > min(-vin[0], vin[-1]):
+        raise MeasureError(f"the DC transfer does not reach {2e3 * peak:.0f} mVppd at the output")
+    _, ratio = harmonic_ratio(transfer, amplitude)
+    return 4 * ratio / (amplitude**2 * (1 - 3 * ratio))
+
+
+def gain_error(model_db, channel_db):
+    """Worst |model - channel| over the codes, in dB."""
+    if len(model_db) != len(channel_db) or not model_db:
+        raise MeasureError("the model and the channel give different numbers of codes")
+    return max(abs(model - channel) for model, channel in zip(model_db, channel_db))
+
+
+# decks
+
+def stage1_tail_probe(groups, instance):
+    """ngspice expression for one stage-1 tail current, from the devices found by their nets."""
+    return " + ".join(f"abs(@n.{instance}.{name}.nsg13_lv_nmos[ids])" for name in groups["tail"])
+
+
+def levels(code, lines):
+    """High or low for each switch line of a thermometer code, lowest line first."""
+    return [code > line for line in range(lines)]
+
+
+def analyses(prefix, output, code, reach_code):
+    """Noise sweep (gain, pole and input noise) and, for a stage's own codes, the DC transfer."""
+    lines = [
+        f"noise v({output}p, {output}n) vdiff dec 10 100k 1g",
+        "setplot previous",
+        "let gain = onoise_spectrum / inoise_spectrum",
+        f"wrdata {prefix}_noise_{code}.txt inoise_spectrum gain",
+    ]
+    if reach_code:
+        # point 10 of the noise sweep is 1 MHz
+        lines += [
+            f"let reach = {SWEEP_PEAK_V} / gain[10]",
+            "set reach = $&reach",
+            f"let step = $reach / {(SWEEP_POINTS - 1) // 2}",
+            "set step = $&step",
+            "dc vdiff -$reach $reach $step",
+            "let vin = v(inp) - v(inn)",
+            f"let vout = v({output}p) - v({output}n)",
+            f"wrdata {prefix}_dc_{code}.txt vin vout",
+        ]
+    return lines
+
+
+def stage1_control(groups):
+    lines = [".control", "set wr_singlescale", "set wr_vecnames", "let high = @vdd[dc]", "set high = $&high"]
+    tail = stage1_tail_probe(groups, "xs1")
+    for code in STAGE1_POLE_CODES:
+        stage1_lines = levels(min(code, 3), 3)
+        stage2_lines = levels(max(code - 3, 0), 2)
+        lines.append(f"* code {code}")
+        for line, high in enumerate(stage1_lines):
+            lines.append(f"alter vsw{line} dc = {'$high' if high else 0}")
+        for line, high in enumerate(stage2_lines):
+            lines.append(f"alter vs2w{line} dc = {'$high' if high else 0}")
+        lines += analyses("s1", "o1", code, code in STAGE1_CODES)
+        lines += [
+            f"let i_tail1_c{code} = {tail}",
+            f"let i_tail2p_c{code} = @n.xs2.xmtp.nsg13_lv_nmos[ids]",
+            f"let i_tail2n_c{code} = @n.xs2.xmtn.nsg13_lv_nmos[ids]",
+            f"print i_tail1_c{code} i_tail2p_c{code} i_tail2n_c{code}",
+            "destroy all",
+        ]
+    return lines + [".endc"]
+
+
+def stage2_control():
+    lines = [".control", "set wr_singlescale", "set wr_vecnames", "let high = @vdd[dc]", "set high = $&high"]
+    for code in STAGE2_CODES:
+        lines.append(f"* code {code}")
+        for line, high in enumerate(levels(code, 2)):
+            lines.append(f"alter vsw{line} dc = {'$high' if high else 0}")
+        lines += analyses("s2", "out", code, True)
+        lines += [
+            f"let i_tail2p_c{code} = @n.xs2.xmtp.nsg13_lv_nmos[ids]",
+            f"let i_tail2n_c{code} = @n.xs2.xmtn.nsg13_lv_nmos[ids]",
+            f"print i_tail2p_c{code} i_tail2n_c{code}",
+            "destroy all",
+        ]
+    return lines + [".endc"]
+
+
+def gate_lines(code):
+    """alter lines that put a code on the gain pins, G2 first."""
+    return [f"alter vg{pin} dc = {'$high' if code >> pin & 1 else 0}" for pin in (2, 1, 0)]
+
+
+def model_control():
+    lines = [".control", "let high = @vdd[dc]", "set high = $&high"]
+    for code in CHANNEL_CODES:
+        lines += gate_lines(code)
+        lines += ["ac lin 1 1meg 1meg",
+                  f"let model_code{code}_db = db((v(outp) - v(outn)) / (v(inp) - v(inn)))",
+                  f"print model_code{code}_db"]
+    lines += gate_lines(5)
+    lines += ["noise v(outp, outn) vdiff lin 1 1meg 1meg",
+              "let model_vn_1mhz_nv = inoise_spectrum * 1e9", "print model_vn_1mhz_nv", ".endc"]
+    return lines
+
+
+def model_deck(title, header, parameters, osdi, control, root):
+    """A deck of the Verilog-A channel in the fixture, with the fitted parameter file."""
+    return "\n".join([
+        f"* {title}",
+        ".control",
+        f"pre_osdi {osdi}",
+        ".endc",
+        f".include {header}",
+        f".include {parameters}",
+        f".include {(root / 'bench/model_va.sp').resolve()}",
+        *control,
+        ".end",
+        "",
+    ])
+
+
+def write_parameters(path, values, corner):
+    missing = [name for name in PARAMETERS if name not in values or not math.isfinite(values[name])]
+    if missing:
+        raise MeasureError(f"no fitted value for {', '.join(missing)}")
+    lines = [f"* clugain model parameters fitted at {corner} by measure/model.py"]
+    lines += [f".param {name} = {values[name]:.9e}" for name in PARAMETERS]
+    Path(path).write_text("\n".join(lines) + "\n")
+
+
+# runs
+
+def run(deck, work, text):
+    """Write and run one deck in work; any ngspice error fails the bench."""
+    path = work / deck
+    path.write_text(text)
+    log = path.with_suffix(".log")
+    result = subprocess.run(["ngspice", "-b", path.name], cwd=work, capture_output=True, text=True, timeout=900)
+    log.write_text(result.stdout + result.stderr)
+    if result.returncode != 0:
+        raise MeasureError(f"ngspice exited with {result.returncode}, see {log}")
+    check_log(log.read_text(errors="replace"))
+    return log
+
+
+def check_tails(values, names):
+    """Every tail current printed by a block bench must reach half its design value."""
+    dead = []
+    for name in names:
+        design = bias.HALF_DESIGN_A[name.rsplit("_c", 1)[0]]
+        if not values[name] >= design:
+            dead.append(f"{name} = {values[name]:.3g} A")
+    if dead:
+        raise MeasureError("bias is off: " + ", ".join(dead))
+
+
+def fit_stage(work, prefix, stage, own_codes, pole_codes):
+    """The model parameters of one stage from its bench's records."""
+    values = {}
+    for code in pole_codes:
+        record = read_table(work / f"{prefix}_noise_{code}.txt", ["frequency", "inoise_spectrum", "gain"])
+        gain, pole = gain_and_pole(record["frequency"], record["gain"])
+        values[f"fp{stage}_{code}"] = pole
+        if code in own_codes:
+            white, flicker = noise_terms(record["frequency"], record["inoise_spectrum"])
+            transfer = read_table(work / f"{prefix}_dc_{code}.txt", ["vin", "vout"])
+            values[f"a{stage}_{code}"] = gain
+            values[f"nw{stage}_{code}"] = white
+            values[f"nf{stage}_{code}"] = flicker
+            values[f"k{stage}_{code}"] = cubic_term(transfer["vin"], transfer["vout"])
+    return values
+
+
+def environment(name):
+    value = os.environ.get(name)
+    if not value:
+        raise MeasureError(f"{name} is not set")
+    return value
+
+
+def main():
+    root = Path.cwd()
+    work = Path(environment("SIGNOFF_DIR")).resolve()
+    header = Path(environment("SIGNOFF_HEADER")).resolve()
+    netlist = Path(environment("SIGNOFF_NETLIST")).resolve()
+    corner = environment("SIGNOFF_CORNER")
+    environment("SPICE_USERINIT_DIR")
+    osdi = (root / "build/model/clugain.osdi").resolve()
+    if not osdi.is_file():
+        raise MeasureError(f"{osdi} is missing; run make model")
+    work.mkdir(parents=True, exist_ok=True)
+
+    # block benches
+    groups = stage1_points.points(stage1_points.read_cell(netlist.read_text(), "clugain_stage1"))
+    for name, control in (("model_stage1", stage1_control(groups)), ("model_stage2", stage2_control())):
+        log = run(f"{name}.sp", work, "\n".join([
+            f"* clugain model, {name[6:]} block bench",
+            f".include {header}",
+            f".include {netlist}",
+            f".include {(root / 'bench' / name).with_suffix('.sp')}",
+            *control,
+            ".end",
+            "",
+        ]))
+        if name == "model_stage1":
+            tails = [f"{kind}_c{code}" for code in STAGE1_POLE_CODES for kind in ("i_tail1", "i_tail2p", "i_tail2n")]
+        else:
+            tails = [f"{kind}_c{code}" for code in STAGE2_CODES for kind in ("i_tail2p", "i_tail2n")]
+        check_tails(read_values(log, tails), tails)
+
+    # fit
+    values = fit_stage(work, "s1", 1, STAGE1_CODES, STAGE1_POLE_CODES)
+    values.update(fit_stage(work, "s2", 2, STAGE2_CODES, STAGE2_CODES))
+    parameters = work / PARAMETER_FILE
+    write_parameters(parameters, values, corner)
+    (work / RUN_FILE).write_text(json.dumps({
+        "corner": corner, "vdd": float(environment("SIGNOFF_VDD")), "temp": float(environment("SIGNOFF_TEMP")),
+        "header": str(header), "spiceinit": environment("SPICE_USERINIT_DIR"), "osdi": str(osdi),
+        "parameters": str(parameters),
+    }, indent=1) + "\n")
+
+    # model, then the transistor channel that gave none of the parameters
+    model_log = run("model_va.sp", work, model_deck("clugain model, gain and noise", header, parameters, osdi,
+                                                    model_control(), root))
+    channel_log = run("model_channel.sp", work, "\n".join([
+        "* clugain model, the transistor channel",
+        f".include {header}",
+        f".include {netlist}",
+        f".include {(root / 'bench/model_channel.sp').resolve()}",
+        ".end",
+        "",
+    ]))
+    model = read_values(model_log, [f"model_code{code}_db" for code in CHANNEL_CODES] + ["model_vn_1mhz_nv"])
+    channel = read_values(channel_log, [f"channel_code{code}_db" for code in CHANNEL_CODES]
+                          + ["channel_vn_1mhz_nv"] + list(bias.HALF_DESIGN_A))
+    bias.check(channel)
+
+    model_db = [model[f"model_code{code}_db"] for code in CHANNEL_CODES]
+    channel_db = [channel[f"channel_code{code}_db"] for code in CHANNEL_CODES]
+    report(gain_err_max_db=gain_error(model_db, channel_db))
+    for code in CHANNEL_CODES:
+        report(**{f"model_code{code}_db": model_db[code], f"channel_code{code}_db": channel_db[code]})
+    report(model_vn_1mhz_nv=model["model_vn_1mhz_nv"], channel_vn_1mhz_nv=channel["channel_vn_1mhz_nv"],
+           model_fp1_5_mhz=values["fp1_5"] / 1e6, model_fp2_2_mhz=values["fp2_2"] / 1e6)
+
+
+if __name__ == "__main__":
+    try:
+        main()
+    except (MeasureError, OSError, subprocess.SubprocessError, ValueError) as error:
+        sys.exit(f"model: {error}")
