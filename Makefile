@@ -6,7 +6,7 @@ KLAYOUT_PYTHON ?= $(or $(PYTHON_EXE),python3)
 CELLS := clugain_stage1 clugain_stage2 clugain_cmfb1 clugain_cmfb2 clugain_bias
 NETLISTS := $(CELLS:%=build/xschem/%.spice)
 
-.PHONY: all setup netlists sim test rules signoff plots layout layout-png crossings clean
+.PHONY: all setup netlists sim test rules signoff plots curves curves-runs curves-plots datasheet-table layout layout-png crossings clean
 
 all: netlists
 
@@ -59,6 +59,37 @@ doc/clugain_stage1_layout.png: build/layout/clugain_stage1.gds layout/render_png
 plots:
 	$(PYTHON) -m measure.plot_response build/signoff/clugain/spec/bandwidth doc/response.png \
 		--source "stage 1 extracted, other blocks schematic"
+
+# the datasheet's curves, from runs of their own; the mismatch runs take the longest
+CURVES_RUN := signoff run curves/clugain_curves.toml -j 2
+CMFB_RUN := signoff sim signoff/clugain.toml cmfb --samples 0 -j 2
+STARTUP_RUN := signoff sim signoff/clugain.toml startup --corner ss_cold -j 2
+MISMATCH_RUN := signoff sim signoff/clugain.toml mismatch --corner ss_hot,ss_hot_rbcs --samples 300 -j 2
+PLOT := $(PYTHON) -m measure.plot_curves
+
+curves: curves-runs
+	$(MAKE) curves-plots
+
+curves-runs: netlists layout
+	$(CURVES_RUN)
+	$(CMFB_RUN)
+	$(STARTUP_RUN)
+	$(MISMATCH_RUN)
+
+curves-plots:
+	$(PLOT) response build/signoff/clugain_curves/spec/response doc/curves_gain.png \
+		--corners tt,ss_hot --command "$(CURVES_RUN)"
+	$(PLOT) noise build/signoff/clugain_curves/spec/noise doc/curves_noise.png \
+		--corners tt,ss_hot --command "$(CURVES_RUN)"
+	$(PLOT) loops build/signoff/clugain.sim.cmfb/spec/cmfb doc/curves_cmfb.png --command "$(CMFB_RUN)"
+	$(PLOT) startup build/signoff/clugain.sim.startup/spec/startup doc/curves_startup.png \
+		--corner ss_cold --command "$(STARTUP_RUN)"
+	$(PLOT) mismatch build/signoff/clugain.sim.mismatch/spec/mismatch doc/curves_mismatch.png \
+		--corners ss_hot,ss_hot_rbcs --samples 300 --command "$(MISMATCH_RUN)"
+
+# from the last whole runs of both configurations in signoff/
+datasheet-table:
+	$(PYTHON) -m measure.datasheet_table -o doc/datasheet_table.md
 
 clean:
 	rm -rf build spec

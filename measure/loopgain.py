@@ -44,15 +44,20 @@ def phase_margin(frequency, gain):
     return 180 + np.degrees(phase_at), crossover, 20 * np.log10(magnitude[0])
 
 
-def margin_of(folder, loop):
-    """Phase margin, crossover and DC gain of one loop from its voltage and current runs."""
+def read_loop(folder, loop):
+    """Frequency and return ratio of one loop from its voltage and current runs."""
     voltage = read_table(f"{folder}/{loop}_voltage.txt", ["frequency", "va_re", "va_im", "vb_re", "vb_im"])
     current = read_table(f"{folder}/{loop}_current.txt", ["frequency", "ia_re", "ia_im", "ib_re", "ib_im"])
     if voltage["frequency"].shape != current["frequency"].shape or not np.allclose(voltage["frequency"], current["frequency"]):
         raise MeasureError(f"{loop}: the voltage and current runs have different frequencies")
     parts = [voltage["va_re"] + 1j * voltage["va_im"], voltage["vb_re"] + 1j * voltage["vb_im"],
              current["ia_re"] + 1j * current["ia_im"], current["ib_re"] + 1j * current["ib_im"]]
-    return phase_margin(voltage["frequency"], loop_gain(*parts))
+    return voltage["frequency"], loop_gain(*parts)
+
+
+def margin_of(folder, loop):
+    """Phase margin, crossover and DC gain of one loop from its voltage and current runs."""
+    return phase_margin(*read_loop(folder, loop))
 
 
 def main(argv=None):

@@ -1,0 +1,35 @@
+* clugain noise spectrum: input-referred noise at code 5 from 1 kHz to 100 MHz
+
+.include ../bench/fixture.spice
+
+xdut inp inn outp outn g2 g1 g0 vcm ibias vdd 0 clugain
+
+vdd vdd 0 {vdd}
+vdd_ref vdd_ref 0 {vdd}
+iref mirror 0 dc 10u
+
+* one differential source for .noise, split around VCM
+vdiff diff 0 dc 0 ac 1
+vcm_in cm_in 0 dc 0.7
+esp src_p cm_in diff 0 0.5
+esn src_n cm_in diff 0 -0.5
+
+vg2 gate2 0 dc {vdd}
+vg1 gate1 0 dc 0
+vg0 gate0 0 dc {vdd}
+
+.control
+op
+.endc
+
+.include ../bench/probes.spice
+
+.control
+set wr_singlescale
+set wr_vecnames
+noise v(outp, outn) vdiff dec 20 1k 100meg
+setplot noise1
+let vn = inoise_spectrum
+wrdata noise.txt vn
+.endc
+.end
