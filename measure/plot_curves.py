@@ -35,10 +35,12 @@ def cell_sources(folder):
     path = Path(folder) / "cells.spice"
     if not path.is_file():
         raise MeasureError(f"{path}: no such file, so the source of the cells is unknown")
+    lines = path.read_text(errors="replace").splitlines()
+    defined = {line.split()[1] for line in lines if line.lower().startswith(".subckt ") and len(line.split()) > 1}
     sources = {}
-    for line in path.read_text(errors="replace").splitlines():
+    for line in lines:
         match = re.fullmatch(r"\* (\w+)(, extracted by Magic)?", line.strip())
-        if match and match[1] != "The":
+        if match and match[1] in defined:
             sources[match[1]] = "extracted" if match[2] else "schematic"
     if not sources:
         raise MeasureError(f"{path}: no cell headings")

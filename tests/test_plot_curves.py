@@ -7,7 +7,8 @@ from measure.records import MeasureError
 from helpers import write_table
 
 BIAS_LOG = "i_tail1 = 5e-4\ni_tail2p = 8e-4\ni_tail2n = 8e-4\n"
-CELLS = "* The cells of bench x\n* clugain_stage1, extracted by Magic\n.subckt a\n.ends\n* clugain_bias\n* clugain_stage2\n"
+CELLS = ("* The cells of bench x\n* clugain_stage1, extracted by Magic\n.subckt clugain_stage1 a\n* mirror\n.ends\n"
+         "* clugain_bias\n.subckt clugain_bias a\n.ends\n")
 
 
 def run_folder(path, cells=CELLS):
@@ -20,6 +21,7 @@ def run_folder(path, cells=CELLS):
 
 def test_source_follows_the_cell_headings(tmp_path):
     folder = run_folder(tmp_path / "tt")
+    assert plot_curves.cell_sources(folder) == {"clugain_stage1": "extracted", "clugain_bias": "schematic"}
     assert plot_curves.source_text([folder]) == "stage 1 extracted, other blocks schematic"
 
 
