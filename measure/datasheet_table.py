@@ -142,7 +142,7 @@ def corner_cell(spec, entries):
     """The worst figure at one corner, naming the point when the corner has several."""
     chosen = worst(spec, entries)
     text = f"{chosen[3]:.4g}"
-    if len(entries) > 1 and chosen[2]:
+    if len({entry[3] for entry in entries}) > 1 and chosen[2]:
         text += f" ({chosen[2]})"
     return text, margin(spec, chosen[3]) >= 0
 

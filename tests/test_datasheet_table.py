@@ -148,6 +148,10 @@ def test_worst_of_a_window_is_the_nearest_edge_in_either_order(values):
     assert datasheet_table.worst({"name": "row", "min": -1.2, "max": 3}, entries(values))[3] == -1.0
 
 
+def test_equal_points_name_none():
+    assert datasheet_table.corner_cell({"name": "row", "max": 10}, entries([0.0, 0.0])) == ("0", True)
+
+
 def test_a_miss_by_one_point_is_no():
     text, met = datasheet_table.corner_cell({"name": "row", "max": -40}, entries([-55.0, -39.5]))
     assert (text, met) == ("-39.5 (point 1)", False)
