@@ -216,8 +216,10 @@ def plot_startup(runs, corner, delays, output, command):
     figure, panels = plt.subplots(len(folders), 2, figsize=(6, 4.6), squeeze=False,
                                   gridspec_kw={"width_ratios": [3, 2]})
     for row, (folder, delay) in enumerate(zip(folders, delays)):
-        columns = read_table(folder / "startup.txt", ["time", "vdd", "i_ibias", *TAILS])
-        settle, start = startup.t_settle(columns, columns["vdd"][-1])
+        columns = read_table(folder / "startup.txt", ["time", "vdd", "i_offered", "i_ibias", *TAILS])
+        settle, start, started = startup.t_settle(columns, columns["vdd"][-1])
+        if not started:
+            raise MeasureError(f"{folder}: the bias never starts, so there is no start-up transient to draw")
         whole, zoom = panels[row]
         startup_panel(whole, columns, (0, columns["time"][-1] * 1e6), legend=row == 0)
         reference = startup_panel(zoom, columns, (start * 1e6 - 1, start * 1e6 + 3))

@@ -165,6 +165,7 @@ def startup_record(folder, delay_us):
     time = np.arange(0, (delay_us + 25) * 1e-6, 10e-9)
     ibias_at = delay_us * 1e-6
     columns = {"time": time, "vdd": 1.08 * np.clip(time / 1e-6, 0, 1),
+               "i_offered": 10e-6 * np.clip((time - ibias_at) / 1e-6, 0, 1),
                "i_ibias": 10e-6 * np.clip((time - ibias_at) / 1e-6, 0, 1)}
     for name, design in (("i_tail1", 0.5e-3), ("i_tail2p", 0.8e-3), ("i_tail2n", 0.8e-3)):
         columns[name] = design * (1 - np.exp(-np.clip(time - ibias_at - 0.5e-6, 0, None) / 0.2e-6))
