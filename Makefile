@@ -84,7 +84,7 @@ plots:
 CURVES_RUN := signoff run curves/clugain_curves.toml -j 2
 CMFB_RUN := signoff sim signoff/clugain.toml cmfb --samples 0 -j 2
 STARTUP_RUN := signoff sim signoff/clugain.toml startup --corner ss_cold -j 2
-MISMATCH_RUN := signoff sim signoff/clugain.toml mismatch --corner ss_hot,ss_hot_rbcs --samples 300 -j 2
+MISMATCH_RUN := signoff sim signoff/clugain.toml mismatch --corner tt,ss_hot,ss_hot_rbcs --samples 300 -j 2
 PLOT := $(PYTHON) -m measure.plot_curves
 
 curves: curves-runs
@@ -105,7 +105,7 @@ curves-plots:
 	$(PLOT) startup build/signoff/clugain.sim.startup/spec/startup doc/curves_startup.png \
 		--corner ss_cold --command "$(STARTUP_RUN)"
 	$(PLOT) mismatch build/signoff/clugain.sim.mismatch/spec/mismatch doc/curves_mismatch.png \
-		--corners ss_hot,ss_hot_rbcs --samples 300 --command "$(MISMATCH_RUN)"
+		--corners tt,ss_hot,ss_hot_rbcs --samples 300 --command "$(MISMATCH_RUN)"
 
 # from the last whole runs of both configurations in signoff/
 datasheet-table:

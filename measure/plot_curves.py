@@ -239,8 +239,9 @@ def plot_startup(runs, corner, delays, output, command):
 
 # mismatch histogram
 
-def sample_gains(runs, corner, samples):
-    """Gain at code 5 of each mismatch sample at one corner; every sample must be there."""
+def sample_values(runs, corner, samples):
+    """Gain at code 5 (dB) and output offset (mV) of each mismatch sample at one corner; every
+    sample must be there."""
     pattern = re.compile(rf"{re.escape(corner)}_sample_(\d+)")
     folders = {int(match[1]): path for path in Path(runs).glob(f"{corner}_sample_*")
                if (match := pattern.fullmatch(path.name))}
@@ -249,34 +250,64 @@ def sample_gains(runs, corner, samples):
         missing = sorted(expected - set(folders))
         raise MeasureError(f"{runs}: {corner} has {len(folders)} sample folders, not {samples}"
                            + (f" (first missing: {missing[0]})" if missing else ""))
-    return np.array([read_values(folders[number] / "run.log", ["gain_db"])["gain_db"] for number in sorted(folders)])
+    records = [read_values(folders[number] / "run.log", ["gain_db", "out_offset_mv"]) for number in sorted(folders)]
+    return (np.array([record["gain_db"] for record in records]),
+            np.array([record["out_offset_mv"] for record in records]))
 
 
 def summary(gains):
     return {"mean": float(np.mean(gains)), "sigma": float(np.std(gains, ddof=1)), "lowest": float(np.min(gains))}
 
 
+def offset_summary(gains_db, offsets_mv):
+    """Sigma of the output offset, and of the offset referred to the input through each sample's own gain."""
+    inputs_mv = np.asarray(offsets_mv) / 10 ** (np.asarray(gains_db) / 20)
+    return {"output_sigma_mv": float(np.std(offsets_mv, ddof=1)),
+            "input_sigma_mv": float(np.std(inputs_mv, ddof=1)),
+            "output_largest_mv": float(np.max(np.abs(offsets_mv)))}
+
+
 def plot_mismatch(runs, corners, samples, output, command):
-    figure, axes = plt.subplots(figsize=(6, 4))
-    gains = {corner: sample_gains(runs, corner, samples) for corner in corners}
-    every = np.concatenate(list(gains.values()))
+    """Gain at code 5 on the left, output offset at code 5 on the right, one colour a corner."""
+    figure, (axes, right) = plt.subplots(1, 2, figsize=(7.5, 4), gridspec_kw={"width_ratios": [3, 2]})
+    records = {corner: sample_values(runs, corner, samples) for corner in corners}
+    every = np.concatenate([gains for gains, _ in records.values()])
     edges = np.arange(np.floor(min(every.min(), GAIN_MIN_DB) * 20) / 20 - 0.05, np.ceil(every.max() * 20) / 20 + 0.1, 0.05)
-    for corner, values, colour in zip(gains, gains.values(), ["tab:blue", "tab:orange", "tab:green"]):
-        figures = summary(values)
-        axes.hist(values, bins=edges, histtype="stepfilled", alpha=0.35, color=colour)
-        axes.hist(values, bins=edges, histtype="step", lw=1.2, color=colour,
+    offsets = np.concatenate([values for _, values in records.values()])
+    span = np.ceil(np.max(np.abs(offsets)) / 5) * 5
+    offset_edges = np.linspace(-span, span, 41)
+    for (corner, (gains, values)), colour in zip(records.items(), ["tab:blue", "tab:orange", "tab:green"]):
+        figures = summary(gains)
+        axes.hist(gains, bins=edges, histtype="stepfilled", alpha=0.35, color=colour)
+        axes.hist(gains, bins=edges, histtype="step", lw=1.2, color=colour,
                   label=f"{corner}: mean {figures['mean']:.2f}, sigma {figures['sigma']:.2f}, "
                         f"lowest {figures['lowest']:.2f} dB")
+        offset = offset_summary(gains, values)
+        right.hist(values, bins=offset_edges, histtype="step", lw=1.2, color=colour,
+                   label=f"{corner}: sigma {offset['output_sigma_mv']:.1f} mV out, "
+                         f"{offset['input_sigma_mv']:.2f} mV in")
     axes.axvline(GAIN_MIN_DB, color="tab:red", lw=1.2, label=f"{GAIN_MIN_DB:.0f} dB, the yield row's floor")
     axes.set_xlabel("gain at code 5, 1 MHz (dB)")
     axes.set_ylabel(f"samples (of {samples})")
     axes.grid(True, alpha=0.3)
-    axes.legend(fontsize=7, loc="upper left")
-    axes.set_title(f"clugain gain at code 5 over {samples} mismatch samples, mismatch bench", fontsize=9)
+    axes.legend(fontsize=6, loc="upper left")
+    right.set_xlabel("output offset at code 5, untrimmed (mV)")
+    right.grid(True, alpha=0.3)
+    right.legend(fontsize=6, loc="upper left")
+    figure.suptitle(f"clugain over {samples} mismatch samples a corner, mismatch bench", fontsize=9)
     folders = [Path(runs) / f"{corner}_sample_1" for corner in corners]
     caption(figure, command, source_text(folders))
     figure.tight_layout(rect=(0, 0.045, 1, 1))
     save(figure, output)
+
+
+def print_offsets(runs, corners, samples):
+    """The offset figures of the limits of use, one line a corner."""
+    for corner in corners:
+        gains, values = sample_values(runs, corner, samples)
+        offset = offset_summary(gains, values)
+        print(f"{corner}: {samples} samples, output offset sigma {offset['output_sigma_mv']:.2f} mV "
+              f"(largest {offset['output_largest_mv']:.1f} mV), input-referred sigma {offset['input_sigma_mv']:.3f} mV")
 
 
 def main(argv=None):
@@ -305,6 +336,7 @@ def main(argv=None):
         plot_startup(args.runs, args.corner, [int(delay) for delay in args.delays.split(",")], args.output, args.command)
     else:
         plot_mismatch(args.runs, args.corners.split(","), args.samples, args.output, args.command)
+        print_offsets(args.runs, args.corners.split(","), args.samples)
 
 
 if __name__ == "__main__":

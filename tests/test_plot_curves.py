@@ -188,19 +188,21 @@ def test_startup_plot_needs_the_late_run(tmp_path):
 
 # mismatch
 
-def mismatch_runs(tmp_path, gains):
+def mismatch_runs(tmp_path, gains, offset_mv=4.0):
     for corner, values in gains.items():
         for number, gain in enumerate(values, 1):
             folder = run_folder(tmp_path / f"{corner}_sample_{number}")
-            (folder / "run.log").write_text(f"cm_err_mv = 1.5\ngain_db = {gain}\n")
+            offset = offset_mv * (-1) ** number
+            (folder / "run.log").write_text(f"cm_err_mv = 1.5\nout_offset_mv = {offset}\ngain_db = {gain}\n")
     return tmp_path
 
 
 def test_sample_gains_keep_the_corners_apart(tmp_path):
     # ss_hot is a prefix of ss_hot_rbcs, and must not take its samples
     runs = mismatch_runs(tmp_path, {"ss_hot": [29.0, 29.2, 28.8], "ss_hot_rbcs": [28.5, 28.7, 28.6]})
-    gains = plot_curves.sample_gains(runs, "ss_hot", 3)
+    gains, offsets = plot_curves.sample_values(runs, "ss_hot", 3)
     assert sorted(gains) == [28.8, 29.0, 29.2]
+    assert list(offsets) == [-4.0, 4.0, -4.0]
     figures = plot_curves.summary(gains)
     assert figures["mean"] == pytest.approx(29.0)
     assert figures["sigma"] == pytest.approx(0.2)
@@ -210,14 +212,28 @@ def test_sample_gains_keep_the_corners_apart(tmp_path):
 def test_a_missing_sample_is_refused(tmp_path):
     runs = mismatch_runs(tmp_path, {"ss_hot": [29.0, 29.2, 28.8]})
     with pytest.raises(MeasureError, match="3 sample folders, not 4"):
-        plot_curves.sample_gains(runs, "ss_hot", 4)
+        plot_curves.sample_values(runs, "ss_hot", 4)
 
 
 def test_a_garbled_sample_is_refused(tmp_path):
     runs = mismatch_runs(tmp_path, {"ss_hot": [29.0, 29.2, 28.8]})
     (runs / "ss_hot_sample_2" / "run.log").write_text("gain_db = failed\n")
     with pytest.raises(MeasureError, match="not a number"):
-        plot_curves.sample_gains(runs, "ss_hot", 3)
+        plot_curves.sample_values(runs, "ss_hot", 3)
+
+
+def test_offset_is_referred_to_the_input_through_each_gain():
+    figures = plot_curves.offset_summary([20.0, 20.0, 40.0], [10.0, -10.0, 100.0])
+    assert figures["output_sigma_mv"] == pytest.approx(np.std([10, -10, 100], ddof=1))
+    assert figures["input_sigma_mv"] == pytest.approx(np.std([1.0, -1.0, 1.0], ddof=1))
+    assert figures["output_largest_mv"] == 100.0
+
+
+def test_a_sample_without_its_offset_is_refused(tmp_path):
+    runs = mismatch_runs(tmp_path, {"tt": [29.0, 29.2]})
+    (runs / "tt_sample_1" / "run.log").write_text("cm_err_mv = 1.5\ngain_db = 29.0\n")
+    with pytest.raises(MeasureError, match="out_offset_mv"):
+        plot_curves.sample_values(runs, "tt", 2)
 
 
 def test_mismatch_plot_is_small(tmp_path):
