@@ -36,7 +36,7 @@ test:
 rules: build/layout/clugain_stage1.gds
 	$(KLAYOUT_PYTHON) layout/rule_check.py $< --cell clugain_stage1
 
-signoff: netlists layout model
+signoff: netlists layout model flow
 	signoff run signoff/clugain.toml
 	signoff run signoff/clugain_stage1.toml
 
@@ -107,9 +107,9 @@ curves-plots:
 	$(PLOT) mismatch build/signoff/clugain.sim.mismatch/spec/mismatch doc/curves_mismatch.png \
 		--corners tt,ss_hot,ss_hot_rbcs --samples 300 --command "$(MISMATCH_RUN)"
 
-# from the last whole runs of both configurations in signoff/
+# typed into doc/datasheet.md from the last whole runs of both configurations in signoff/
 datasheet-table:
-	$(PYTHON) -m measure.datasheet_table -o doc/datasheet_table.md
+	$(PYTHON) -m measure.datasheet_table --splice doc/datasheet.md
 
 clean:
 	rm -rf build spec

@@ -145,13 +145,19 @@ extracted, 300 fixed-seed samples give (`signoff sim signoff/clugain.toml mismat
      - 0 of 300
      - 10.3 mV
 
+The extracted rows of the table are from the channel with the hand-written decoder netlist. With
+the routed decoder in its place, the 300-sample run of `make curves` (`signoff sim
+signoff/clugain.toml mismatch --corner tt,ss_hot,ss_hot_rbcs --samples 300 -j 2`) gives at
+ss_hot a mean of 29.00 dB, sigma 0.15 dB, lowest 28.51 dB, and at ss_hot_rbcs 28.66 dB, 0.14 dB
+and 28.21 dB, none below 28 dB, with the output common mode within 10.6 mV of VCM.
+
 The corner loss itself is not mended: the mean at ss_hot_rbcs is still 1.3 dB below 30 dB.
 
 **The CMFB amplifier's tail has 45 mV of margin at ss_hot_rbcs.** The tail and the input devices
 share the headroom below the bleed gate. Widening the input devices to 4 um gave the tail 117 mV
 but left the input devices 12 mV (schematic, scratch operating points), so the sizes stay.
-Mismatch does not move the loops: over 40 samples at ss_hot_rbcs, pm1 stays within 76.0 to
-77.2 deg against 76.7 nominal and pm2 within 82.8 to 83.8 deg against 83.3 (extracted, run 1,
+Mismatch does not move the loops: over 40 samples at ss_hot_rbcs, pm1 stays within 76.1 to
+77.0 deg against 76.7 nominal and pm2 within 82.9 to 83.6 deg against 83.3 (extracted, run 1,
 rows cmfb1_margin_mismatch and cmfb2_margin_mismatch); an earlier 300-sample run on the
 schematic, before the cascode bias branch was scaled, gave 76.7 to 78.1 and 82.9 to 84.0 deg.
 
@@ -281,6 +287,34 @@ timed path. We keep always_comb.
 **The slang front end turns the missing default into loops.** On the same faulty RTL, read_slang
 in Yosys gives no error and no latch but combinational loops through the switch lines, which a
 latch count does not see. The flow uses the default Verilog front end.
+
+Model
+-----
+
+The model (model/clugain.va) is fitted at each corner by the model bench (measure/model.py) from
+block benches of stage 1 and stage 2, each loaded by what follows it, and held to a
+whole-channel .ac run that supplied none of its parameters.
+
+**A polynomial fit of the DC transfer misplaces the cubic term.** The sweep runs to 880 mVppd at
+the stage's output, past the knee where the pairs reach triode, and a polynomial of the whole
+sweep bends to that knee. On the stage-1 DC records of the model bench at tt (the run of the
+datasheet's table), a degree-7 fit gives HD3 at 400 mVppd of -55.2 dBc at code 0 where the
+spline of the same record gives -64.9 dBc (within 1.5 dB at codes 1 to 3; a scratch script over
+the run's files). The cubic term is the one that gives the spline's own HD3 for the tone that maps
+to 400 mVppd at the stage's output (measure/model.py, cubic_term). Against the hd3 bench at
+codes 0 and 5 and 400 mVppd the whole model is within 0.3 dB at tt and ss_hot_rbcs
+(`make hd3-sweep`).
+
+**One cubic term does not hold above 400 mVppd.** The model's HD3 grows at 2 dB a dB of level,
+while the stage transfers in cascade rise faster above 400 mVppd: at 800 mVppd and code 0 the
+transfers give -25.9 dBc at tt and the model -40.1 dBc (doc/hd3_sweep.csv). The specification
+asks for a cubic term, so the model stays as it is, and the datasheet says it is not fit for HD3
+above 400 mVppd.
+
+**The routed netlist was checked before it was built.** The first whole run of the channel with
+the model failed its [[rebuilt]] check, because build/flow/clugain_dec.spice is written by the
+flow bench inside the run and did not exist when the check ran. CI and `make signoff` now run
+`make flow` before `signoff run`; the next whole run passed the check.
 
 Crossings
 ---------

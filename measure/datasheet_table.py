@@ -249,14 +249,37 @@ def build_table(config_paths, build, root=Path(".")):
     return "\n".join(text) + "\n"
 
 
+BEGIN_MARK = "<!-- the table below is typed out by make datasheet-table -->"
+END_MARK = "<!-- end of the typed-out table -->"
+
+
+def splice(document, table):
+    """The document with the text between its two table marks replaced by the table."""
+    if document.count(BEGIN_MARK) != 1 or document.count(END_MARK) != 1:
+        raise MeasureError("the document must hold each table mark exactly once")
+    head, rest = document.split(BEGIN_MARK)
+    _, tail = rest.split(END_MARK)
+    if END_MARK in head:
+        raise MeasureError("the end mark stands before the begin mark")
+    return f"{head}{BEGIN_MARK}\n{table}{END_MARK}{tail}"
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("--config", action="append", help="configuration, once each (default: both of signoff/)")
     parser.add_argument("--build", default="build", help="the build folder that holds signoff/NAME/spec/values.csv")
     parser.add_argument("-o", "--output", help="file to write; standard output without it")
+    parser.add_argument("--splice", help="a document whose table marks the table goes between")
     args = parser.parse_args(argv)
     table = build_table(args.config or CONFIGS, args.build)
-    if args.output:
+    if args.splice:
+        path = Path(args.splice)
+        try:
+            document = path.read_text()
+        except OSError as error:
+            raise MeasureError(f"{path}: {error}") from error
+        path.write_text(splice(document, table))
+    elif args.output:
         Path(args.output).write_text(table)
     else:
         sys.stdout.write(table)

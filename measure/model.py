@@ -101,8 +101,8 @@ def cubic_term(vin, vout, peak=MATCH_PEAK_V):
     small-signal gain maps to peak volts, which is how the hd3 bench sets its tone.
 
     The transfer is read through a cubic spline of the sweep. A polynomial fit of the whole sweep
-    is not used because the knee where the pairs reach triode spoils it: at degree 7 it put
-    stage 1 at -102 dBc where the transfer gives -57 dBc.
+    is not used because the knee where the pairs reach triode spoils it (doc/design_notes.rst,
+    Model).
     """
     vin, vout = np.asarray(vin, float), np.asarray(vout, float)
     if vin.size < 11:

@@ -132,6 +132,28 @@ def plot_noise(runs, corners, output, command):
     save(figure, output)
 
 
+def crossing_frequency(frequency, density, level):
+    """The highest frequency at which the density falls through the level, on log scales."""
+    frequency, density = np.asarray(frequency, float), np.asarray(density, float)
+    above = density >= level
+    falls = np.flatnonzero(above[:-1] & ~above[1:])
+    if not falls.size:
+        raise MeasureError(f"the density never falls through {level * 1e9:.3g} nV/rtHz")
+    index = falls[-1]
+    share = np.log(density[index] / level) / np.log(density[index] / density[index + 1])
+    return float(np.exp(np.log(frequency[index]) + share * np.log(frequency[index + 1] / frequency[index])))
+
+
+def print_noise(runs, corners):
+    """Where flicker noise meets the limit, and the white floor, one line a corner."""
+    for corner in corners:
+        frequency, density = read_spectrum(run_folder(runs, corner))
+        crossing = crossing_frequency(frequency, density, NOISE_LIMIT_NV * 1e-9)
+        print(f"{corner}: {NOISE_LIMIT_NV} nV/rtHz at {crossing / 1e3:.0f} kHz, "
+              f"{density_at(frequency, density, 1e6) * 1e9:.2f} nV/rtHz at 1 MHz, "
+              f"{density_at(frequency, density, 1e7) * 1e9:.2f} nV/rtHz at 10 MHz")
+
+
 # common-mode loop gains
 
 def worst_corner(margins):
@@ -330,6 +352,7 @@ def main(argv=None):
         plot_response(args.runs, args.corners.split(","), args.output, args.command)
     elif args.kind == "noise":
         plot_noise(args.runs, args.corners.split(","), args.output, args.command)
+        print_noise(args.runs, args.corners.split(","))
     elif args.kind == "loops":
         plot_loops(args.runs, args.output, args.command)
     elif args.kind == "startup":

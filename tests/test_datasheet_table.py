@@ -225,3 +225,15 @@ def test_the_project_configurations_list_every_row():
     assert datasheet_table.netlist_source(config) == "stage 1 extracted, other blocks schematic"
     stage1 = datasheet_table.load_config(ROOT / "signoff/clugain_stage1.toml", ROOT)
     assert datasheet_table.netlist_source(stage1) == "extracted"
+
+
+def test_the_table_goes_between_its_marks():
+    document = f"intro\n{datasheet_table.BEGIN_MARK}\nold\n{datasheet_table.END_MARK}\nafter\n"
+    spliced = datasheet_table.splice(document, "| new |\n")
+    assert spliced == f"intro\n{datasheet_table.BEGIN_MARK}\n| new |\n{datasheet_table.END_MARK}\nafter\n"
+    assert datasheet_table.splice(spliced, "| new |\n") == spliced
+
+
+def test_a_document_without_both_marks_is_refused():
+    with pytest.raises(MeasureError, match="exactly once"):
+        datasheet_table.splice(f"{datasheet_table.BEGIN_MARK}\nno end\n", "| t |\n")

@@ -243,3 +243,12 @@ def test_mismatch_plot_is_small(tmp_path):
     output = tmp_path / "mismatch.png"
     plot_curves.plot_mismatch(runs, ["ss_hot", "ss_hot_rbcs"], 30, output, "x")
     assert 10_000 < output.stat().st_size < 150_000
+
+
+def test_the_limit_is_crossed_where_flicker_falls_through_it():
+    frequency = np.logspace(3, 8, 51)
+    density = 2.5e-9 * np.sqrt(1 + 1e6 / frequency)
+    level = 2.5e-9 * np.sqrt(1 + 1e6 / 1e5)
+    assert plot_curves.crossing_frequency(frequency, density, level) == pytest.approx(1e5, rel=1e-3)
+    with pytest.raises(MeasureError, match="never falls"):
+        plot_curves.crossing_frequency(frequency, density, 1e-12)

@@ -32,7 +32,8 @@ extracted layout (Magic, capacitance only), and the other blocks are their schem
 netlists with junction areas and estimated wire loads). signoff's table marks every row "on the
 schematic" because not every block is extracted; its notes list the blocks simulated from their
 schematics, and clugain_stage1 is not among them. The worst value over the five locked corners is
-given, with the corner where it occurs. The model is not built yet (see signoff/pending).
+given, with the corner where it occurs. The datasheet, [doc/datasheet.md](doc/datasheet.md),
+gives every row at every corner, the main curves, the model and the limits of use.
 
 | Row | Limit | Worst | Corner | Source |
 |---|---|---|---|---|
@@ -51,7 +52,7 @@ given, with the corner where it occurs. The model is not built yet (see signoff/
 | bias_startup, IBIAS with VDD or 20 us late, from IBIAS's first 5% | 10 us | 0.43 us | ss_cold, 20 us late | stage 1 extracted |
 | stage1_steps, the input stage alone, codes 0 to 3 (signoff/clugain_stage1.toml) | 0.5 dB | 0.40 dB | ff_cold_rwcs | extracted |
 | DRC and LVS of the drawn input stage (signoff/clugain_stage1.toml) | clean, match | clean, match | | layout |
-| model_gain | 0.3 dB | not built | | |
+| model_gain, the Verilog-A model's gain at 1 MHz against the transistor channel, every code | 0.3 dB | 0.009 dB | ss_hot_rbcs | model against stage 1 extracted |
 | logic_bench, failures of the decoder's testbench | 0 | 0 | one run | RTL |
 | logic_reset, unknown outputs after power-up with codes 6 and 7 | 0 | 0 | one run | RTL |
 | flow_violations, detailed-route violations | 0 | 0 | one run | routed block |
@@ -59,20 +60,25 @@ given, with the corner where it occurs. The model is not built yet (see signoff/
 | flow_hold_slack, fast corner, 5% derate | 0 ns min | 4.25 ns | fast Liberty | routed block |
 
 Rows of our own in the same run: mismatch_yield_rbcs (1.0 of 40 samples at ss_hot_rbcs),
-cmfb1_margin_mismatch and cmfb2_margin_mismatch (lowest 76.0 and 82.8 deg over 40 samples at
+cmfb1_margin_mismatch and cmfb2_margin_mismatch (lowest 76.1 and 82.9 deg over 40 samples at
 ss_hot_rbcs), hd3_code0 (-48.3 dBc at ss_hot_rbcs, code 0), bias_off_without_ibias (tails at
 0.016% of half their design value at ss_cold with IBIAS left out) and stage1_noise_hand
 (0.95 dB worst, ss_hot). `signoff run signoff/clugain_stage1.toml` ends SIGNOFF PASS, with its
 planted layout fault caught by LVS; the drawn stage takes 8641 um^2.
 
 The decoder's five rows and our own row flow_sequential (0 latches and flip-flops in the
-synthesised decoder) come from `signoff sim signoff/clugain.toml logic flow -j 2` of this
-revision, not from the whole run above.
+synthesised decoder) are judged once in the same run, on the RTL in Icarus and on the routed
+block at the flow's slow and fast Liberty corners. The run's four planted faults are caught: the
+swapped stage-2 switch lines by function_typ (5.46 dB at tt) and by model_gain (5.55 dB at
+ff_cold_rwcs), the start-up slip by bias_startup (24.9 us at ss_cold with IBIAS 20 us late), and
+the decoder's missing default by logic_bench (22 failures).
 
 Maximum gain is the weak point at slow and hot. In 300 fixed-seed mismatch samples with the stage
-extracted, code 5 gives a mean of 28.67 dB at ss_hot_rbcs (lowest 28.25 dB) and 29.01 dB at
-ss_hot (lowest 28.55 dB), none below the 28 dB of the yield row; the output common mode stays
-within 10.3 mV of VCM (`signoff sim signoff/clugain.toml mismatch --corner C --samples 300`).
+extracted, code 5 gives a mean of 28.66 dB at ss_hot_rbcs (lowest 28.21 dB) and 29.00 dB at
+ss_hot (lowest 28.51 dB), none below the 28 dB of the yield row; the output common mode stays
+within 10.6 mV of VCM, and the untrimmed output offset has a sigma of 16.6 mV at tt (0.51 mV
+referred to the input) (`signoff sim signoff/clugain.toml mismatch --corner tt,ss_hot,ss_hot_rbcs
+--samples 300 -j 2`, from `make curves`).
 
 HD3 at code 0 and 400 mVppd misses -40 dBc at one crossing beyond the locked corners (-37.8 dBc at
 ff, 1.08 V, 85 C, low rsil; `make crossings`, stage 1 extracted); the cause is in
@@ -96,8 +102,8 @@ degeneration and load resistors at the right. Made by `make layout-png` from `ma
 
 clugain needs the `signoff` sign-off tool, ngspice, xschem, Magic, Icarus Verilog, Yosys,
 OpenROAD with OpenROAD-flow-scripts under `$FLOW_HOME`, and the IHP SG13G2 PDK under
-`$PDK_ROOT`, and Python with the klayout module for the rule script. Only a run of `signoff` whose last line is `SIGNOFF PASS` is signed off. Today the
-run ends `SIGNOFF OPEN`, because the parts on signoff/pending are not built yet.
+`$PDK_ROOT`, OpenVAF for the Verilog-A model, and Python with the klayout module for the rule
+script. Only a run of `signoff` whose last line is `SIGNOFF PASS` is signed off.
 
 On a fresh clone, set up and run the whole channel at typical (the function bench):
 
@@ -117,7 +123,12 @@ its routed netlist, typed out as SPICE, to netlist/clugain_dec.spice. `make layo
 input stage (build/layout/clugain_stage1.gds), `make rules` measures
 LU.b and the wide-metal spacing rules on it, `make signoff` runs every row at every corner of both
 configurations, `make crossings` runs the crossings beyond the locked corners (not in CI), and
-`bash .ci/run` is what CI runs.
+`bash .ci/run` is what CI runs. `make model` compiles model/clugain.va with OpenVAF,
+`make hd3-sweep` fits the model at tt and ss_hot_rbcs and writes its HD3 over code and level to
+doc/hd3_sweep.csv and doc/hd3_sweep.png with the transistor checks, `make curves` makes the
+datasheet's curves from runs of their own (about an hour at -j 2, most of it the 900 mismatch
+samples), and `make datasheet-table` types the datasheet's table out of the last whole runs of
+both configurations.
 
 ## Ports
 
@@ -173,6 +184,8 @@ DC current flows in the degeneration.
 | bench/ | one ngspice deck for each bench |
 | measure/ | Python measurements (tone fit, HD3, loop gain, start-up, gain steps, noise) and the logic and flow figures |
 | tests/ | pytest tests of the measurements and the rule script; tests/cases/ holds the small inputs we wrote, tests/faults/ the planted faults |
+| model/ | the Verilog-A model of the channel, fitted per corner by measure/model.py |
+| curves/ | the configuration and decks of the datasheet's gain and noise curves, run by `make curves` and not by CI |
 | signoff/ | the sign-off configurations (the channel, and the drawn input stage of kind analog), the locked limits and the pending list |
 | crossings/ | the configuration of the crossings beyond the locked corners, run by `make crossings` and not by CI |
-| doc/ | design review, design notes, the plots and the layout picture (made by `make layout-png`) |
+| doc/ | the datasheet, design review, design notes, the plots, the HD3 sweep and the layout picture (made by `make layout-png`) |
