@@ -19,14 +19,15 @@ vg0 gate0 0 dc {vdd}
 xch inp inn outp outn g2 g1 g0 vcm ibias vbp1 bleed1 vbp2 bleed2 vdd vss clugain_channel
 .ends clugain_open
 
-* floating 2 pF next stage (xload in the fixture)
+* floating 2 pF next stage (xload in surround.spice)
 xdut inp inn outp outn g2 g1 g0 vcm ibias vbp1 bleed1 vbp2 bleed2 vdd 0 clugain_open
 vinj1 bleed1 vbp1 dc 0 ac 0
 iinj1 0 bleed1 dc 0 ac 0
 vinj2 bleed2 vbp2 dc 0 ac 0
 iinj2 0 bleed2 dc 0 ac 0
 
-* 4 pF from each output to ground: the same differential load, with common-mode current. Its own
+* 4 pF from each output to ground (51.6 um squares of the kit's MIM): the same differential
+* load, with common-mode current. Its own
 * supply keeps the supply balance of xdut in probes.spice.
 vdd_g vdd_g 0 {vdd}
 xgnd inp_g inn_g outp_g outn_g g2 g1 g0 vcm_g ibias_g vbp1_g bleed1_g vbp2_g bleed2_g vdd_g 0 clugain_open

@@ -5,23 +5,7 @@
 .include ../build/xschem/clugain_cmfb1.spice
 .include ../build/xschem/clugain_stage2.spice
 .include ../build/xschem/clugain_cmfb2.spice
-.include ../netlist/clugain_wires.spice
-
-* stage 1 with its bias and CM loop, loaded by stage 2 at 0 dB and the 2 pF next stage
-xbias ibias vbn vdd 0 clugain_bias
-xs1 inp inn o1p o1n sw2 sw1 sw0 vbp1 vbn vdd 0 clugain_stage1
-xcm1 o1p o1n vcm vbp1 vbn vdd 0 clugain_cmfb1
-xs2 o1p o1n outp outn lo2 lo2 vbp2 vbn vdd 0 clugain_stage2
-xcm2 outp outn vcm vbp2 vbn vdd 0 clugain_cmfb2
-xload outp outn cap_cmim w=36.5u l=36.5u
-
-* the estimated wire loads of the blocks around it, as in the channel (the gain pins are not
-* driven here, so their wire loads sit on vss)
-xdec_w 0 0 0 sw2 sw1 sw0 lo2 lo2 0 clugain_dec_wires
-xbias_w ibias vbn 0 clugain_bias_wires
-xcm1_w vcm vbp1 0 clugain_cmfb_wires
-xs2_w outp outn vbp2 0 clugain_stage2_wires
-xcm2_w vcm vbp2 0 clugain_cmfb_wires
+.include stage1_around.spice
 
 vdd vdd 0 pwl(0 0 1u {vdd})
 vdd_ref vdd_ref 0 pwl(0 0 1u {vdd})
@@ -29,19 +13,12 @@ vdd_ref vdd_ref 0 pwl(0 0 1u {vdd})
 * 10 mVppd differential tone at VCM through 50 ohm per side
 vsp src_p 0 dc 0.7 sin(0.7 2.5m 1meg)
 vsn src_n 0 dc 0.7 sin(0.7 -2.5m 1meg)
-rsp src_p inp r=50 noisy=0
-rsn src_n inn r=50 noisy=0
 
-* VCM through 1 kohm
-vvcm vcm_src 0 0.7
-rvcm vcm_src vcm 1k
-
-* IBIAS from a PMOS mirror on VDD
+* IBIAS through the surround's mirror
 iref mirror 0 dc 10u
-xmirror_ref mirror mirror vdd_ref vdd_ref sg13_lv_pmos w=4u l=2u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
-xmirror_out ibias mirror vdd vdd sg13_lv_pmos w=4u l=2u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
 
-* codes 0 1 2 3, 4 us each from 8 us, on switch lines through 1 kohm with 1 ns edges;
+* codes 0 1 2 3, 4 us each from 8 us, on switch lines through 1 kohm (a decoder cell's output
+* resistance, see the gain pins in fixture.spice) with 1 ns edges;
 * stage 2 held at 0 dB
 vsw0 line0 0 pwl(0 0 12u 0 12.001u {vdd})
 vsw1 line1 0 pwl(0 0 16u 0 16.001u {vdd})
@@ -50,7 +27,8 @@ rsw0 line0 sw0 1k
 rsw1 line1 sw1 1k
 rsw2 line2 sw2 1k
 vlo2 lo_src 0 dc 0
-rlo2 lo_src lo2 1k
+rlo2_1 lo_src s2w1 1k
+rlo2_0 lo_src s2w0 1k
 
 .control
 set wr_singlescale

@@ -277,6 +277,10 @@ one (function 0.182 dB and gain steps 0.095 dB at tt, before and after). netlist
 types the flow's 6_final.v out as SPICE of the kit's cells, and the [[rebuilt]] entry of
 signoff/clugain.toml compares the committed file with the one that the flow bench writes.
 
+**A copy of the platform's global-route script with a 0.3 layer adjustment had no reason.** With
+the platform's own script (adjustment 0.05) `make flow` gives the same routed netlist, no route
+violation, and the same slacks (4.787 ns setup at slow, 4.249 ns hold at fast), so the copy is gone.
+
 **The stock flow stops on the planted fault before it counts a latch.** Yosys's Verilog front end
 refuses a latch inferred in an always_comb block ("Latch inferred for signal"), so the RTL with
 tests/faults/decoder_no_default.patch never reaches the latch count. On a scratch copy with the

@@ -4,6 +4,8 @@ current_design clugain_dec
 
 # The gain pins are static, so the 100 MHz clock is virtual and only bounds the path.
 set clk_period 10.0
+# a fifth of the period on each side for the driver of the gain pins and the settling of the
+# switch lines, the rest for the decoder
 set io_delay [expr {0.2 * $clk_period}]
 create_clock -name gain_clk -period $clk_period
 

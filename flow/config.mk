@@ -15,6 +15,7 @@ export FAST_LIB_FILES = $(STDCELL_LIB)/sg13g2_stdcell_fast_1p32V_m40C.lib
 # synthesis maps at the slow corner
 export LIB_FILES = $(SLOW_LIB_FILES)
 
+# repair aims 0.1 ns past zero, so that the 5% derate of the sign-off timing starts from margin
 export HOLD_SLACK_MARGIN  = 0.1
 export SETUP_SLACK_MARGIN = 0.1
 
@@ -27,7 +28,7 @@ export FILL_CELLS = sg13g2_fill_1 sg13g2_fill_2
 
 # The platform's tracks miss the cell grid, so we give our own pitches.
 export MAKE_TRACKS   = $(CLUGAIN_ROOT)/flow/make_tracks.tcl
-export FASTROUTE_TCL = $(CLUGAIN_ROOT)/flow/fastroute.tcl
 
+# a fixed placement seed, so that the routed netlist is the same on every run; two threads
 export OR_SEED   = 7
 export NUM_CORES = 2

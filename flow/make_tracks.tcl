@@ -1,4 +1,7 @@
-# routing tracks on the cell grid
+# Routing tracks on the cell grid: 0.48 um across, the width of the 0.48 x 3.78 um CoreSite and
+# the LEF pitch of Metal2 and Metal4, and 0.42 um up, a ninth of the row and the LEF pitch of
+# Metal1, Metal3 and Metal5. TopMetal1 and TopMetal2 keep the platform's tracks; the decoder
+# routes on Metal2 to Metal5 only.
 foreach layer {Metal1 Metal2 Metal3 Metal4 Metal5} {
   make_tracks $layer -x_offset 0.0 -x_pitch 0.48 -y_offset 0.0 -y_pitch 0.42
 }

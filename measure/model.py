@@ -2,7 +2,6 @@
 
 import json
 import math
-import os
 import subprocess
 import sys
 from pathlib import Path
@@ -14,7 +13,7 @@ if __package__ in (None, ""):
     sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
 
 from measure import bias, stage1_points
-from measure.records import MeasureError, read_table, read_values, report
+from measure.records import MeasureError, environment, read_table, read_values, report
 from measure.stage1_noise import check_log
 
 FREQUENCY = 1e6
@@ -284,13 +283,6 @@ def fit_stage(work, prefix, stage, own_codes, pole_codes):
             values[f"nf{stage}_{code}"] = flicker
             values[f"k{stage}_{code}"] = cubic_term(transfer["vin"], transfer["vout"])
     return values
-
-
-def environment(name):
-    value = os.environ.get(name)
-    if not value:
-        raise MeasureError(f"{name} is not set")
-    return value
 
 
 def main():

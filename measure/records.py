@@ -1,6 +1,7 @@
 """Reading what a bench wrote: ngspice wrdata tables and 'name = number' lines."""
 
 import math
+import os
 import re
 from pathlib import Path
 
@@ -60,3 +61,11 @@ def report(**figures):
     """Print figures as the sign-off tool reads them."""
     for name, value in figures.items():
         print(f"{name} = {value:.6g}")
+
+
+def environment(name):
+    """A variable that signoff sets for a command bench; a missing or empty one is an error."""
+    value = os.environ.get(name)
+    if not value:
+        raise MeasureError(f"{name} is not set")
+    return value

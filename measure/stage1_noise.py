@@ -1,7 +1,6 @@
 """Stage-1 input noise at 1 MHz and code 5: the differential-pair formula against ngspice .noise."""
 
 import math
-import os
 import re
 import subprocess
 import sys
@@ -11,7 +10,7 @@ if __package__ in (None, ""):
     sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
 
 from measure import bias, stage1_points
-from measure.records import MeasureError, read_values, report
+from measure.records import MeasureError, environment, read_values, report
 
 BOLTZMANN = 1.380649e-23
 FREQUENCY = 1e6
@@ -105,13 +104,6 @@ def control(groups):
         "print s1_onoise_v",
         ".endc",
     ]
-
-
-def environment(name):
-    value = os.environ.get(name)
-    if not value:
-        raise MeasureError(f"{name} is not set")
-    return value
 
 
 def main():

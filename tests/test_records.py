@@ -42,3 +42,15 @@ def test_values_refuse_missing_or_garbled(tmp_path, text):
     path.write_text(text)
     with pytest.raises(MeasureError):
         read_values(path, ["gain_db"])
+
+
+def test_environment_refuses_an_unset_or_empty_variable(monkeypatch):
+    from measure.records import environment
+    monkeypatch.setenv("SIGNOFF_CORNER", "tt")
+    assert environment("SIGNOFF_CORNER") == "tt"
+    monkeypatch.setenv("SIGNOFF_CORNER", "")
+    with pytest.raises(MeasureError, match="SIGNOFF_CORNER is not set"):
+        environment("SIGNOFF_CORNER")
+    monkeypatch.delenv("SIGNOFF_CORNER")
+    with pytest.raises(MeasureError, match="SIGNOFF_CORNER is not set"):
+        environment("SIGNOFF_CORNER")

@@ -181,7 +181,7 @@ DC current flows in the degeneration.
 | flow/ | the decoder's ORFS configuration, constraints and run script, and our timing and register reports |
 | netlist/ | top level, estimated wire loads, and the routed decoder with the script that types it out |
 | layout/ | the Magic script that draws clugain_stage1 from the kit's device generators, our rule script (LU.b and wide-metal spacing) and the PNG renderer |
-| bench/ | one ngspice deck for each bench |
+| bench/ | one ngspice deck for each bench, and the pieces they include: the channel's fixture, the surround of load, source, VCM and IBIAS, the stage-1 block surround and the current probes |
 | measure/ | Python measurements (tone fit, HD3, loop gain, start-up, gain steps, noise) and the logic and flow figures |
 | tests/ | pytest tests of the measurements and the rule script; tests/cases/ holds the small inputs we wrote, tests/faults/ the planted faults |
 | model/ | the Verilog-A model of the channel, fitted per corner by measure/model.py |

@@ -157,7 +157,7 @@ give -25.9 dBc at tt where the model gives -40.1 dBc. The model is not fit for H
 
 ![HD3 against output level](hd3_sweep.png)
 
-**Both CM loop gains** at every locked corner, from `signoff sim signoff/clugain.toml cmfb
+**Both CM loop gains** at tt and at the locked corner of least phase margin of each loop, from `signoff sim signoff/clugain.toml cmfb
 --samples 0 -j 2`: the first stage's loop, and the second stage's with the load floating (2 pF
 differential) and grounded (4 pF from each output).
 
@@ -231,10 +231,10 @@ stage 2 from its schematic). Stage 1's share is not probed, because its extracte
 renumbered. Its noise is that of a current-source load on a
 differential pair, 8kT 2gm3/(3gm1^2) referred to the input ("Noise, Lecture 11" by Nobuo Oki,
 section "Noise in Differential Pairs (10)"), so each bleed has a low gm3/gm1, a long length and a
-Vdsat of at most 0.25 V to stay saturated on the output peaks.
+Vdsat of at most 0.25 V (the plan's budget) to stay saturated on the output peaks.
 
-**No cascodes.** The cascodes of the original cost about 0.2 V of headroom that 1.08 V does not
-have. At low frequency a cascode device adds almost no noise, but the capacitance at its source
+**No cascodes.** The cascodes of the original cost about 0.2 V of headroom (by hand: a cascode's Vdsat
+and its margin) that 1.08 V does not have. At low frequency a cascode device adds almost no noise, but the capacitance at its source
 raises its noise gain at high frequency ("Noise, Lecture 11", section "Cascode Stage (2)"),
 which matters across a 30 MHz band. We dropped them and took the gain from rsil ratios.
 
@@ -249,7 +249,8 @@ differential. We budgeted 1 aV^2/Hz for it at tt and sized the tails long.
 multiplier with an rsil resistor R_B sets gm = c / R_B, and both pairs and the core device share
 one length and one current density, so gm Rs and gm RL_eff are ratios of rsil resistors and the
 gain steps hold over process and temperature. Its start-up is fed from IBIAS, because at ss_cold
-the core does not start by leakage.
+the core does not start by leakage: without IBIAS its tails stay at 0.016% of half their design
+value (row bias_off_without_ibias).
 
 ## Noise technique
 
