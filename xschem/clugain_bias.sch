@@ -130,9 +130,9 @@ N 300 -190 280 -190 {lab=vss}
 T {long weak diode, four fingers
 carrying 25 uA, for the cascode gates} 320 -180 0 0 0.2 0.2 {}
 
-C {sg13g2_pr/sg13_lv_nmos.sym} 500 -240 0 0 {name=MREF l=0.5u w=20u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X
+C {sg13g2_pr/sg13_lv_nmos.sym} 500 -240 0 0 {name=MREF l=3u w=72u ng=8 m=1 model=sg13_lv_nmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
-as=5.3p ad=3.8p ps=32.12u pd=21.52u}
+as=16.38p ad=13.68p ps=93.64u pd=75.04u}
 N 520 -470 520 -380 {lab=vbn}
 N 520 -380 520 -300 {lab=vbn}
 N 520 -300 520 -270 {lab=vbn}
@@ -145,7 +145,7 @@ N 520 -190 520 -80 {lab=vss}
 N 520 -240 540 -240 {lab=vss}
 N 540 -240 540 -190 {lab=vss}
 N 540 -190 520 -190 {lab=vss}
-T {four tail fingers at 50 uA, for matching} 580 -280 0 0 0.2 0.2 {}
+T {eight tail fingers at 50 uA, L = 3 um like every vbn user} 580 -280 0 0 0.2 0.2 {}
 
 C {sg13g2_pr/sg13_lv_nmos.sym} -500 -420 0 1 {name=MX l=0.5u w=80u ng=16 m=1 model=sg13_lv_nmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"

@@ -81,9 +81,9 @@ N 340 -360 340 -400 {lab=vdd}
 N 340 -300 340 -270 {lab=vbp}
 T {3 pF, sets the dominant pole on the bleed gates} 420 -350 0 0 0.2 0.2 {}
 
-C {sg13g2_pr/sg13_lv_nmos.sym} -20 -70 0 0 {name=MT l=0.5u w=5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X
+C {sg13g2_pr/sg13_lv_nmos.sym} -20 -70 0 0 {name=MT l=3u w=18u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
-as=1.7p ad=1.7p ps=10.68u pd=10.68u}
+as=6.12p ad=3.42p ps=37.36u pd=18.76u}
 N -640 -70 -40 -70 {lab=vbn}
 N 0 -40 0 -20 {lab=vss}
 N 0 -20 0 0 {lab=vss}
@@ -91,4 +91,4 @@ N 0 -70 20 -70 {lab=vss}
 N 20 -70 20 -20 {lab=vss}
 N 20 -20 0 -20 {lab=vss}
 N -640 0 0 0 {lab=vss}
-T {one 12.5 uA finger on vbn} 60 -60 0 0 0.2 0.2 {}
+T {two 6.25 uA fingers of the vbn reference} 60 -60 0 0 0.2 0.2 {}

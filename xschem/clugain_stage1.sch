@@ -136,12 +136,12 @@ N 0 150 0 220 {lab=vss}
 C {lab_pin.sym} 0 220 0 0 {name=l14 lab=vss}
 T {shorts sp to sn for 18 dB} 20 70 0 0 0.2 0.2 {}
 
-C {sg13g2_pr/sg13_lv_nmos.sym} -360 250 0 0 {name=MT1 l=0.5u w=200u ng=40 m=1 model=sg13_lv_nmos spiceprefix=X
+C {sg13g2_pr/sg13_lv_nmos.sym} -360 250 0 0 {name=MT1 l=3u w=720u ng=80 m=1 model=sg13_lv_nmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
-as=39.5p ad=38p ps=225.8u pd=215.2u}
-C {sg13g2_pr/sg13_lv_nmos.sym} 360 250 0 1 {name=MT2 l=0.5u w=200u ng=40 m=1 model=sg13_lv_nmos spiceprefix=X
+as=139.5p ad=136.8p ps=769u pd=750.4u}
+C {sg13g2_pr/sg13_lv_nmos.sym} 360 250 0 1 {name=MT2 l=3u w=720u ng=80 m=1 model=sg13_lv_nmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
-as=39.5p ad=38p ps=225.8u pd=215.2u}
+as=139.5p ad=136.8p ps=769u pd=750.4u}
 N -340 150 -340 220 {lab=sp}
 N 340 150 340 220 {lab=sn}
 N -640 250 -380 250 {lab=vbn}
@@ -159,7 +159,7 @@ N 320 250 320 310 {lab=vss}
 N 320 310 340 310 {lab=vss}
 N -640 340 -340 340 {lab=vss}
 N -340 340 340 340 {lab=vss}
-T {40 fingers of 12.5 uA} -600 210 0 0 0.2 0.2 {}
+T {L = 3 um like every vbn user, 80 fingers of 6.25 uA} -600 210 0 0 0.2 0.2 {}
 T {matches MT1} 400 210 0 0 0.2 0.2 {}
 
 T {Each switch sits at the middle of its branch,

@@ -128,12 +128,12 @@ T {Ron 4 ohm} 20 -110 0 0 0.2 0.2 {}
 T {12 dB branch
 less Ron} 140 -90 0 0 0.2 0.2 {}
 
-C {sg13g2_pr/sg13_lv_nmos.sym} -360 70 0 0 {name=MTP l=0.5u w=320u ng=64 m=1 model=sg13_lv_nmos spiceprefix=X
+C {sg13g2_pr/sg13_lv_nmos.sym} -360 70 0 0 {name=MTP l=3u w=1152u ng=128 m=1 model=sg13_lv_nmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
-as=62.3p ad=60.8p ps=354.9u pd=344.3u}
-C {sg13g2_pr/sg13_lv_nmos.sym} 360 70 0 1 {name=MTN l=0.5u w=320u ng=64 m=1 model=sg13_lv_nmos spiceprefix=X
+as=221.6p ad=218.9p ps=1219u pd=1201u}
+C {sg13g2_pr/sg13_lv_nmos.sym} 360 70 0 1 {name=MTN l=3u w=1152u ng=128 m=1 model=sg13_lv_nmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
-as=62.3p ad=60.8p ps=354.9u pd=344.3u}
+as=221.6p ad=218.9p ps=1219u pd=1201u}
 N -340 -30 -340 40 {lab=sp}
 N 340 -30 340 40 {lab=sn}
 N -640 70 -380 70 {lab=vbn}
@@ -152,7 +152,7 @@ N 320 130 340 130 {lab=vss}
 N -640 160 -340 160 {lab=vss}
 N -340 160 340 160 {lab=vss}
 T {matches MTN} -600 30 0 0 0.2 0.2 {}
-T {64 fingers on vbn, 0.8 mA} 400 30 0 0 0.2 0.2 {}
+T {L = 3 um like every vbn user, 128 fingers, 0.8 mA} 400 30 0 0 0.2 0.2 {}
 
 T {Both switches sit mid-branch at the source
 common mode, so their Ron does not move
