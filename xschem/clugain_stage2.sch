@@ -76,8 +76,8 @@ C {lab_wire.sym} 340 -460 0 1 {name=l4 lab=sn}
 T {matches M2} -600 -560 0 0 0.2 0.2 {}
 T {2.5 uA/um at L = 0.5 um, tracks the bias core} 400 -560 0 0 0.2 0.2 {}
 
-C {sg13g2_pr/rsil.sym} -160 -390 3 1 {name=RS0P w=1e-6 l=146.23e-6 model=rsil body=vss spiceprefix=X b=0 m=1}
-C {sg13g2_pr/rsil.sym} 100 -390 3 1 {name=RS0N w=1e-6 l=146.23e-6 model=rsil body=vss spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rsil.sym} -160 -390 3 1 {name=RS0P w=1e-6 l=111.0e-6 model=rsil body=vss spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rsil.sym} 100 -390 3 1 {name=RS0N w=1e-6 l=111.0e-6 model=rsil body=vss spiceprefix=X b=0 m=1}
 N -340 -390 -190 -390 {lab=sp}
 N -130 -390 70 -390 {lab=m0}
 N 130 -390 340 -390 {lab=sn}
@@ -85,11 +85,11 @@ C {lab_wire.sym} 0 -390 0 0 {name=l5 lab=m0}
 T {half of the 0 dB resistor} -260 -430 0 0 0.2 0.2 {}
 T {0 dB from n gm Rs and the tail ro} 40 -430 0 0 0.2 0.2 {}
 
-C {sg13g2_pr/rsil.sym} -200 -210 3 1 {name=RS1P w=1e-6 l=61.03e-6 model=rsil body=vss spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rsil.sym} -200 -210 3 1 {name=RS1P w=1e-6 l=61.74e-6 model=rsil body=vss spiceprefix=X b=0 m=1}
 C {sg13g2_pr/sg13_lv_nmos.sym} 0 -230 3 1 {name=MS1 l=0.13u w=160u ng=32 m=1 model=sg13_lv_nmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
 as=31.9p ad=30.4p ps=182.8u pd=172.2u}
-C {sg13g2_pr/rsil.sym} 200 -210 3 1 {name=RS1N w=1e-6 l=61.03e-6 model=rsil body=vss spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rsil.sym} 200 -210 3 1 {name=RS1N w=1e-6 l=61.74e-6 model=rsil body=vss spiceprefix=X b=0 m=1}
 N -340 -390 -340 -210 {lab=sp}
 N -340 -210 -230 -210 {lab=sp}
 N -170 -210 -30 -210 {lab=a1}
@@ -106,11 +106,11 @@ T {matches RS1N} -250 -250 0 0 0.2 0.2 {}
 T {Ron 8 ohm} 20 -290 0 0 0.2 0.2 {}
 T {6 dB branch less Ron} 150 -250 0 0 0.2 0.2 {}
 
-C {sg13g2_pr/rsil.sym} -240 -30 3 1 {name=RS2P w=1e-6 l=13.76e-6 model=rsil body=vss spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rsil.sym} -240 -30 3 1 {name=RS2P w=1e-6 l=14.31e-6 model=rsil body=vss spiceprefix=X b=0 m=1}
 C {sg13g2_pr/sg13_lv_nmos.sym} 0 -50 3 1 {name=MS2 l=0.13u w=320u ng=64 m=1 model=sg13_lv_nmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
 as=62.3p ad=60.8p ps=354.9u pd=344.3u}
-C {sg13g2_pr/rsil.sym} 170 -30 3 1 {name=RS2N w=1e-6 l=13.76e-6 model=rsil body=vss spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rsil.sym} 170 -30 3 1 {name=RS2N w=1e-6 l=14.31e-6 model=rsil body=vss spiceprefix=X b=0 m=1}
 N -340 -210 -340 -30 {lab=sp}
 N -340 -30 -270 -30 {lab=sp}
 N -210 -30 -30 -30 {lab=a2}
