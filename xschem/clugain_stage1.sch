@@ -79,7 +79,7 @@ T {matches M1} 400 -560 0 0 0.2 0.2 {}
 C {sg13g2_pr/rsil.sym} 0 -390 3 0 {name=RS0 w=1e-6 l=496e-6 model=rsil body=vss spiceprefix=X b=0 m=1}
 N -340 -390 -30 -390 {lab=sp}
 N 30 -390 340 -390 {lab=sn}
-T {0 dB at tt with n = 1.1} 50 -370 0 0 0.2 0.2 {}
+T {0 dB at tt, sized by simulation beside the long tails' ro} 50 -370 0 0 0.2 0.2 {}
 
 C {sg13g2_pr/rsil.sym} -200 -210 3 1 {name=RS1P w=1e-6 l=132.2e-6 model=rsil body=vss spiceprefix=X b=0 m=1}
 C {sg13g2_pr/sg13_lv_nmos.sym} 0 -230 3 1 {name=MS1 l=0.13u w=20u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X
