@@ -11,8 +11,9 @@ PMOS = "sg13_lv_pmos"
 RSIL = "rsil"
 
 
-def read_cell(text, cell):
-    """[(name, nodes, model)] of the MOS and rsil lines in one subcircuit, continuation lines joined."""
+def read_subckt(text, cell):
+    """(ports, [(name, nodes, model)]) of the MOS and rsil lines in one subcircuit, continuation
+    lines joined."""
     lines = []
     for line in text.splitlines():
         if line.startswith("+") and lines:
@@ -39,10 +40,16 @@ def read_cell(text, cell):
                 devices.append((words[0].lower(), nodes[:2], model))
     if ports is None:
         raise MeasureError(f"no subcircuit {cell} in the netlist")
-    if ports != PORTS:
-        raise MeasureError(f"{cell} has ports {' '.join(ports)}, not {' '.join(PORTS)}")
     if not devices:
         raise MeasureError(f"{cell} holds no MOS or rsil device")
+    return ports, devices
+
+
+def read_cell(text, cell):
+    """Stage 1's devices, after checking its ports."""
+    ports, devices = read_subckt(text, cell)
+    if ports != PORTS:
+        raise MeasureError(f"{cell} has ports {' '.join(ports)}, not {' '.join(PORTS)}")
     return devices
 
 

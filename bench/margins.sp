@@ -1,0 +1,25 @@
+* clugain margins: Vds - Vdsat of every bias, tail, bleed and CMFB device at code 5, no signal
+
+.include fixture.spice
+
+xdut inp inn outp outn g2 g1 g0 vcm ibias vdd 0 clugain
+
+vdd vdd 0 {vdd}
+vdd_ref vdd_ref 0 {vdd}
+iref mirror 0 dc 10u
+
+vsp src_p 0 dc 0.7
+vsn src_n 0 dc 0.7
+
+vg2 gate2 0 dc {vdd}
+vg1 gate1 0 dc 0
+vg0 gate0 0 dc {vdd}
+
+.control
+op
+.endc
+
+.include probes.spice
+
+* The margin probes are written by measure/margins.py, which finds the devices in the netlist
+* that is simulated (the drawn stage's devices are renumbered there).
