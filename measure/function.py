@@ -50,6 +50,11 @@ def code_gains(time, stimulus, response, codes, frequency=TONE_HZ, periods=WINDO
     return gains
 
 
+def worst_error(gains):
+    """Largest |gain - nominal| over the eight codes, in dB."""
+    return max(abs(gains[code][0] - NOMINAL_DB[code]) for code in range(8))
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("record")
@@ -58,12 +63,10 @@ def main(argv=None):
     columns = read_table(args.record, ["time", "vin", "vout", "g2", "g1", "g0"])
     codes = codes_of([columns["g2"], columns["g1"], columns["g0"]], args.vdd)
     gains = code_gains(columns["time"], columns["vin"], columns["vout"], codes)
-    errors = []
     for code in range(8):
         gain, phase = gains[code]
-        errors.append(abs(gain - NOMINAL_DB[code]))
         report(**{f"gain_code{code}_db": gain, f"phase_code{code}_deg": phase})
-    report(gain_err_max_db=max(errors))
+    report(gain_err_max_db=worst_error(gains))
 
 
 if __name__ == "__main__":

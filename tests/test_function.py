@@ -3,6 +3,7 @@ import pytest
 
 from measure import function
 from measure.records import MeasureError
+from helpers import write_table
 
 SEQUENCE = [0, 6, 1, 7, 2, 5, 3, 4]
 VDD = 1.2
@@ -75,3 +76,49 @@ def test_edges_between_codes_are_skipped():
     pins[1] = np.where(late, 0.0, pins[1])
     found = function.code_gains(time, vin, vout, function.codes_of(pins, VDD))
     assert found[4][0] == pytest.approx(24, abs=1e-3)
+
+
+def run_main(tmp_path, capsys, gains_db, columns=None):
+    time, vin, vout, codes, pins = record(gains_db)
+    table = {"time": time, "vin": vin, "vout": vout, "g2": pins[0], "g1": pins[1], "g0": pins[2]}
+    if columns is not None:
+        table = columns(table)
+    path = write_table(tmp_path / "function.txt", table)
+    function.main([str(path), "--vdd", str(VDD)])
+    lines = dict(line.split(" = ") for line in capsys.readouterr().out.splitlines())
+    return float(lines["gain_err_max_db"])
+
+
+@pytest.mark.parametrize("first, second", [(+0.3, -0.7), (-0.7, +0.3), (+0.7, -0.3), (-0.3, +0.7)])
+def test_the_worst_error_is_the_largest_magnitude_of_either_sign(tmp_path, capsys, first, second):
+    gains = list(function.NOMINAL_DB)
+    gains[2] += first
+    gains[5] += second
+    assert run_main(tmp_path, capsys, gains) == pytest.approx(0.7, abs=1e-3)
+
+
+def test_the_worst_error_looks_past_code_0(tmp_path, capsys):
+    gains = list(function.NOMINAL_DB)
+    gains[0] += 0.1
+    gains[7] -= 0.4
+    assert run_main(tmp_path, capsys, gains) == pytest.approx(0.4, abs=1e-3)
+
+
+def test_a_missing_column_fails(tmp_path, capsys):
+    def drop(table):
+        del table["g1"]
+        return table
+
+    with pytest.raises(MeasureError, match="no column g1"):
+        run_main(tmp_path, capsys, function.NOMINAL_DB, drop)
+
+
+def test_a_garbled_column_fails(tmp_path, capsys):
+    time, vin, vout, codes, pins = record(function.NOMINAL_DB)
+    path = write_table(tmp_path / "function.txt",
+                       {"time": time, "vin": vin, "vout": vout, "g2": pins[0], "g1": pins[1], "g0": pins[2]})
+    lines = path.read_text().splitlines()
+    lines[40] = lines[40].replace("e", "x", 1)
+    path.write_text("\n".join(lines) + "\n")
+    with pytest.raises(MeasureError, match="cannot read"):
+        function.main([str(path), "--vdd", str(VDD)])
