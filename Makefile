@@ -73,11 +73,11 @@ doc/clugain_stage1_layout.png: build/layout/clugain_stage1.gds layout/render_png
 
 # the model's HD3 over code and level at tt and the worst HD3 corner, checked against transistors
 hd3-sweep: netlists layout model
-	$(PYTHON) -m measure.hd3_sweep --corners tt,ss_hot_rbcs --vdd 1.08
+	$(PYTHON) -m model.hd3_sweep --corners tt,ss_hot_rbcs --vdd 1.08
 
 # from the last signoff run
 plots:
-	$(PYTHON) -m measure.plot_response build/signoff/clugain/spec/bandwidth doc/response.png \
+	$(PYTHON) -m curves.plot_response build/signoff/clugain/spec/bandwidth doc/response.png \
 		--source "stage 1 extracted, other blocks schematic"
 
 # the datasheet's curves, from runs of their own; the mismatch runs take the longest
@@ -85,7 +85,7 @@ CURVES_RUN := signoff run curves/clugain_curves.toml -j 2
 CMFB_RUN := signoff sim signoff/clugain.toml cmfb --samples 0 -j 2
 STARTUP_RUN := signoff sim signoff/clugain.toml startup --corner ss_cold -j 2
 MISMATCH_RUN := signoff sim signoff/clugain.toml mismatch --corner tt,ss_hot,ss_hot_rbcs --samples 300 -j 2
-PLOT := $(PYTHON) -m measure.plot_curves
+PLOT := $(PYTHON) -m curves.plot_curves
 
 curves: curves-runs
 	$(MAKE) curves-plots
@@ -109,7 +109,7 @@ curves-plots:
 
 # typed into doc/datasheet.md from the last whole runs of both configurations in signoff/
 datasheet-table:
-	$(PYTHON) -m measure.datasheet_table --splice doc/datasheet.md
+	$(PYTHON) -m curves.datasheet_table --splice doc/datasheet.md
 
 clean:
 	rm -rf build spec

@@ -15,7 +15,7 @@ esn src_n cm_in diff 0 -0.5
 iref mirror 0 dc 10u
 
 * switch lines of both stages through 1 kohm, a decoder cell's output resistance (see the gain
-* pins in fixture.spice), set for each code by measure/model.py
+* pins in fixture.spice), set for each code by model/fit.py
 vsw0 line0 0 dc 0
 vsw1 line1 0 dc 0
 vsw2 line2 0 dc 0
@@ -27,4 +27,4 @@ vs2w1 s2line1 0 dc 0
 rs2w0 s2line0 s2w0 1k
 rs2w1 s2line1 s2w1 1k
 
-* The analyses and the probes of the extracted stage's devices are written by measure/model.py.
+* The analyses and the probes of the extracted stage's devices are written by model/fit.py.

@@ -29,10 +29,10 @@ esn src_n cm_in diff 0 -0.5
 iref mirror 0 dc 10u
 
 * switch lines through 1 kohm, a decoder cell's output resistance (see the gain pins in
-* fixture.spice), set for each code by measure/model.py
+* fixture.spice), set for each code by model/fit.py
 vsw0 line0 0 dc 0
 vsw1 line1 0 dc 0
 rsw0 line0 sw0 1k
 rsw1 line1 sw1 1k
 
-* The analyses are written by measure/model.py.
+* The analyses are written by model/fit.py.

@@ -27,4 +27,4 @@ vg2 gate2 0 dc 0
 vg1 gate1 0 dc 0
 vg0 gate0 0 dc 0
 
-* The analyses are written by measure/model.py and measure/hd3_sweep.py.
+* The analyses are written by model/fit.py and model/hd3_sweep.py.

@@ -295,7 +295,7 @@ latch count does not see. The flow uses the default Verilog front end.
 Model
 -----
 
-The model (model/clugain.va) is fitted at each corner by the model bench (measure/model.py) from
+The model (model/clugain.va) is fitted at each corner by the model bench (model/fit.py) from
 block benches of stage 1 and stage 2, each loaded by what follows it, and held to a
 whole-channel .ac run that supplied none of its parameters.
 
@@ -305,7 +305,7 @@ sweep bends to that knee. On the stage-1 DC records of the model bench at tt (th
 datasheet's table), a degree-7 fit gives HD3 at 400 mVppd of -55.2 dBc at code 0 where the
 spline of the same record gives -64.9 dBc (within 1.5 dB at codes 1 to 3; a scratch script over
 the run's files). The cubic term is the one that gives the spline's own HD3 for the tone that maps
-to 400 mVppd at the stage's output (measure/model.py, cubic_term). Against the hd3 bench at
+to 400 mVppd at the stage's output (model/fit.py, cubic_term). Against the hd3 bench at
 codes 0 and 5 and 400 mVppd the whole model is within 0.3 dB at tt and ss_hot_rbcs
 (`make hd3-sweep`).
 

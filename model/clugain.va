@@ -1,4 +1,4 @@
-// clugain behavioural model, fitted per corner by measure/model.py
+// clugain behavioural model, fitted per corner by model/fit.py
 
 `include "constants.vams"
 `include "disciplines.vams"

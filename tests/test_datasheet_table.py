@@ -3,7 +3,7 @@ from pathlib import Path
 
 import pytest
 
-from measure import datasheet_table
+from curves import datasheet_table
 from measure.records import MeasureError
 
 ROOT = Path(__file__).resolve().parents[1]

@@ -2,7 +2,7 @@ import numpy as np
 import pytest
 
 from helpers import write_table
-from measure.hd3_sweep import (CODES, LEVELS_MVPPD, check, compare, hd3_of_record, stage_codes, sweep_control,
+from model.hd3_sweep import (CODES, LEVELS_MVPPD, check, compare, hd3_of_record, stage_codes, sweep_control,
                                transfer_hd3, transistor_hd3)
 from measure.records import MeasureError
 

@@ -1,7 +1,7 @@
 import numpy as np
 import pytest
 
-from measure import plot_curves
+from curves import plot_curves
 from measure.records import MeasureError
 
 from helpers import write_table

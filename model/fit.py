@@ -237,7 +237,7 @@ def write_parameters(path, values, corner):
     missing = [name for name in PARAMETERS if name not in values or not math.isfinite(values[name])]
     if missing:
         raise MeasureError(f"no fitted value for {', '.join(missing)}")
-    lines = [f"* clugain model parameters fitted at {corner} by measure/model.py"]
+    lines = [f"* clugain model parameters fitted at {corner} by model/fit.py"]
     lines += [f".param {name} = {values[name]:.9e}" for name in PARAMETERS]
     Path(path).write_text("\n".join(lines) + "\n")
 

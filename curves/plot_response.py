@@ -9,7 +9,7 @@ import matplotlib
 matplotlib.use("Agg")
 import matplotlib.pyplot as plt  # noqa: E402
 
-from .records import MeasureError, read_table  # noqa: E402
+from measure.records import MeasureError, read_table  # noqa: E402
 
 
 def main(argv=None):

@@ -4,7 +4,7 @@ import numpy as np
 import pytest
 
 from helpers import write_table
-from measure.model import (PARAMETERS, check_tails, cubic_term, fit_stage, gain_and_pole, gain_error,
+from model.fit import (PARAMETERS, check_tails, cubic_term, fit_stage, gain_and_pole, gain_error,
                            gate_lines, harmonic_ratio, levels, noise_terms, write_parameters)
 from measure.records import MeasureError
 

@@ -182,10 +182,10 @@ DC current flows in the degeneration.
 | netlist/ | top level, estimated wire loads, and the routed decoder with the script that types it out |
 | layout/ | the Magic script that draws clugain_stage1 from the kit's device generators, our rule script (LU.b and wide-metal spacing) and the PNG renderer |
 | bench/ | one ngspice deck for each bench, and the pieces they include: the channel's fixture, the surround of load, source, VCM and IBIAS, the stage-1 block surround and the current probes |
-| measure/ | Python measurements (tone fit, HD3, loop gain, start-up, gain steps, noise) and the logic and flow figures |
+| measure/ | Python measurements that turn a bench's output into figures (tone fit, HD3, loop gain, start-up, gain steps, noise, device margins) and the logic and flow figures |
 | tests/ | pytest tests of the measurements and the rule script; tests/cases/ holds the small inputs we wrote, tests/faults/ the planted faults |
-| model/ | the Verilog-A model of the channel, fitted per corner by measure/model.py |
-| curves/ | the configuration and decks of the datasheet's gain and noise curves, run by `make curves` and not by CI |
+| model/ | the Verilog-A model of the channel, its fit from the stage benches (fit.py, the model bench) and its HD3 sweep (hd3_sweep.py) |
+| curves/ | the configuration and decks of the datasheet's gain and noise curves, run by `make curves` and not by CI, the scripts that draw the datasheet's plots and type its table |
 | signoff/ | the sign-off configurations (the channel, and the drawn input stage of kind analog), the locked limits and the pending list |
 | crossings/ | the configuration of the crossings beyond the locked corners, run by `make crossings` and not by CI |
 | doc/ | the datasheet, design review, design notes, the plots, the HD3 sweep and the layout picture (made by `make layout-png`) |
