@@ -1,4 +1,4 @@
-* clugain model: the transistor channel that the model is held to, gain of every code at 1 MHz and noise at code 5
+* clugain model: the transistor channel that the model is held to, gain of every code at 1 MHz, and bandwidth and noise at code 5
 
 .include fixture.spice
 
@@ -44,9 +44,20 @@ end
 alter vg2 dc = $high
 alter vg1 dc = 0
 alter vg0 dc = $high
+ac dec 40 1meg 1g
+let gain = db((v(outp) - v(outn)) / (v(inp) - v(inn)))
+meas ac gain_ref find gain at=1meg
+let corner = gain_ref - 3
+meas ac f3db when gain=corner fall=1
+let channel_f3db_mhz = f3db / 1e6
+print channel_f3db_mhz
+
 * a noise run at one frequency leaves its spectrum as the current plot
 noise v(outp, outn) vdiff lin 1 1meg 1meg
 let channel_vn_1mhz_nv = inoise_spectrum * 1e9
 print channel_vn_1mhz_nv
+noise v(outp, outn) vdiff lin 1 10meg 10meg
+let channel_vn_10mhz_nv = inoise_spectrum * 1e9
+print channel_vn_10mhz_nv
 .endc
 .end

@@ -8,6 +8,7 @@ from pathlib import Path
 
 import numpy as np
 from scipy.interpolate import CubicSpline
+from scipy.optimize import minimize_scalar
 
 if __package__ in (None, ""):
     sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
@@ -73,6 +74,42 @@ def gain_and_pole(frequency, gain):
     share = edge[0] / (edge[0] - edge[1])
     pole = math.exp(math.log(span[0]) + share * math.log(span[1] / span[0]))
     return 10 ** (level / 20) * math.hypot(1, FREQUENCY / pole), pole
+
+
+def one_pole_db(frequency, level_db, pole):
+    """Magnitude in dB of a single pole that passes level_db at 1 MHz."""
+    frequency = np.asarray(frequency, float)
+    return level_db + 10 * np.log10((1 + (FREQUENCY / pole) ** 2) / (1 + (frequency / pole) ** 2))
+
+
+def band_pole(frequency, gain, top=None):
+    """Gain and pole of the single pole that fits the stage's magnitude in dB, least squares, over
+    every point of the record from 1 MHz up to top (default the stage's own -3 dB frequency).
+    With top at the channel's band edge, a stage that is not single-pole is right where the
+    channel's bandwidth is decided rather than at its own -3 dB point."""
+    frequency, gain = np.asarray(frequency, float), np.abs(np.asarray(gain, float))
+    _, corner = gain_and_pole(frequency, gain)
+    top = corner if top is None else top
+    level = value_at(frequency, 20 * np.log10(gain), FREQUENCY)
+    band = (frequency >= FREQUENCY * (1 - 1e-9)) & (frequency <= top * (1 + 1e-9))
+    if np.count_nonzero(band) < 3:
+        raise MeasureError(f"fewer than three points between 1 MHz and {top:.3g} Hz to fit a pole to")
+    decibels = 20 * np.log10(gain[band])
+
+    def misfit(log_pole):
+        return float(np.sum((one_pole_db(frequency[band], level, math.exp(log_pole)) - decibels) ** 2))
+
+    low, high = math.log(corner / 10), math.log(corner * 10)
+    found = minimize_scalar(misfit, bounds=(low, high), method="bounded", options={"xatol": 1e-6})
+    if not found.success or min(found.x - low, high - found.x) < 1e-3:
+        raise MeasureError(f"no single pole fits the record between 1 MHz and {top:.3g} Hz")
+    pole = math.exp(found.x)
+    return 10 ** (level / 20) * math.hypot(1, FREQUENCY / pole), pole
+
+
+def band_edge(frequency, first, second):
+    """-3 dB frequency of two stage records in cascade."""
+    return gain_and_pole(frequency, np.abs(np.asarray(first, float) * np.asarray(second, float)))[1]
 
 
 def noise_terms(frequency, density):
@@ -212,9 +249,32 @@ def model_control():
                   f"let model_code{code}_db = db((v(outp) - v(outn)) / (v(inp) - v(inn)))",
                   f"print model_code{code}_db"]
     lines += gate_lines(5)
+    lines += bandwidth_lines("model")
     lines += ["noise v(outp, outn) vdiff lin 1 1meg 1meg",
-              "let model_vn_1mhz_nv = inoise_spectrum * 1e9", "print model_vn_1mhz_nv", ".endc"]
+              "let model_vn_1mhz_nv = inoise_spectrum * 1e9", "print model_vn_1mhz_nv",
+              "noise v(outp, outn) vdiff lin 1 10meg 10meg",
+              "let model_vn_10mhz_nv = inoise_spectrum * 1e9", "print model_vn_10mhz_nv", ".endc"]
     return lines
+
+
+def bandwidth_lines(prefix):
+    """-3 dB frequency from the 1 MHz gain, in MHz, at the code already on the pins."""
+    return [
+        "ac dec 40 1meg 1g",
+        "let gain = db((v(outp) - v(outn)) / (v(inp) - v(inn)))",
+        "meas ac gain_ref find gain at=1meg",
+        "let corner = gain_ref - 3",
+        "meas ac f3db when gain=corner fall=1",
+        f"let {prefix}_f3db_mhz = f3db / 1e6",
+        f"print {prefix}_f3db_mhz",
+    ]
+
+
+def bandwidth_error(model_mhz, channel_mhz):
+    """|model - channel| bandwidth as a percentage of the channel's."""
+    if not channel_mhz > 0 or not model_mhz > 0:
+        raise MeasureError("a bandwidth is not positive")
+    return 100 * abs(model_mhz - channel_mhz) / channel_mhz
 
 
 def model_deck(title, header, parameters, osdi, control, root):
@@ -268,12 +328,31 @@ def check_tails(values, names):
         raise MeasureError("bias is off: " + ", ".join(dead))
 
 
-def fit_stage(work, prefix, stage, own_codes, pole_codes):
-    """The model parameters of one stage from its bench's records."""
+def stage_records(work, prefix, codes):
+    return {code: read_table(work / f"{prefix}_noise_{code}.txt", ["frequency", "inoise_spectrum", "gain"])
+            for code in codes}
+
+
+def band_edges(first, second):
+    """The channel's band edge at each of its codes 0 to 5, from the stage records in cascade:
+    stage 1's record of a channel code and stage 2's record of its own code."""
+    edges = {}
+    for code in STAGE1_POLE_CODES:
+        one, two = first[code], second[max(code - 3, 0)]
+        if not np.array_equal(one["frequency"], two["frequency"]):
+            raise MeasureError("the stage records were swept over different frequencies")
+        edges[code] = band_edge(one["frequency"], one["gain"], two["gain"])
+    return edges
+
+
+def fit_stage(work, prefix, stage, own_codes, pole_codes, tops=None):
+    """The model parameters of one stage from its bench's records; each pole is fitted from 1 MHz
+    up to tops[code] (default the stage's own -3 dB frequency)."""
     values = {}
+    records = stage_records(work, prefix, pole_codes)
     for code in pole_codes:
-        record = read_table(work / f"{prefix}_noise_{code}.txt", ["frequency", "inoise_spectrum", "gain"])
-        gain, pole = gain_and_pole(record["frequency"], record["gain"])
+        record = records[code]
+        gain, pole = band_pole(record["frequency"], record["gain"], None if tops is None else tops[code])
         values[f"fp{stage}_{code}"] = pole
         if code in own_codes:
             white, flicker = noise_terms(record["frequency"], record["inoise_spectrum"])
@@ -316,8 +395,12 @@ def main():
         check_tails(read_values(log, tails), tails)
 
     # fit
-    values = fit_stage(work, "s1", 1, STAGE1_CODES, STAGE1_POLE_CODES)
-    values.update(fit_stage(work, "s2", 2, STAGE2_CODES, STAGE2_CODES))
+    # Each pole is fitted up to the channel's band edge at the code it serves; stage 2's code k
+    # serves channel code 3 + k, its widest band.
+    edges = band_edges(stage_records(work, "s1", STAGE1_POLE_CODES), stage_records(work, "s2", STAGE2_CODES))
+    values = fit_stage(work, "s1", 1, STAGE1_CODES, STAGE1_POLE_CODES, edges)
+    values.update(fit_stage(work, "s2", 2, STAGE2_CODES, STAGE2_CODES,
+                            {code: edges[3 + code] for code in STAGE2_CODES}))
     parameters = work / PARAMETER_FILE
     write_parameters(parameters, values, corner)
     (work / RUN_FILE).write_text(json.dumps({
@@ -337,18 +420,22 @@ def main():
         ".end",
         "",
     ]))
-    model = read_values(model_log, [f"model_code{code}_db" for code in CHANNEL_CODES] + ["model_vn_1mhz_nv"])
+    extras = ["vn_1mhz_nv", "vn_10mhz_nv", "f3db_mhz"]
+    model = read_values(model_log, [f"model_code{code}_db" for code in CHANNEL_CODES]
+                        + [f"model_{name}" for name in extras])
     channel = read_values(channel_log, [f"channel_code{code}_db" for code in CHANNEL_CODES]
-                          + ["channel_vn_1mhz_nv"] + list(bias.HALF_DESIGN_A))
+                          + [f"channel_{name}" for name in extras] + list(bias.HALF_DESIGN_A))
     bias.check(channel)
 
     model_db = [model[f"model_code{code}_db"] for code in CHANNEL_CODES]
     channel_db = [channel[f"channel_code{code}_db"] for code in CHANNEL_CODES]
-    report(gain_err_max_db=gain_error(model_db, channel_db))
+    report(gain_err_max_db=gain_error(model_db, channel_db),
+           bw_err_pct=bandwidth_error(model["model_f3db_mhz"], channel["channel_f3db_mhz"]))
     for code in CHANNEL_CODES:
         report(**{f"model_code{code}_db": model_db[code], f"channel_code{code}_db": channel_db[code]})
-    report(model_vn_1mhz_nv=model["model_vn_1mhz_nv"], channel_vn_1mhz_nv=channel["channel_vn_1mhz_nv"],
-           model_fp1_5_mhz=values["fp1_5"] / 1e6, model_fp2_2_mhz=values["fp2_2"] / 1e6)
+    report(**{f"{side}_{name}": figures[f"{side}_{name}"]
+              for name in extras for side, figures in (("model", model), ("channel", channel))})
+    report(model_fp1_5_mhz=values["fp1_5"] / 1e6, model_fp2_2_mhz=values["fp2_2"] / 1e6)
 
 
 if __name__ == "__main__":

@@ -4,8 +4,9 @@ import numpy as np
 import pytest
 
 from helpers import write_table
-from model.fit import (PARAMETERS, check_tails, cubic_term, fit_stage, gain_and_pole, gain_error,
-                           gate_lines, harmonic_ratio, levels, noise_terms, write_parameters)
+from model.fit import (PARAMETERS, band_edge, band_pole, bandwidth_error, check_tails, cubic_term, fit_stage,
+                       gain_and_pole, gain_error,
+                       gate_lines, harmonic_ratio, levels, noise_terms, write_parameters)
 from measure.records import MeasureError
 
 FREQUENCY = np.logspace(5, 9, 41)
@@ -31,6 +32,51 @@ def test_no_pole_in_the_record_fails():
 def test_record_without_1mhz_fails():
     with pytest.raises(MeasureError, match="misses"):
         gain_and_pole(FREQUENCY[12:], one_pole(8.0, 100e6, FREQUENCY[12:]))
+
+
+def two_poles(gain, first, second, frequency=FREQUENCY):
+    return gain / np.abs((1 + 1j * frequency / first) * (1 + 1j * frequency / second))
+
+
+def test_band_pole_of_one_pole_is_its_pole():
+    gain, pole = band_pole(FREQUENCY, one_pole(8.0, 100e6))
+    assert gain == pytest.approx(8.0, rel=1e-4)
+    assert pole == pytest.approx(100e6, rel=1e-3)
+
+
+def test_band_pole_of_two_poles_fits_the_band_not_the_corner():
+    # 100 and 150 MHz: the -3 dB point is 76.6 MHz, and over 1 to 30 MHz the loss is that of one pole at
+    # 1 / sqrt(1 / 100^2 + 1 / 150^2) = 83.2 MHz
+    record = two_poles(4.0, 100e6, 150e6)
+    _, corner = gain_and_pole(FREQUENCY, record)
+    gain, pole = band_pole(FREQUENCY, record, top=30e6)
+    assert corner == pytest.approx(76.6e6, rel=0.02)
+    assert pole == pytest.approx(83.2e6, rel=0.02)
+    assert gain == pytest.approx(4.0, rel=1e-3)
+    band = (FREQUENCY >= 1e6) & (FREQUENCY <= 30e6)
+    fitted = 20 * np.log10(one_pole(gain, pole, FREQUENCY[band]))
+    assert np.max(np.abs(fitted - 20 * np.log10(record[band]))) < 0.02
+
+
+def test_band_edge_of_two_stages_in_cascade():
+    # two equal poles at 60 MHz give -3 dB at 60 MHz times sqrt(sqrt(2) - 1)
+    edge = band_edge(FREQUENCY, one_pole(8.0, 60e6), one_pole(4.0, 60e6))
+    assert edge == pytest.approx(60e6 * math.sqrt(math.sqrt(2) - 1), rel=0.01)
+
+
+def test_band_pole_needs_points_in_the_band():
+    with pytest.raises(MeasureError, match="three points"):
+        band_pole(FREQUENCY, one_pole(8.0, 100e6), top=1.2e6)
+
+
+@pytest.mark.parametrize("model, channel, error", [(42.0, 40.0, 5.0), (38.0, 40.0, 5.0), (40.0, 80.0, 50.0)])
+def test_bandwidth_error_in_either_direction(model, channel, error):
+    assert bandwidth_error(model, channel) == pytest.approx(error)
+
+
+def test_bandwidth_error_of_a_dead_channel_fails():
+    with pytest.raises(MeasureError):
+        bandwidth_error(40.0, 0.0)
 
 
 # white and flicker noise
