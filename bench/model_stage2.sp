@@ -4,13 +4,13 @@
 .include surround.spice
 
 * stage 2 with its bias and CM loop, loaded by the 2 pF next stage
-xbias ibias vbn vdd 0 clugain_bias
+xbias ibias vcm vbn vdd 0 clugain_bias
 xs2 inp inn outp outn sw1 sw0 vbp2 vbn vdd 0 clugain_stage2
 xcm2 outp outn vcm vbp2 vbn vdd 0 clugain_cmfb2
 
 * wire loads of the blocks around it; the lines to stage 1 and the gain pins sit on vss
 xdec_w 0 0 0 0 0 0 sw1 sw0 0 clugain_dec_wires
-xbias_w ibias vbn 0 clugain_bias_wires
+xbias_w ibias vcm vbn 0 clugain_bias_wires
 xs2_w outp outn vbp2 0 clugain_stage2_wires
 xcm2_w vcm vbp2 0 clugain_cmfb_wires
 

@@ -6,14 +6,14 @@
 .include ../netlist/clugain_wires.spice
 .include surround.spice
 
-xbias ibias vbn vdd 0 clugain_bias
+xbias ibias vcm vbn vdd 0 clugain_bias
 xs1 inp inn o1p o1n sw2 sw1 sw0 vbp1 vbn vdd 0 clugain_stage1
 xcm1 o1p o1n vcm vbp1 vbn vdd 0 clugain_cmfb1
 xs2 o1p o1n outp outn s2w1 s2w0 vbp2 vbn vdd 0 clugain_stage2
 xcm2 outp outn vcm vbp2 vbn vdd 0 clugain_cmfb2
 
 xdec_w 0 0 0 sw2 sw1 sw0 s2w1 s2w0 0 clugain_dec_wires
-xbias_w ibias vbn 0 clugain_bias_wires
+xbias_w ibias vcm vbn 0 clugain_bias_wires
 xcm1_w vcm vbp1 0 clugain_cmfb_wires
 xs2_w outp outn vbp2 0 clugain_stage2_wires
 xcm2_w vcm vbp2 0 clugain_cmfb_wires

@@ -15,8 +15,8 @@ xdec g2 g1 g0 sw1_2 sw1_1 sw1_0 sw2_1 sw2_0 vdd vss clugain_dec
 xdec_w g2 g1 g0 sw1_2 sw1_1 sw1_0 sw2_1 sw2_0 vss clugain_dec_wires
 
 * bias
-xbias ibias vbn vdd vss clugain_bias
-xbias_w ibias vbn vss clugain_bias_wires
+xbias ibias vcm vbn vdd vss clugain_bias
+xbias_w ibias vcm vbn vss clugain_bias_wires
 
 * stage 1 and its CM loop
 xs1 inp inn o1p o1n sw1_2 sw1_1 sw1_0 bleed1 vbn vdd vss clugain_stage1

@@ -13,9 +13,11 @@ cs21 sw2_1 vss 60f
 cs20 sw2_0 vss 60f
 .ends clugain_dec_wires
 
-.subckt clugain_bias_wires ibias vbn vss
-* vbn runs to all four tails and both CMFB amplifiers, about 400 um
+.subckt clugain_bias_wires ibias vcm vbn vss
+* vbn runs to all four tails and both CMFB amplifiers, about 400 um; vcm's branch to the
+* pair replica about 50 um
 cib ibias vss 20f
+cvcm vcm vss 10f
 cvbn vbn vss 80f
 .ends clugain_bias_wires
 
