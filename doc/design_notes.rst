@@ -13,19 +13,124 @@ Bias
 
 **gm moved 10% with the supply.** The first beta multiplier had no cascodes, and DIBL at
 L = 0.5 um moved gm by 10% between 1.08 and 1.32 V, so gm times R_B spread from 1.03 to 1.27 over
-the corners (scratch runs). MC1 and MC2 now hold the drains of M1 and M2 level, biased from the
-weak diode MCB, which brings the spread of M1's gm R_B to 0.95 to 1.02.
+the corners (scratch runs). Cascodes on M1 and M2, biased from a weak diode, brought the spread of
+M1's gm R_B to 0.95 to 1.02. The next note replaces that cascode.
+
+**The self-cascoded diode left no room at 85 C.** M1's gate sat on the drain of its own cascode,
+so that cascode had Vds = Vgs1 - Vds1. Vgs1 is only 0.28 V at ff, 85 C, 1.08 V (0.34 V at tt),
+which is less than the saturation voltages of M1 and its cascode together (0.17 and 0.15 V). At
+ss_cold M2 had 82 mV against a Vdsat of 95 mV, and at ss_hot_rbcs the cascode had 135 mV against
+140 mV, down to 45 mV against 148 mV at ff_hot_low (schematic, scratch runs). The cascode gate came
+from a long diode that moved from 0.48 V (tt) to 0.56 V (ss_hot_rbcs) and tracked nothing in the
+core, and M2's drain sat at 0.13 to 0.24 V, not the 0.2 V the sheet claimed. M1 is now a plain
+diode. Only M2 is cascoded (MC), and its gate comes from a replica of the core: MR1 (M1 at its
+density) under MRC (MC at its density), fed from MP4, so M2's drain sits at Vgs1, 0.28 to 0.44 V.
+That costs headroom above M2, so the PMOS mirror is eight times wider at the same L = 2 um, which
+lowers its Vsg from 0.62 to 0.65 V to about 0.47 V at ss_cold and leaves MC 71 mV at ss_cold_rbcs
+(31 mV with the mirror only four times wider).
+
+The core's own gm R_B did not tighten much, because most of its spread is the beta multiplier's
+move between weak and strong inversion, which saturation does not touch. M1's gm times R_B, the
+latter read as V(R_B) / I(M2) (schematic, scratch runs):
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - self-cascoded core
+     - replica-biased core
+   * - tt
+     - 0.987
+     - 1.010
+   * - ss_cold
+     - 0.963
+     - 0.991
+   * - ss_hot
+     - 0.973
+     - 0.993
+   * - ss_hot_rbcs
+     - 0.951
+     - 0.971
+   * - ff_cold_rwcs
+     - 1.016
+     - 1.046
+
+Against tt, ss_hot_rbcs sits 3.6% low before and 3.9% low after. Note also that gm R_B rises 1.9%
+from 1.08 to 1.32 V at tt, because MP1's drain sits at Vgs1 while MP2 is a diode (0.86 against
+0.41 V of Vsd at tt), which is a quarter of the spread to ff_cold_rwcs. A cascode on MP1 would
+remove it at the cost of one more branch.
 
 **The cascoded core would not start.** A start-up that pushed IBIAS into M1's gate cannot start a
 core whose cascode gate hangs on the mirror. MS now pulls the PMOS mirror gates down while the
 core is off, and MX takes all of IBIAS once M1 conducts, which turns MS off.
 
-**The tails do not copy vbn exactly over corners.** The vbn diode sits at Vds = vbn (0.32 to
-0.41 V) while a stage-1 tail sits at 0.20 to 0.32 V, so at L = 0.5 um the tails copy 12% low at
-ss_cold and 3% high at ff_cold_rwcs (scratch runs). The pair's gm then tracks R_B within -8% to
-+8% instead of the 2% of the step budget. The gain steps still hold in run 1 (0.40 dB worst, at
-ff_cold_rwcs, extracted). This is open: longer or cascoded tails would fix it at the cost of
-headroom.
+**A start-up from core_n stalled at ss_cold.** To keep MX out of triode we tried a diode MX and
+MS with its source on core_n, so that the running core turns MS off by itself. MS then only feeds
+the M1 diode, core_n rises to about half of MX's Vgs, and the core sat at nanoamps for 25 us at
+ss_cold (scratch run). A PMOS diode on ibias that holds MX in saturation fixed the margins but let
+the core start without IBIAS at ss_cold, which hides whether the start-up works. We kept the
+comparator: MX is a closed switch while the core runs (Vds of a few mV, by design), and MS is off
+(at most 26 nA at ff_hot_low). From the first 5% of IBIAS every tail settles within 0.83 us
+(ss_cold, IBIAS 20 us late) and within 0.61 us with IBIAS arriving with VDD (schematic,
+`signoff sim signoff/clugain.toml startup --corner tt,ss_cold,ss_hot,ss_hot_rbcs,ff_cold_rwcs
+--schematic`). With IBIAS left out the tails at ss_cold stay at 0.009% of half their design value
+(schematic, startup_off bench).
+
+**The tails did not copy vbn over corners.** The vbn diode sat at Vds = vbn (0.29 V at tt,
+0.35 V at ss_cold) while the tails sit at VCM less their pair's Vgs (0.26 V at ss_cold_rbcs to
+0.40 V at ff_hot_low). With a VA of about 2.5 V at any long L, that gave -3.5% (stage 1) and
+-4.3% (stage 2) at ss_cold on the schematic. MREF now sits under MRP, a replica of the stage-1
+pair (gate at VCM, 2.5 uA/um, L = 0.5 um, 10 um fingers), so its drain is the tails' drain. The
+loop closes through MLS, a PMOS diode from MRP's drain (top) down to vbn, and MVB, one tail finger
+as a diode on vbn. MP3 feeds 9/8 of a core branch, so MREF keeps 50 uA. Because vbn sees a diode
+(MREF and MVB together) the 80 pF of tail gates make the only low pole: breaking MREF's gate from
+vbn gives a loop gain of 16 to 17 dB, a crossover at 1.1 to 1.7 MHz and a phase margin of 93 to
+95 deg at tt, ss_cold, ss_hot, ss_hot_rbcs, ff_cold_rwcs and ff_hot_low (schematic, scratch runs
+of the gain bench's deck with an AC injection at MREF's gate).
+
+Copy error of each tail, i_tail / (N i_vbn_ref) - 1, with N = 10, 16 and 1/4 (schematic,
+`signoff sim signoff/clugain.toml gain --schematic`; the CMFB tails from the same decks, scratch
+runs):
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - stage 1
+     - stage 2
+     - CMFB
+   * - tt
+     - -0.11%
+     - -0.77%
+     - -3.9%
+   * - ss_cold
+     - -0.28%
+     - -1.16%
+     - -3.8%
+   * - ss_hot
+     - -0.09%
+     - -0.80%
+     - -4.3%
+   * - ss_hot_rbcs
+     - -0.15%
+     - -0.84%
+     - -5.0%
+   * - ff_cold_rwcs
+     - -0.08%
+     - -0.73%
+     - -3.1%
+
+Stage 2's pair has 5 um fingers against stage 1's 10 um, so its tails sit 15 to 20 mV lower. The
+CMFB tails sit 60 to 120 mV below MREF, because the CMFB amplifier's 2 um wide input devices have
+a larger Vgs than the channel's pairs, and they copy 3 to 5% low. That needs the CMFB pair at the
+pairs' Vgs. It moves only the CMFB amplifier's gm.
+
+**The first level shift swung the wrong way.** An NMOS diode from top to vbn put top at vbn plus
+its Vgs, both falling with temperature, from 0.93 V at ss_cold_rbcs to 0.63 V at ff_hot_low. MRP
+needs top high when hot (its source rises as the pair's Vgs falls), and MP3 needs it low at
+1.08 V, so either MRP (23 mV at ff_hot_low) or MP3 (22 mV at ss_cold_rbcs) fell short (scratch
+runs). MLS is now a PMOS with its well on VDD. Its body effect grows as top falls, which lifts top
+when hot, and both keep at least 77 mV at every corner and crossing.
 
 **The bias core was too small to match.** In 300 samples at ss_hot_rbcs on the schematic, 7
 gave less than 28 dB at code 5 (sigma 0.25 dB). With the bias devices' mismatch switched off, sigma fell to
@@ -36,11 +141,16 @@ with R_B about a quarter as long, so the tails keep their current density. The e
 the gain stages' notes below.
 
 **The scaled bias converged only through the transient fallback at ss_cold.** The first scaled
-core left the cascode bias branch (MP4 and the weak diode MCB) at its old width, so it carried an
-eighth of a core branch instead of half, and every operating point at ss_cold fell through gmin
-and source stepping to ngspice's transient operating point. stage1_noise_hand, which refuses a
-failed operating point, failed there. MP4 and MCB are now scaled with the rest, which restores
-the cascode voltage; no bench of run 1 falls back to a transient operating point.
+core left the cascode bias branch at its old width, so it carried an eighth of a core branch
+instead of half, and every operating point at ss_cold fell through gmin and source stepping to
+ngspice's transient operating point. stage1_noise_hand, which refuses a failed operating point,
+failed there. The cascode bias branch is now half a core branch (MP4 into the replica).
+
+**Margins.** Vds - Vdsat of every bias device (PSP's vdss, PMOS by magnitude) is at least 110 mV
+at the locked corners and 61 mV at the crossings, MX aside (schematic, scratch runs of the gain
+bench's deck). The smallest are MC at ss_cold_rbcs (71 mV), M2 and MVB at ff_hot_low (71 and
+61 mV), MP3 at ss_cold_rbcs (77 mV) and MRP at ff_hot_low (79 mV). The bias draws 0.18 mA from
+VDD at tt (MP1 to MP4), and the channel takes 3.40 mW there (schematic, power bench).
 
 Gain stages
 -----------
