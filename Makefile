@@ -6,7 +6,7 @@ KLAYOUT_PYTHON ?= $(or $(PYTHON_EXE),python3)
 CELLS := clugain_stage1 clugain_stage2 clugain_cmfb1 clugain_cmfb2 clugain_bias
 NETLISTS := $(CELLS:%=build/xschem/%.spice)
 
-.PHONY: all setup netlists model sim test rules signoff plots curves curves-runs curves-plots datasheet-table layout layout-png crossings hd3-sweep rtl-sim flow dec-netlist clean
+.PHONY: all setup netlists model sim test rules signoff plots curves curves-runs curves-plots datasheet-table layout layout-png rc-check crossings hd3-sweep rtl-sim flow dec-netlist clean
 
 all: netlists
 
@@ -43,6 +43,10 @@ signoff: netlists layout model flow
 # the crossings beyond the locked corners, run once and recorded in doc/design_notes.rst
 crossings: netlists layout
 	signoff run crossings/clugain_crossings.toml
+
+# the drawn stage's steps with its wiring resistance extracted too, at every locked corner (not run in CI)
+rc-check: netlists layout
+	signoff run layout/clugain_stage1_rc.toml -j 2
 
 # the gain decoder: Icarus testbench, stock OpenROAD flow, routed netlist for the channel
 rtl-sim:

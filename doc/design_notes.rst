@@ -209,7 +209,12 @@ left corner lands where it is meant to.
 **End dummies broke the wide-metal space on Metal1.** The Metal1 combs of the end dummies of two
 facing rows stood 0.2 um apart, beside lines wider than 0.3 um over more than 1 um, where M1.e
 asks 0.22 um. The kit's DRC deck passed it; our rule script (make rules) found it. The combs are
-now joined into one plate, and the script reports no violation.
+now joined into one plate, and the script reports no violation. Small scratch layouts run
+through the kit's deck the way signoff runs it show that the deck misses every wide-metal space
+where both lines are wide, because each line's own wide copy shields the gap: M1.e (0.5 um
+lines 0.20 um apart), Mn.e on Metal2 to Metal5 (0.5 um lines 0.22 um apart), and M1.f and Mn.f
+(11 um lines 0.5 um apart over 12 um). A narrow line at the same space beside a wide one is
+caught. The rule script finds all of them.
 
 **Device probes lost their names in the extracted netlist.** Extraction renumbers the devices
 (X0, X1, ...) and splits each finger into a device of its own, so the benches' probes of the
@@ -220,10 +225,65 @@ the tail devices themselves (scratch run of the gain bench). The noise bench fin
 devices by their connections, which works on the schematic and on the extracted netlist alike
 (tests/test_stage1_points.py).
 
-**The worst gain step grew.** The worst 6 dB step error rose from 0.35 dB (schematic, before the
-bias was scaled) to 0.40 dB (extracted, run 1), both at ff_cold_rwcs, and the stage alone gives
-0.40 dB there (signoff/clugain_stage1.toml). We have not split the rise between the layout and
-the bias. The limit is 0.5 dB.
+**The stage was redrawn for the long tails and the wiring resistance.** The tails grew to
+720u/3u (80 fingers of 9 um), so they are now eight rows of four 5-finger units, A B A B over
+B A B A in four pairs with end dummies, and two Metal3 risers join their four gate plates. In
+the first drawing, with resistance extracted (a copy of signoff/clugain_stage1.toml with
+parasitics = "rc"), 11 ohm lay between each resistor end and the pair sources and 14 to 23 ohm
+between each switch and its resistors, which took the worst step from 0.40 to 0.63 dB at
+ff_cold_rwcs. We moved the switch row right under the input pair and ran the degeneration's Metal2
+tracks over it, with sp and sn 1.8 um wide next to the resistor heads and the switch nodes
+1.5 um wide below them, so each resistor end drops onto its track through a two-column via
+array. RS2 and RS1 sit right of the pair and RS0 left of it, with their sp and sn ends nearest
+the centre. MS2 and MS1 are each split into two mirrored halves, one on either side of their own
+bank, so that both switch nodes see the same diffusion and track (d1p and d1n now differ by
+2% in wiring capacitance). The banks are A B B A with a dummy segment at each end. A dummy has
+its two heads joined over its body and is tied to vss (vdd in the load bank), so netgen drops it
+as a shorted device. The stage now takes 17,427 um^2 (8,641 um^2 before), most of it the tails.
+Every size is a variable at the top of layout/clugain_stage1.tcl, and at resistor lengths 40%
+shorter and 40% longer the script still gives a layout that passes the kit's DRC, LVS and
+make rules (scratch runs).
+
+**Most of the wiring resistance left is in the resistor heads.** `make rc-check` runs the
+stage's row with parasitics = "rc" (layout/clugain_stage1_rc.toml). In its netlist each resistor
+end is 8.0 to 9.3 ohm from the pair sources, and each switch (fingers joined) 8.4 to 9.9 ohm
+from its resistor ends; MS3's terminals are 1.3 and 1.4 ohm from the pair sources. About 7.3 ohm of that is the head itself, whose three contacts Magic
+counts at 17 ohm each, where the kit's model puts 4.5 ohm at each end of a 1 um rsil and
+leaves it out once the wires carry the contacts. The tracks add 1 to 2 ohm. A series segment
+costs two heads, so we kept the fewest segments that an A B B A bank allows (two for each RS2
+half).
+
+**The steps wait for the new lengths.** The long tails no longer shunt the degeneration, so
+code 0 gains less than the schematic's lengths were sized for, and the drawn stage's worst step
+is 1.26 to 1.65 dB over the locked corners (1.65 dB at ff_cold_rwcs, step 0 to 1;
+`signoff run signoff/clugain_stage1.toml`, extracted, capacitance only). With resistance
+extracted too (`make rc-check`), the worst step is 1.23 to 1.62 dB. The wiring moves each step
+by at most 0.13 dB, the most on step 2 to 3 at ss_cold and ff_cold_rwcs, where code 2 loses
+0.1 dB to the heads of RS2 and RS1:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Steps 0-1, 1-2, 2-3, capacitance only
+     - Steps 0-1, 1-2, 2-3, with resistance
+   * - tt
+     - 1.47, 0.65, 0.30 dB
+     - 1.44, 0.62, 0.37 dB
+   * - ss_cold
+     - 1.48, 0.79, 0.51 dB
+     - 1.45, 0.74, 0.64 dB
+   * - ss_hot
+     - 1.26, 0.55, 0.13 dB
+     - 1.25, 0.53, 0.16 dB
+   * - ss_hot_rbcs
+     - 1.26, 0.55, 0.19 dB
+     - 1.23, 0.52, 0.23 dB
+   * - ff_cold_rwcs
+     - 1.65, 0.82, 0.56 dB
+     - 1.62, 0.77, 0.69 dB
+
+The step errors are |step - 6 dB|, from the stage alone loaded by the second stage's input.
 
 Gain decoder
 ------------
