@@ -40,6 +40,7 @@ let i_bleed2n = probe
 let probe = @n.xdut.xch.xbias.xmp1.nsg13_lv_pmos[ids] + @n.xdut.xch.xbias.xmp2.nsg13_lv_pmos[ids]
 let probe = probe + @n.xdut.xch.xbias.xmp3.nsg13_lv_pmos[ids] + @n.xdut.xch.xbias.xmp4.nsg13_lv_pmos[ids]
 let probe = probe + @n.xdut.xch.xcm1.xmt.nsg13_lv_nmos[ids] + @n.xdut.xch.xcm2.xmt.nsg13_lv_nmos[ids]
+let probe = probe + @n.xdut.xch.xcm1.xmf.nsg13_lv_nmos[ids] + @n.xdut.xch.xcm2.xmf.nsg13_lv_nmos[ids]
 if length(probe) > 1
   let probe = probe[length(probe) - 1]
 end

@@ -49,6 +49,7 @@ let i_tail2n = @n.xs2.xmtn.nsg13_lv_nmos[ids]
 let i_others = @n.xbias.xmp1.nsg13_lv_pmos[ids] + @n.xbias.xmp2.nsg13_lv_pmos[ids]
 let i_others = i_others + @n.xbias.xmp3.nsg13_lv_pmos[ids] + @n.xbias.xmp4.nsg13_lv_pmos[ids]
 let i_others = i_others + @n.xcm1.xmt.nsg13_lv_nmos[ids] + @n.xcm2.xmt.nsg13_lv_nmos[ids]
+let i_others = i_others + @n.xcm1.xmf.nsg13_lv_nmos[ids] + @n.xcm2.xmf.nsg13_lv_nmos[ids]
 let supply = -i(vdd)
 let i_tail1 = (supply[last] - i_ibias - i_others - i_tail2p - i_tail2n) / 2
 let v_o1_cm = (v(o1p)[last] + v(o1n)[last]) / 2

@@ -22,6 +22,7 @@ vg0 gate0 0 pwl(0 0 1u {vdd})
 .save @n.xdut.xch.xbias.xmp1.nsg13_lv_pmos[ids] @n.xdut.xch.xbias.xmp2.nsg13_lv_pmos[ids]
 .save @n.xdut.xch.xbias.xmp3.nsg13_lv_pmos[ids] @n.xdut.xch.xbias.xmp4.nsg13_lv_pmos[ids]
 .save @n.xdut.xch.xcm1.xmt.nsg13_lv_nmos[ids] @n.xdut.xch.xcm2.xmt.nsg13_lv_nmos[ids]
+.save @n.xdut.xch.xcm1.xmf.nsg13_lv_nmos[ids] @n.xdut.xch.xcm2.xmf.nsg13_lv_nmos[ids]
 .save @n.xdut.xch.xs2.xmtp.nsg13_lv_nmos[ids] @n.xdut.xch.xs2.xmtn.nsg13_lv_nmos[ids]
 .save @n.xdut.xch.xbias.xmref.nsg13_lv_nmos[ids]
 .save v(outp) v(outn) v(xdut.xch.o1p) v(xdut.xch.o1n)
@@ -38,6 +39,7 @@ let i_ibias = @n.xmirror_out.nsg13_lv_pmos[ids]
 let i_bias_cmfb = @n.xdut.xch.xbias.xmp1.nsg13_lv_pmos[ids] + @n.xdut.xch.xbias.xmp2.nsg13_lv_pmos[ids]
 let i_bias_cmfb = i_bias_cmfb + @n.xdut.xch.xbias.xmp3.nsg13_lv_pmos[ids] + @n.xdut.xch.xbias.xmp4.nsg13_lv_pmos[ids]
 let i_bias_cmfb = i_bias_cmfb + @n.xdut.xch.xcm1.xmt.nsg13_lv_nmos[ids] + @n.xdut.xch.xcm2.xmt.nsg13_lv_nmos[ids]
+let i_bias_cmfb = i_bias_cmfb + @n.xdut.xch.xcm1.xmf.nsg13_lv_nmos[ids] + @n.xdut.xch.xcm2.xmf.nsg13_lv_nmos[ids]
 let i_tail2p = @n.xdut.xch.xs2.xmtp.nsg13_lv_nmos[ids]
 let i_tail2n = @n.xdut.xch.xs2.xmtn.nsg13_lv_nmos[ids]
 let i_tail1 = (-i(vdd) - i_ibias - i_bias_cmfb - i_tail2p - i_tail2n) / 2

@@ -8,7 +8,7 @@ T {clugain CMFB for stage 2} -640 -520 0 0 0.4 0.4 {}
 C {ipin.sym} -640 -240 0 0 {name=p1 lab=outp}
 C {ipin.sym} -640 -160 0 0 {name=p2 lab=outn}
 C {ipin.sym} 480 -200 0 1 {name=p3 lab=vcm}
-C {opin.sym} 480 -270 0 0 {name=p4 lab=vbp}
+C {opin.sym} 780 -200 0 0 {name=p4 lab=vbp}
 C {ipin.sym} -640 -70 0 0 {name=p5 lab=vbn}
 C {iopin.sym} -640 -400 0 1 {name=p6 lab=vdd}
 C {iopin.sym} -640 0 0 1 {name=p7 lab=vss}
@@ -17,7 +17,8 @@ N -640 -400 -120 -400 {lab=vdd}
 N -120 -400 -100 -400 {lab=vdd}
 N -100 -400 100 -400 {lab=vdd}
 N 100 -400 120 -400 {lab=vdd}
-N 120 -400 340 -400 {lab=vdd}
+N 120 -400 200 -400 {lab=vdd}
+N 200 -400 660 -400 {lab=vdd}
 
 C {sg13g2_pr/rsil.sym} -440 -240 3 0 {name=RSP w=0.5e-6 l=250.05e-6 model=rsil body=vss spiceprefix=X b=0 m=1}
 C {sg13g2_pr/rsil.sym} -440 -160 3 1 {name=RSN w=0.5e-6 l=250.05e-6 model=rsil body=vss spiceprefix=X b=0 m=1}
@@ -32,12 +33,12 @@ C {lab_wire.sym} -200 -200 0 0 {name=l1 lab=sense}
 T {3.45 kohm, 3 times RL of stage 2} -620 -230 0 0 0.2 0.2 {}
 T {matches RSP} -620 -150 0 0 0.2 0.2 {}
 
-C {sg13g2_pr/sg13_lv_pmos.sym} -80 -340 0 1 {name=MP1 l=1u w=6u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X
+C {sg13g2_pr/sg13_lv_pmos.sym} -80 -340 0 1 {name=MP1 l=1u w=24u ng=4 m=1 model=sg13_lv_pmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
-as=2.04p ad=2.04p ps=12.68u pd=12.68u}
-C {sg13g2_pr/sg13_lv_pmos.sym} 80 -340 0 0 {name=MP2 l=1u w=6u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X
+as=6.36p ad=4.56p ps=38.12u pd=25.52u}
+C {sg13g2_pr/sg13_lv_pmos.sym} 80 -340 0 0 {name=MP2 l=1u w=24u ng=4 m=1 model=sg13_lv_pmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
-as=2.04p ad=2.04p ps=12.68u pd=12.68u}
+as=6.36p ad=4.56p ps=38.12u pd=25.52u}
 N -100 -370 -100 -400 {lab=vdd}
 N -100 -340 -120 -340 {lab=vdd}
 N -120 -340 -120 -400 {lab=vdd}
@@ -51,19 +52,21 @@ N -100 -280 -40 -280 {lab=mirror}
 N -100 -310 -100 -280 {lab=mirror}
 N -100 -280 -100 -230 {lab=mirror}
 C {lab_wire.sym} 30 -340 0 0 {name=l2 lab=mirror}
-T {near the bleed density at tt} -300 -360 0 0 0.2 0.2 {}
+T {weak inversion, so MP2 keeps its margin with amp near VDD at ff and -40 C;
+1 um keeps the mirror pole far above the crossover} -420 -380 0 0 0.2 0.2 {}
 T {matches MP1} 180 -360 0 0 0.2 0.2 {}
 
-C {sg13g2_pr/sg13_lv_nmos.sym} -120 -200 0 0 {name=MA l=2u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X
+C {sg13g2_pr/sg13_lv_nmos.sym} -120 -200 0 0 {name=MA l=3u w=3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
-as=0.68p ad=0.68p ps=4.68u pd=4.68u}
-C {sg13g2_pr/sg13_lv_nmos.sym} 120 -200 0 1 {name=MB l=2u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X
+as=1.02p ad=1.02p ps=6.68u pd=6.68u}
+C {sg13g2_pr/sg13_lv_nmos.sym} 120 -200 0 1 {name=MB l=3u w=3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
-as=0.68p ad=0.68p ps=4.68u pd=4.68u}
-N 100 -310 100 -270 {lab=vbp}
-N 100 -270 100 -230 {lab=vbp}
-N 100 -270 340 -270 {lab=vbp}
-N 340 -270 480 -270 {lab=vbp}
+as=1.02p ad=1.02p ps=6.68u pd=6.68u}
+N 100 -310 100 -270 {lab=amp}
+N 100 -270 100 -230 {lab=amp}
+N 100 -270 200 -270 {lab=amp}
+N 200 -270 620 -270 {lab=amp}
+C {lab_wire.sym} 400 -270 0 0 {name=l5 lab=amp}
 N 140 -200 480 -200 {lab=vcm}
 N -100 -200 100 -200 {lab=vss}
 C {lab_wire.sym} -20 -200 0 0 {name=l3 lab=vss}
@@ -73,17 +76,17 @@ N -100 -130 0 -130 {lab=tail}
 N 0 -130 100 -130 {lab=tail}
 N 0 -130 0 -100 {lab=tail}
 C {lab_wire.sym} -50 -130 0 0 {name=l4 lab=tail}
-T {gm 60 uS, keeps the tail above 0.2 V} -300 -120 0 0 0.2 0.2 {}
+T {Vgs sets the tail between MT's and MB's margins; 9 um2 for matching} -300 -110 0 0 0.2 0.2 {}
 T {matches MA} 160 -180 0 0 0.2 0.2 {}
 
-C {sg13g2_pr/cap_cmim.sym} 340 -330 2 0 {name=CC model=cap_cmim w=45e-6 l=45e-6 m=1 spiceprefix=X}
-N 340 -360 340 -400 {lab=vdd}
-N 340 -300 340 -270 {lab=vbp}
-T {3 pF, sets the dominant pole on the bleed gates} 420 -350 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} 200 -330 2 0 {name=CC model=cap_cmim w=85e-6 l=85e-6 m=1 spiceprefix=X}
+N 200 -360 200 -400 {lab=vdd}
+N 200 -300 200 -270 {lab=amp}
+T {10.8 pF, the dominant pole at amp; the larger bleed gates put the follower pole lower} 220 -350 0 0 0.2 0.2 {}
 
-C {sg13g2_pr/sg13_lv_nmos.sym} -20 -70 0 0 {name=MT l=3u w=18u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X
+C {sg13g2_pr/sg13_lv_nmos.sym} -20 -70 0 0 {name=MT l=3u w=9u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
-as=6.12p ad=3.42p ps=37.36u pd=18.76u}
+as=3.06p ad=3.06p ps=18.68u pd=18.68u}
 N -640 -70 -40 -70 {lab=vbn}
 N 0 -40 0 -20 {lab=vss}
 N 0 -20 0 0 {lab=vss}
@@ -91,4 +94,31 @@ N 0 -70 20 -70 {lab=vss}
 N 20 -70 20 -20 {lab=vss}
 N 20 -20 0 -20 {lab=vss}
 N -640 0 0 0 {lab=vss}
-T {two 6.25 uA fingers of the vbn reference} 60 -60 0 0 0.2 0.2 {}
+N 0 0 660 0 {lab=vss}
+T {one 6.25 uA finger of the vbn reference: low gm for a low crossover} 40 -60 0 0 0.2 0.2 {}
+
+C {sg13g2_pr/sg13_lv_nmos.sym} 640 -270 0 0 {name=MF l=2u w=400u ng=40 m=1 model=sg13_lv_nmos spiceprefix=X
+format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
+as=79p ad=76p ps=435.8u pd=415.2u}
+N 660 -300 660 -400 {lab=vdd}
+N 660 -270 680 -270 {lab=vss}
+C {lab_wire.sym} 680 -270 0 1 {name=l6 lab=vss}
+N 660 -240 660 -200 {lab=vbp}
+N 660 -200 660 -150 {lab=vbp}
+N 660 -200 780 -200 {lab=vbp}
+T {level shift: amp sits Vgs above the bleed gates,
+so MB keeps its margin where vbp is lowest;
+weak inversion keeps that Vgs small for MP2 at the top} 700 -340 0 0 0.2 0.2 {}
+
+C {sg13g2_pr/sg13_lv_nmos.sym} 640 -120 0 0 {name=MS l=3u w=18u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X
+format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
+as=6.12p ad=3.42p ps=37.36u pd=18.76u}
+N 580 -120 620 -120 {lab=vbn}
+C {lab_wire.sym} 590 -120 0 0 {name=l7 lab=vbn}
+N 660 -90 660 -20 {lab=vss}
+N 660 -20 660 0 {lab=vss}
+N 660 -120 680 -120 {lab=vss}
+N 680 -120 680 -20 {lab=vss}
+N 680 -20 660 -20 {lab=vss}
+T {two 6.25 uA fingers: the follower's pole at the bleed gates
+sits above 5 times the crossover} 700 -110 0 0 0.2 0.2 {}
