@@ -153,13 +153,87 @@ and 28.21 dB, none below 28 dB, with the output common mode within 10.6 mV of VC
 
 The corner loss itself is not mended: the mean at ss_hot_rbcs is still 1.3 dB below 30 dB.
 
-**The CMFB amplifier's tail has 45 mV of margin at ss_hot_rbcs.** The tail and the input devices
-share the headroom below the bleed gate. Widening the input devices to 4 um gave the tail 117 mV
-but left the input devices 12 mV (schematic, scratch operating points), so the sizes stay.
-Mismatch does not move the loops: over 40 samples at ss_hot_rbcs, pm1 stays within 76.1 to
-77.0 deg against 76.7 nominal and pm2 within 82.9 to 83.6 deg against 83.3 (extracted, run 1,
-rows cmfb1_margin_mismatch and cmfb2_margin_mismatch); an earlier 300-sample run on the
-schematic, before the cascode bias branch was scaled, gave 76.7 to 78.1 and 82.9 to 84.0 deg.
+**The CMFB amplifier had no headroom hot with low rsil.** In the first amplifier the bleed gates
+were MB's drain, so MB and the tail MT shared about vbp - VCM + Vth, and vbp is lowest where the
+bleed carries 75% of the stage current. At ss_hot_rbcs MB kept 43 mV and MT 17 mV, and at fs,
+1.08 V, 85 C and bcs rsil MB kept 4 mV (schematic, scratch operating points at code 5). Widening
+MA and MB to 4 um only moved the headroom from the tail to the input devices. A PMOS input pair
+does not fit either, because its sources would sit near 0.70 V plus a PMOS Vsg of 0.45 V or more,
+above the 1.08 V supply. The amplifier now drives the bleed gates through an NMOS source follower
+MF with a vbn sink MS, so its output amp sits one Vgs of MF above vbp and MB's margin no longer
+hangs on vbp. The compensation moved to amp, which is now the high-impedance node.
+
+**The level shift squeezed the mirror at the top.** The follower raises amp towards VDD where the
+bleed's share is lowest (ff, -40 C, 1.32 V), and there VDD - vbp is only 0.41 V. With a 40u/1u
+follower and the old 6u/1u mirror, MP2 sat 22 mV inside triode at ff_cold_rwcs. MF is now
+400u/2u, so it runs in weak inversion with a Vgs of 0.12 to 0.29 V over the corners, and MP1 and
+MP2 are 24u/1u, also in weak inversion, which takes MP2's Vdsat down to 93 mV. MP2 now keeps
+64 mV at ff_cold_rwcs, the lowest of all CMFB devices.
+
+**The follower's pole at the bleed gates took the phase margin.** The follower's output pole is its
+gm over the bleed gates (3.5 pF for stage 1, 5.7 pF for stage 2). With the 3 pF capacitor moved to
+amp and the amplifier at its old tail current, the crossover stayed at 8 to 11 MHz and pm2 fell to 6 deg (scratch
+runs of the cmfb bench). We gave the amplifier's tail one finger (6.25 uA), which lowers its gm,
+gave the follower two fingers, which doubles its gm, and made CC 9.6 pF in clugain_cmfb1 and
+10.8 pF in clugain_cmfb2. A 48u/2u mirror had put the mirror pole near 6 MHz and cost about 6 deg,
+so the mirror is 24u/1u, the same W/L on a quarter of the gate area. At tt the follower pole is
+about 21 MHz in loop 1 and 13 MHz in loop 2, 6.7 and 6.4 times the crossovers of 3.1 and 2.1 MHz,
+and the mirror pole is about 47 MHz (hand estimates from the operating point's gm and cgg,
+schematic). The sense and stage-output CM poles are unchanged from the first amplifier.
+
+The follower costs current. Each CMFB now draws 20.7 uA at tt (6.4 uA in the amplifier and
+14.3 uA in the follower, whose sink copies vbn 15% high at its Vds of 0.7 V), so the two draw
+41 uA against the 30 uA of the power budget. The power row reads 3.46 mW at tt
+(`signoff sim signoff/clugain.toml power --corner tt --schematic`, stage 1 from its schematic).
+The supply balance in bench/probes.spice, bench/stage1.sp and bench/startup.sp counts MF as a
+branch from VDD. At tt it gives 0.51246 mA for a stage-1 tail against 0.51245 mA read from the
+device in an operating point (schematic).
+
+The margins below are Vds - Vdsat at code 5, the lowest of either cell, from scratch operating
+points on the schematic at the locked corners and the crossings:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Device
+     - Lowest margin
+     - Corner
+   * - MP2 (mirror output)
+     - 64 mV
+     - ff_cold_rwcs, cmfb2
+   * - MB (input on VCM)
+     - 91 mV
+     - fs_hot_low, cmfb1
+   * - MT (tail)
+     - 106 mV
+     - ss_hot_rbcs
+   * - MP1 (mirror diode)
+     - 152 mV
+     - ff_hot_low
+   * - MA (input on the sense node)
+     - 181 mV
+     - fs_hot_low
+   * - MS (follower sink)
+     - 306 mV
+     - ss_hot_rbcs, cmfb1
+   * - MF (follower)
+     - 322 mV
+     - ff_cold_rwcs, cmfb2
+
+The bleed's share of its stage runs from 22% (stage 2 at ff_cold_rwcs) to 76% (stage 1 at
+ff_hot_low) over these corners. With extra current fed into the outputs to force the share down
+to 8 to 10% at ff_cold_rwcs, MP2 still keeps 18 mV and the output common mode stays within 9 mV of
+VCM, so the range covers 10 to 75%.
+
+With stage 1 from its schematic, pm1 is 67.6 to 70.5 deg and pm2 70.0 to 78.2 deg over the locked
+corners (`signoff sim signoff/clugain.toml cmfb --corner tt,ss_cold,ss_hot,ss_hot_rbcs,ff_cold_rwcs
+--schematic`), and over 40 mismatch samples at each of those corners the lowest are 67.1 and
+69.0 deg, both at ss_hot (69.5 and 71.2 deg at ss_hot_rbcs). At the crossings pm1 is 64.8 to 72.1
+deg and pm2 65.8 to 77.3 deg, lowest at ff_hot_low (scratch copy of the crossings configuration
+with fs_hot_low and sf_hot_low added). The output CM error over 40 samples is 2.1 to 12.4 mV at
+ss_cold, -3.7 to 6.4 mV at ss_hot and -4.5 to 5.8 mV at ss_hot_rbcs (mismatch bench, schematic).
+Its systematic part, up to 7 mV at ss_cold, comes from amp sitting well above the mirror node, so
+MP2 and MB see a different Vds from MP1 and MA.
 
 **HD3 at code 0 reaches triode in both pairs.** At 0 dB and 400 mVppd each pair's gate rises by
 100 mV on a peak, its source follows by about 90 mV through the large degeneration, and its drain
