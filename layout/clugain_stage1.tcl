@@ -10,9 +10,9 @@ set size(ms2)   {sg13_lv_nmos   80     0.13   8        2}
 set size(ms3)   {sg13_lv_nmos   400    0.13   40       2}
 #                 w(um)  l(um)  segments (RS0 is drawn as two series halves)
 set size(rl)    {1      360    10}
-set size(rs0)   {1      762    24}
-set size(rs1)   {1      134    4}
-set size(rs2)   {1      37.6   2}
+set size(rs0)   {1      465    24}
+set size(rs1)   {1      127.3  4}
+set size(rs2)   {1      35.9   2}
 
 # spacing (um)
 set gap 0.6

@@ -76,16 +76,16 @@ C {lab_wire.sym} 340 -460 0 1 {name=l4 lab=sn}
 T {2.5 uA/um like the bias core} -600 -560 0 0 0.2 0.2 {}
 T {matches M1} 400 -560 0 0 0.2 0.2 {}
 
-C {sg13g2_pr/rsil.sym} 0 -390 3 0 {name=RS0 w=1e-6 l=496e-6 model=rsil body=vss spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rsil.sym} 0 -390 3 0 {name=RS0 w=1e-6 l=465e-6 model=rsil body=vss spiceprefix=X b=0 m=1}
 N -340 -390 -30 -390 {lab=sp}
 N 30 -390 340 -390 {lab=sn}
 T {0 dB at tt, sized by simulation beside the long tails' ro} 50 -370 0 0 0.2 0.2 {}
 
-C {sg13g2_pr/rsil.sym} -200 -210 3 1 {name=RS1P w=1e-6 l=132.2e-6 model=rsil body=vss spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rsil.sym} -200 -210 3 1 {name=RS1P w=1e-6 l=127.3e-6 model=rsil body=vss spiceprefix=X b=0 m=1}
 C {sg13g2_pr/sg13_lv_nmos.sym} 0 -230 3 1 {name=MS1 l=0.13u w=20u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
 as=6.8p ad=3.8p ps=41.36u pd=20.76u}
-C {sg13g2_pr/rsil.sym} 200 -210 3 1 {name=RS1N w=1e-6 l=132.2e-6 model=rsil body=vss spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rsil.sym} 200 -210 3 1 {name=RS1N w=1e-6 l=127.3e-6 model=rsil body=vss spiceprefix=X b=0 m=1}
 N -340 -390 -340 -210 {lab=sp}
 N -340 -210 -230 -210 {lab=sp}
 N -170 -210 -30 -210 {lab=d1p}
@@ -102,11 +102,11 @@ T {6 dB with RS0} -250 -250 0 0 0.2 0.2 {}
 T {Ron 4% of the branch} 20 -290 0 0 0.2 0.2 {}
 T {matches RS1P} 160 -250 0 0 0.2 0.2 {}
 
-C {sg13g2_pr/rsil.sym} -240 -30 3 1 {name=RS2P w=1e-6 l=37.3e-6 model=rsil body=vss spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rsil.sym} -240 -30 3 1 {name=RS2P w=1e-6 l=35.9e-6 model=rsil body=vss spiceprefix=X b=0 m=1}
 C {sg13g2_pr/sg13_lv_nmos.sym} 0 -50 3 1 {name=MS2 l=0.13u w=80u ng=8 m=1 model=sg13_lv_nmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
 as=18.2p ad=15.2p ps=103.64u pd=83.04u}
-C {sg13g2_pr/rsil.sym} 160 -30 3 1 {name=RS2N w=1e-6 l=37.3e-6 model=rsil body=vss spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rsil.sym} 160 -30 3 1 {name=RS2N w=1e-6 l=35.9e-6 model=rsil body=vss spiceprefix=X b=0 m=1}
 N -340 -210 -340 -30 {lab=sp}
 N -340 -30 -270 -30 {lab=sp}
 N -210 -30 -30 -30 {lab=d2p}
