@@ -47,6 +47,7 @@ crossings: netlists layout
 # the drawn stage's steps with its wiring resistance extracted too, at every locked corner (not run in CI)
 rc-check: netlists layout
 	signoff run layout/clugain_stage1_rc.toml -j 2
+	signoff sim layout/clugain_rc.toml gain -j 2
 
 # the gain decoder: Icarus testbench, stock OpenROAD flow, routed netlist for the channel
 rtl-sim:
