@@ -25,6 +25,8 @@ NOISE_LOW_HZ = 1e5
 MATCH_PEAK_V = 0.2
 SWEEP_PEAK_V = 0.44
 SWEEP_POINTS = 81
+# a stage flat across the channel's band gets its pole this many band edges up
+FLAT_REACH = 100
 
 STAGE1_CODES = range(4)
 # channel codes 4 and 5 hold stage 1 at its code 3 and only give its pole under stage 2's gain
@@ -86,10 +88,16 @@ def band_pole(frequency, gain, top=None):
     """Gain and pole of the single pole that fits the stage's magnitude in dB, least squares, over
     every point of the record from 1 MHz up to top (default the stage's own -3 dB frequency).
     With top at the channel's band edge, a stage that is not single-pole is right where the
-    channel's bandwidth is decided rather than at its own -3 dB point."""
+    channel's bandwidth is decided rather than at its own -3 dB point.
+
+    A stage that does not fall across the band (stage 1 at code 0, whose tails' capacitance lifts
+    its gain above 60 MHz) gets its pole at the top of the search, FLAT_REACH times the band edge,
+    which keeps it flat over the band."""
     frequency, gain = np.asarray(frequency, float), np.abs(np.asarray(gain, float))
-    _, corner = gain_and_pole(frequency, gain)
-    top = corner if top is None else top
+    if np.any(gain <= 0):
+        raise MeasureError("a gain in the record is zero")
+    if top is None:
+        top = gain_and_pole(frequency, gain)[1]
     level = value_at(frequency, 20 * np.log10(gain), FREQUENCY)
     band = (frequency >= FREQUENCY * (1 - 1e-9)) & (frequency <= top * (1 + 1e-9))
     if np.count_nonzero(band) < 3:
@@ -99,11 +107,11 @@ def band_pole(frequency, gain, top=None):
     def misfit(log_pole):
         return float(np.sum((one_pole_db(frequency[band], level, math.exp(log_pole)) - decibels) ** 2))
 
-    low, high = math.log(corner / 10), math.log(corner * 10)
+    low, high = math.log(top / 10), math.log(top * FLAT_REACH)
     found = minimize_scalar(misfit, bounds=(low, high), method="bounded", options={"xatol": 1e-6})
-    if not found.success or min(found.x - low, high - found.x) < 1e-3:
+    if not found.success or found.x - low < 1e-3:
         raise MeasureError(f"no single pole fits the record between 1 MHz and {top:.3g} Hz")
-    pole = math.exp(found.x)
+    pole = math.exp(min(found.x, high))
     return 10 ** (level / 20) * math.hypot(1, FREQUENCY / pole), pole
 
 

@@ -215,3 +215,13 @@ def test_parameter_file(tmp_path):
     del values["k2_1"]
     with pytest.raises(MeasureError, match="k2_1"):
         write_parameters(tmp_path / "p.spice", values, "tt")
+
+
+def test_band_pole_of_a_stage_flat_over_the_band():
+    # a zero at 100 MHz and poles at 400 MHz and 1 GHz: the gain rises above 60 MHz, and over
+    # 1 to 40 MHz it is flat, so the pole goes to the top of the search
+    zero = 1 + 1j * FREQUENCY / 100e6
+    record = 1.0 * np.abs(zero / ((1 + 1j * FREQUENCY / 400e6) * (1 + 1j * FREQUENCY / 1e9)))
+    gain, pole = band_pole(FREQUENCY, record, top=40e6)
+    assert pole == pytest.approx(40e6 * 100, rel=1e-3)
+    assert gain == pytest.approx(1.0, rel=1e-3)
