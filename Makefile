@@ -44,10 +44,11 @@ signoff: netlists layout model flow
 crossings: netlists layout
 	signoff run crossings/clugain_crossings.toml
 
-# the drawn stage's steps with its wiring resistance extracted too, at every locked corner (not run in CI)
+# the channel's gain steps and the drawn stage's own steps with its wiring resistance extracted
+# too, at every locked corner (not run in CI)
 rc-check: netlists layout
-	signoff run layout/clugain_stage1_rc.toml -j 2
 	signoff sim layout/clugain_rc.toml gain -j 2
+	signoff run layout/clugain_stage1_rc.toml -j 2
 
 # the gain decoder: Icarus testbench, stock OpenROAD flow, routed netlist for the channel
 rtl-sim:

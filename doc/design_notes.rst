@@ -157,7 +157,8 @@ Gain stages
 
 **Degeneration from the formula gave the wrong gains.** Rs sized from gm RL / (1 + n gm Rs) gave
 1.8, 5.9 and 10.4 dB in stage 2. Each tail's output resistance (about 1.5 kohm in stage 2 and
-2.5 kohm in stage 1) shunts the degeneration, and the pair's own output conductance at L = 0.5 um
+2.5 kohm in stage 1, with the first release's tails at L = 0.5 um) shunts the degeneration, and
+the pair's own output conductance at L = 0.5 um
 is comparable to 1/RL. We sized the branches by simulation at tt instead. Note also that PSP gives
 n = 1 + gmb/gm of about 1.1 at these operating points, not the 1.2 to 1.3 of the plan.
 
@@ -175,9 +176,24 @@ stage 1) and clugain_cmfb2 with 3.45 kohm (3 RL of stage 2). The error at tt dro
 
 **The stage-1 pole is below its budget.** On the schematic it was 120 MHz at tt and 105 MHz at
 ss_hot against 150 MHz (bandwidth bench, f3db_stage1_mhz). With the stage extracted it is
-110 MHz at tt and 96 MHz at ss_hot (run 1). The channel still gives 30.2 MHz at ss_hot
-(extracted, run 1; 30.5 MHz on the schematic), but the margin on the 25 MHz row is thinner than
-planned.
+111 MHz at tt and 98 MHz at ss_hot (run 1, with the long tails). The channel gives 30.2 MHz at
+ss_hot (run 1), so the margin on the 25 MHz row is thinner than planned.
+
+**The long tails no longer shunt the degeneration.** At L = 3 um the tails' ro is 3.8 to 5.3 kohm
+at 0.5 mA, against 2.5 kohm at L = 0.5 um, so with the old lengths code 0 read -3.7 dB at tt
+(schematic). We sized both stages' degeneration again by simulation, stage 1 on the drawn stage:
+RS0 465 um, RS1 127.3 um and RS2 35.9 um, with the steps of stage 1 at 6.00, 5.97 and 5.92 dB at
+tt, because step 2 to 3 grows by 0.2 to 0.25 dB at the cold corners, where the shorted top code
+gains most. The worst 6 dB step over the locked corners fell from 0.40 dB (ff_cold_rwcs, first
+release) to 0.24 dB (ss_hot, run 1).
+
+The tails' ro is not the ten times half the code-0 degeneration that the plan asked for: it is
+2.5 times (4.5 kohm against 1.75 kohm at tt). The kit's long NMOS at 6.25 uA per 9 um finger has
+a VA of about 2.5 V whatever its length: at W/L of 16 to 32 its ro at 0.5 mA and Vds = 0.25 V
+is 3.7 to 5.5 kohm for L from 1 to 8 um, and only in strong inversion, with Vdsat of 0.25 V,
+does it grow with L (scratch runs of a 10:1 mirror). A cascode would need about 0.3 V with 50 mV
+of margin on each device, and the tails have 0.2 V at ss_cold. What the ratio costs is the
+tracking of ro against rsil over corners, at most 0.2 dB on code 0 in run 1.
 
 **Maximum gain sags at slow and hot.** Code 5 gave 28.9 dB at ss_hot, and 7 of 300 mismatch
 samples at ss_hot_rbcs fell below the 28 dB of the yield row. We split the loss of each stage
@@ -261,7 +277,41 @@ signoff/clugain.toml mismatch --corner tt,ss_hot,ss_hot_rbcs --samples 300 -j 2`
 ss_hot a mean of 29.00 dB, sigma 0.15 dB, lowest 28.51 dB, and at ss_hot_rbcs 28.66 dB, 0.14 dB
 and 28.21 dB, none below 28 dB, with the output common mode within 10.6 mV of VCM.
 
-The corner loss itself is not mended: the mean at ss_hot_rbcs is still 1.3 dB below 30 dB.
+The first release left the corner loss alone. The second release holds code 5 to 29.5 to
+30.5 dB at every locked corner (our row max_gain), which the circuit misses, so the row is on
+signoff/pending with the three attempts below. The spread comes from the top code of each
+stage: stage 1's sources are shorted there, so its gain is gm (RL || R_sense || ro || ro_bleed)
+and the pair's gds alone is about 1/RL (1.08/RL at tt). At ss_hot_rbcs, for example, gm RL falls
+0.49 dB from tt (gm R_B tracking 0.32 dB, the rest the pair against the core), and the pair's and
+the bleed's gds cost 0.31 dB more (schematic, scratch operating points with the core of the first
+release). Temperature dominates:
+code 5 reads 30.74 dB at ss_cold and 28.94 dB at ss_hot (run 1).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Attempt
+     - Change
+     - Code 5, least and most over the locked corners
+   * - 1
+     - Tails at L = 3 um copying within 1.3%, degeneration re-sized
+     - 28.62 dB (ss_hot_rbcs) to 31.55 dB (ff_cold_rwcs), schematic
+   * - 2
+     - Bias core cascoded from its replica, CMFB with its level shift (the circuits of run 1)
+     - 28.75 dB (ss_hot_rbcs) to 31.50 dB (ff_cold_rwcs), run 1
+   * - 3
+     - Both pairs and the bias core at L = 1 um and the same W/L, which the plan allows only if
+       the bandwidth keeps its margin
+     - 29.87 dB (ss_hot_rbcs) to 32.92 dB (ff_cold_rwcs) over tt, ss_hot, ss_hot_rbcs and
+       ff_cold_rwcs, and the bandwidth at ss_hot fell to 19.9 MHz; schematic, scratch run, not
+       adopted
+
+A longer pair does not help because the kit's ro at these densities grows little with L (see
+the note on the long tails above), while the pair's capacitance grows fourfold. What would help
+is a top code set by a resistor ratio with an intrinsic gain of at least four times the top gain,
+which these devices do not give within the bandwidth. The specification's yield row, 28 dB or
+more in 38 of 40 samples at ss_cold and ss_hot, is met, and its 300-sample runs are in the
+datasheet.
 
 **The CMFB amplifier had no headroom hot with low rsil.** In the first amplifier the bleed gates
 were MB's drain, so MB and the tail MT shared about vbp - VCM + Vth, and vbp is lowest where the
@@ -347,12 +397,34 @@ MP2 and MB see a different Vds from MP1 and MA.
 
 **HD3 at code 0 reaches triode in both pairs.** At 0 dB and 400 mVppd each pair's gate rises by
 100 mV on a peak, its source follows by about 90 mV through the large degeneration, and its drain
-falls by 100 mV, so Vds falls by about 0.19 V. At ff, 1.08 V, 85 C and bcs rsil the DC margin
-Vds - Vdsat of the stage-1 pair is 0.14 V, small because the threshold is lowest there, and stage 1 alone gives -41.1 dBc (schematic, scratch runs). The channel gives
--37.8 dBc there (extracted, make crossings). At 0 dB the output swing is the input swing, so only
-a higher Vgs - Vdsat of the pair or a different split of the gain at code 0 mends it; both
-change the drawn stage and the plan, and the case stays on signoff/pending. At the locked corners
-our row hd3_code0 holds it within -40 dBc (worst -48.3 dBc at ss_hot_rbcs, extracted, run 1).
+falls by 100 mV, so Vds falls by about 0.19 V. At ff, 1.08 V, 85 C and bcs rsil (ff_hot_low) the
+DC margin Vds - Vdsat of the stage-1 pair is 0.14 V, small because the threshold is lowest there.
+At the locked corners our row hd3_code0 holds it within -40 dBc (worst -46.9 dBc at ss_hot_rbcs,
+run 1), but not at that crossing. Three attempts, each at ff_hot_low on the schematic with the
+hd3 bench's deck (scratch runs):
+
+.. list-table::
+   :header-rows: 1
+
+   * - Attempt
+     - Change
+     - HD3 at code 0
+   * - 1
+     - Long tails and re-sized degeneration (the circuits of run 1)
+     - -37.6 dBc, stage 1 alone -40.6 dBc
+   * - 2
+     - Code 0 split as stage 1 at -6 dB (RS0 of 1 to 2 mm) and stage 2 at +6 dB
+     - -46.7 to -47.8 dBc, stage 1 alone -54.6 to -57.6 dBc
+   * - 3
+     - Code 0 split as stage 1 at +6 dB and stage 2 at -6 dB (longer stage-2 RS0)
+     - -23.0 dBc, because stage 1 must then give 800 mVppd
+
+Attempt 2 meets the limit with margin, because stage 1's output swing halves. It is not adopted
+here: stage 1's setting at -6 dB lies outside its four 6 dB settings, which the locked row
+stage1_steps holds from code 0 to code 3, so it needs a fourth switch line in the drawn stage or a
+stage-2 setting above 12 dB, and changes the decoder's table and the model's code map. It belongs
+with the rework of stage 2 for the fine gain. The case stays on signoff/pending with the
+crossings run's figure.
 
 Benches
 -------
@@ -371,11 +443,11 @@ operating point converged only through ngspice's transient fallback. The decks t
 **The core does not start by leakage at every corner.** An earlier note said that with IBIAS
 20 us late the core starts about 2 us after VDD through leakage into the start-up device's gate.
 That holds at tt, ss_hot, ss_hot_rbcs and ff_cold_rwcs, but not at ss_cold: with IBIAS left out
-for 25 us the tails there stay at 0.016% of half their design value (extracted, run 1, row
+for 25 us the tails there stay at 0.011% of half their design value (extracted, run 1, row
 bias_off_without_ibias). The start-up time read 0 us at every corner because it was counted from
 IBIAS at 95%, after the core had settled on the rising IBIAS. It is now counted from the first 5%
-of IBIAS: at ss_cold with IBIAS 20 us late the core settles 0.43 us after that (extracted,
-run 1); with IBIAS arriving with VDD it takes 0 to 0.17 us.
+of IBIAS: at ss_cold with IBIAS 20 us late the core settles 0.97 us after that (extracted,
+run 1); with IBIAS arriving with VDD it takes 0.12 to 1.09 us, the longest at ss_hot.
 
 Drawing the input stage
 -----------------------

@@ -5,7 +5,9 @@ The plan of clugain was reviewed before any circuit was drawn, by reviewers who 
 specification and the plan. Each finding below came with a failing case worked by hand. The plan
 was fixed before the blocks were sized, and no requirement was eased. The second table holds the
 cases of a later review of the plan; they were checked against the circuit as built. The third
-holds the review of the landed channel (RV1 to RV5), with the runs that answer it.
+holds the review of the landed channel (RV1 to RV5), the fourth the review of the drawn input
+stage, the model and the logic (RV6 to RV13), and the fifth the review of the second release's
+plan (SR1 to SR5), each with the runs that answer it.
 
 First review
 ------------
@@ -174,6 +176,141 @@ repeats.
        -37.8 dBc at the crossing (extracted, make crossings).
      - our row hd3_code0 (bench/hd3.sp at code 0); crossings/clugain_crossings.toml
 
+Review of the drawn stage, the model and the logic
+--------------------------------------------------
+
+"Run 1" is `signoff run signoff/clugain.toml` of this revision, with the drawn input stage
+extracted (capacitance only) and the other blocks from their schematics.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 32 8 30 24
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - RV6
+     - The top code was not a resistor ratio, the L = 0.5 um tails copied vbn 11 to 13% low at
+       ss_cold, and each tail's ro was about half the code-0 degeneration, so code 0 read
+       -0.77 dB at ss_cold.
+     - high
+     - Every vbn user (tails, CMFB tails, reference) at L = 3 um and one density, and the
+       reference MREF under a replica of the stage-1 pair with its gate at VCM, so its drain sits
+       at the tails' Vds. Every tail copies within 1.3% at the locked corners (schematic, scratch
+       operating points). Both stages' degeneration re-sized for the long tails. The tails' ro
+       stayed at 3.8 to 5.3 kohm, 2.5 times half the code-0 degeneration, not ten times: at
+       6.25 uA per 9 um finger the kit's long NMOS has a VA of about 2.5 V at any L from 1 to
+       8 um, and a cascode does not fit in the tails' 0.2 V at ss_cold (design notes). The
+       pair's intrinsic gain was not raised (SR2 and max_gain below).
+     - gain_steps (0.24 dB worst, ss_hot, run 1), function rows, our rows device_margin and
+       max_gain
+   * - RV7
+     - The bias core left saturation (M2 at ss_cold, the cascode at 85 C) and its cascode gate
+       tracked nothing in the core.
+     - high
+     - M1 is a plain diode, M2's cascode MC is biased from a replica of the core (MR1 under
+       MRC), and the PMOS mirror is eight times wider. Every bias device keeps at least 105 mV at
+       the locked corners (run 1) and 61 mV at the crossings (make crossings), the start-up
+       devices aside, which are off or a closed switch while the core runs. The core's gm R_B
+       spread did not tighten (design notes, Bias).
+     - our row device_margin; bias_startup and bias_off_without_ibias
+   * - RV8
+     - The CMFB amplifier's margin hung on vbp: its input device sat at the edge at fs, 1.08 V,
+       85 C, low rsil.
+     - medium
+     - The five-transistor amplifier drives the bleed gates through an NMOS source follower with
+       a vbn sink, and its compensation moved to the amplifier's output. Every CMFB device keeps
+       at least 57 mV (MP2 of clugain_cmfb2 at ff_cold_rwcs, run 1). The two CMFB cells draw
+       41 uA against the 30 uA of the power budget (power 3.43 mW at tt, run 1).
+     - our row device_margin; cmfb rows at every corner and over 40 samples at ss_hot_rbcs;
+       mismatch rows; crossings fs_hot_low and sf_hot_low
+   * - RV9
+     - Wiring resistance in the switched degeneration took stage1_steps to 0.63 dB at
+       ff_cold_rwcs.
+     - high
+     - The stage is redrawn with the long tails, wide sp and sn tracks, via arrays on every
+       resistor end and switch stripe, each switch split in mirrored halves beside its resistors,
+       and A B B A banks with end dummies. The tracks now add 1 to 2 ohm; the rest of the 8 to
+       10 ohm at each resistor end is the kit's resistor head.
+     - stage1_steps (signoff/clugain_stage1.toml); `make rc-check` at every locked corner
+       (design notes)
+   * - RV10
+     - The model's poles were fitted at each stage's -3 dB point, so the model's bandwidth was
+       10% high, and model_gain at 1 MHz could not see a wrong pole.
+     - medium
+     - Each pole is fitted by least squares to the stage's magnitude from 1 MHz to the channel's
+       band edge at the code it serves. Our row model_bw holds the model's -3 dB bandwidth at
+       code 5 within 5% of the transistors' (4.3% worst, ss_cold, run 1), and the model bench
+       prints both noises at 10 MHz.
+     - our row model_bw; tests/test_model_fit.py (one-pole, two-pole and flat records)
+   * - RV11
+     - The worst pick behind the function rows was untested.
+     - medium
+     - measure/function.py takes the worst error in a function of its own.
+     - tests/test_function.py: errors of both signs at two codes in both orders, an error past
+       code 0, a missing and a garbled column
+   * - RV12
+     - Stale figures in the documents.
+     - low
+     - Every figure of the README, the datasheet, the design notes and this review was taken
+       again from the runs of this revision, with the run named.
+     - the runs named beside each figure
+   * - RV13
+     - The 'tool:' row on the kit's wide-metal rule named M1.e alone.
+     - low
+     - Each case was drawn on a small scratch layout and run through the kit's deck: it misses
+       M1.e, M2.e to M5.e, M1.f and M2.f to M5.f wherever both lines are wide, and catches each
+       with a narrow neighbour. The row names them all.
+     - signoff/pending (kit_drc_wide_metal); layout/rule_check.py (make rules, in CI) and its
+       test cases
+
+Review of the second release's plan
+-----------------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 32 8 30 24
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - SR1
+     - The fine steps 5 to 6, 11 to 12 and 17 to 18 dB are carries that inherit stage 1's 6 dB
+       step error.
+     - high
+     - The 27 steps within stage 2 are held to 0.25 dB and the three carries to 0.5 dB, printed
+       apart. The repairs above took the worst 6 dB step from 0.40 to 0.24 dB (run 1).
+     - the fine bench's rows fine_steps and carry_steps (not built yet, on signoff/pending)
+   * - SR2
+     - Raising gm RL_eff alone does not make the top code a ratio.
+     - high
+     - Dropped. A longer pair (L = 1 um at the same W/L) was also tried on the schematic: the
+       spread of code 5 over the corners stayed at 3.05 dB and the bandwidth at ss_hot fell to
+       19.9 MHz, so it was not adopted.
+     - our row max_gain (on signoff/pending with its three attempts); bandwidth row
+   * - SR3
+     - An integrator whose gates sit on the outputs loads them below the bandwidth row.
+     - high
+     - The integrator is fed through poly resistors of 100 kohm or more.
+     - the bandwidth row with the offset loop present (not built yet, on signoff/pending)
+   * - SR4
+     - 100 um2 input devices do not close the 2 mV offset limit.
+     - high
+     - Input devices of 400 um2 or more, mirror loads in strong inversion, integrator gain of
+       50 dB or more at ss_hot.
+     - the offset loop's residual-offset row (not built yet, on signoff/pending)
+   * - SR5
+     - The injector's common-mode current would push stage 1's bleed share past the CMFB's range.
+     - medium
+     - The injector's common-mode current returns from VDD through a source that DCOC switches,
+       and its devices join the device-margin row.
+     - our row device_margin with the loop on; cmfb rows with the loop on (not built yet, on
+       signoff/pending)
+
 Plan changes
 ------------
 
@@ -200,7 +337,7 @@ Plan changes
        branch instead of a half, and every operating point at ss_cold converged only through
        ngspice's transient fallback.
      - low
-     - MP4 and MCB scaled with the rest, which brings back the cascode voltage and lets gmin
+     - MP4 and MCB (since replaced by the core replica, RV7) scaled with the rest, which brings back the cascode voltage and lets gmin
        stepping converge at ss_cold.
      - every bench at ss_cold; stage1_noise_hand at ss_cold (0.77 dB, extracted, run 1)
    * - PC3
@@ -215,3 +352,25 @@ Plan changes
        0.43 to 0.45 us at ss_cold (extracted, `signoff sim signoff/clugain.toml startup
        --corner ss_cold,tt`).
      - bias_startup; planted fault tests/faults/bias_startup_on_core_n.patch; tests/test_startup.py
+   * - PC4
+     - The vbn reference needs the tails' Vds, which is VCM less the pair's Vgs, and the bias had
+       no VCM (RV6).
+     - medium
+     - clugain_bias gains a port vcm (gates only, no DC current) for the pair replica MRP above
+       MREF. Its wire load gains 10 fF on vcm.
+     - gain and function rows; the tails' copy error (design notes, Bias)
+   * - PC5
+     - A level shift in the CMFB (RV8) costs current: each cell draws 20.7 uA at tt, 41 uA for
+       both against the 30 uA of the budget.
+     - low
+     - Accepted: the power row holds (3.43 mW at tt, run 1, against 4 mW). A one-finger
+       follower would need about 20 pF of compensation per loop to keep its pole five times
+       above the crossover.
+     - power row
+   * - PC6
+     - The long tails (720 um at L = 3 um each) double the drawn stage's area.
+     - low
+     - Accepted: 17,267 um2 against 8,641 um2 (signoff run signoff/clugain_stage1.toml). The
+       tails' drain capacitance lifts stage 1's gain above 60 MHz at code 0, where stage 2's pole
+       already sets the channel's band.
+     - bandwidth row; model_bw (a stage flat over the band keeps its pole above it)

@@ -336,36 +336,33 @@ set ms3 [row ms [expr {-$w3 - $gap / 2}] $ms_y bottom [list \
 set yb [expr {$ms_y + [finger ms3] + $gap + 0.35}]
 set degeneration {sp ms.sp sn ms.sn d1p ms.d1p d1n ms.d1n d2p ms.d2p d2n ms.d2n mid ms.mid JA ms.JA JB ms.JB}
 set tie [list metal1 [expr {$sw_strip + 0.1}]]
-set x [expr {$w3 + $gap / 2 + 1.5}]
-set n2 [unit_fingers ms2]
-set ms2a [row ms $x $ms_y bottom [list [list ms2a ms2 $n2 d2p d2n sw1]]]
-set x [expr {$x + [unit_width ms2] + 1.0}]
-set x [bank rs2 $x $yb rs2 1 {rs2p sp d2p} {rs2n sn d2n} $degeneration $tie]
-set x [expr {$x + 1.0}]
-set ms2b [row ms $x $ms_y bottom [list [list ms2b ms2 $n2 d2n d2p sw1]]]
-set x [expr {$x + [unit_width ms2] + 1.5}]
-set n1 [unit_fingers ms1]
-set ms1a [row ms $x $ms_y bottom [list [list ms1a ms1 $n1 d1p d1n sw0]]]
-set x [expr {$x + [unit_width ms1] + 1.0}]
-set x [bank rs1 $x $yb rs1 1 {rs1p sp d1p} {rs1n sn d1n} $degeneration $tie]
-set x [expr {$x + 1.0}]
-set ms1b [row ms $x $ms_y bottom [list [list ms1b ms1 $n1 d1n d1p sw0]]]
-set right [expr {$x + [unit_width ms1]}]
+# Each switch is split in mirrored halves on either side of its resistor bank, and the halves'
+# gate bars are joined in metal2 under the bank.
+proc switched_bank {x switch res plus minus line} {
+    global ms_y yb degeneration tie
+    set n [unit_fingers $switch]
+    set first [row ms $x $ms_y bottom [list [list ${switch}a $switch $n $plus $minus $line]]]
+    set x [expr {$x + [unit_width $switch] + 1.0}]
+    set x [bank $res $x $yb $res 1 [list ${res}p sp $plus] [list ${res}n sn $minus] $degeneration $tie]
+    set x [expr {$x + 1.0}]
+    set second [row ms $x $ms_y bottom [list [list ${switch}b $switch $n $minus $plus $line]]]
 
-# RS0 left of the pair, its sp and sn ends nearest the centre
-set x [expr {-$w3 - $gap / 2 - 2.5 - [bank_width rs0 2]}]
-set left $x
-bank rs0 $x $yb rs0 2 {rs0a mid sp} {rs0b mid sn} $degeneration $tie
-
-# The gate bars of each switch's halves are joined in metal2 under the bank between them.
-foreach {first second} [list $ms2a $ms2b $ms1a $ms1b] {
     lassign [lindex $first 0] - a wide - yc
     lassign [lindex $second 0] - b
     rect metal2 [expr {$a + 0.1}] [expr {$yc - 0.2}] [expr {$b + $wide - 0.1}] [expr {$yc + 0.2}]
     foreach xc [list [expr {$a + $wide / 2}] [expr {$b + $wide / 2}]] {
         rect via1 [expr {$xc - 0.3}] [expr {$yc - 0.1}] [expr {$xc + 0.3}] [expr {$yc + 0.1}]
     }
+    return [list [expr {$x + [unit_width $switch]}] $first]
 }
+lassign [switched_bank [expr {$w3 + $gap / 2 + 1.5}] ms2 rs2 d2p d2n sw1] x ms2a
+lassign [switched_bank [expr {$x + 1.5}] ms1 rs1 d1p d1n sw0] right ms1a
+
+# RS0 left of the pair, its sp and sn ends nearest the centre
+set x [expr {-$w3 - $gap / 2 - 2.5 - [bank_width rs0 2]}]
+set left $x
+bank rs0 $x $yb rs0 2 {rs0a mid sp} {rs0b mid sn} $degeneration $tie
+
 lassign [lindex $ms3 0] - a
 lassign [lindex $ms3 1] - b wide - yc
 rect metal1 [expr {$a + 0.02}] [expr {$yc - 0.18}] [expr {$b + $wide - 0.02}] [expr {$yc + 0.18}]

@@ -8,8 +8,8 @@ if __package__ in (None, ""):
     sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
 
 from measure import bias
+from measure.decks import bench_deck, run
 from measure.records import MeasureError, environment, read_values, report
-from measure.stage1_noise import check_log
 from measure.stage1_points import NMOS, PMOS, read_subckt
 
 STARTUP = "ibias"
@@ -80,22 +80,8 @@ def main():
     work.mkdir(parents=True, exist_ok=True)
 
     found = devices_of(netlist.read_text())
-    deck = work / "margins.sp"
-    deck.write_text("\n".join([
-        "* device margins, code 5",
-        f".include {header}",
-        f".include {netlist}",
-        f".include {(root / 'bench/margins.sp').resolve()}",
-        *control(found),
-        ".end",
-        "",
-    ]))
-    log = work / "margins.log"
-    run = subprocess.run(["ngspice", "-b", deck.name], cwd=work, capture_output=True, text=True)
-    log.write_text(run.stdout + run.stderr)
-    if run.returncode != 0:
-        raise MeasureError(f"ngspice exited with {run.returncode}, see {log}")
-    check_log(log.read_text(errors="replace"))
+    log = run("margins.sp", work, bench_deck("device margins, code 5", header, netlist,
+                                            (root / "bench/margins.sp").resolve(), control(found)))
 
     bias.check(read_values(log, list(bias.HALF_DESIGN_A)))
     values = read_values(log, [f"margin{index}" for index in range(len(found))])

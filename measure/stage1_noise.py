@@ -1,7 +1,6 @@
 """Stage-1 input noise at 1 MHz and code 5: the differential-pair formula against ngspice .noise."""
 
 import math
-import re
 import subprocess
 import sys
 from pathlib import Path
@@ -10,6 +9,7 @@ if __package__ in (None, ""):
     sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
 
 from measure import bias, stage1_points
+from measure.decks import bench_deck, run
 from measure.records import MeasureError, environment, read_values, report
 
 BOLTZMANN = 1.380649e-23
@@ -44,20 +44,6 @@ def degeneration_half(rs0, rs1, rs2, gsw1, gsw2, gsw3):
 
 def load_effective(rl, rsense, gds3):
     return 1 / (1 / rl + 1 / rsense + gds3)
-
-
-# A failed gmin step is one of ngspice's fallbacks on the way to an operating point; the
-# solution it lands on is checked by the tail current.
-FALLBACK = re.compile(r"gmin stepping failed", re.IGNORECASE)
-
-
-def check_log(text):
-    """Fail on anything ngspice reports as an error or a failed analysis."""
-    for line in text.splitlines():
-        if FALLBACK.search(line):
-            continue
-        if re.search(r"\berror\b|\bfailed\b|fatal|timestep too small", line, re.IGNORECASE):
-            raise MeasureError(f"ngspice: {line.strip()}")
 
 
 def figures(values, temp_c):
@@ -118,23 +104,8 @@ def main():
     environment("SPICE_USERINIT_DIR")
 
     groups = stage1_points.points(stage1_points.read_cell(netlist.read_text(), "clugain_stage1"))
-    deck = work / "stage1_noise.sp"
-    deck.write_text("\n".join([
-        "* stage-1 noise, code 5",
-        f".include {header}",
-        f".include {netlist}",
-        f".include {(root / 'bench/stage1_noise.sp').resolve()}",
-        *control(groups),
-        ".end",
-        "",
-    ]))
-    log = work / "stage1_noise.log"
-    run = subprocess.run(["ngspice", "-b", deck.name], cwd=work,
-                         capture_output=True, text=True, timeout=900)
-    log.write_text(run.stdout + run.stderr)
-    if run.returncode != 0:
-        raise MeasureError(f"ngspice exited with {run.returncode}, see {log}")
-    check_log(log.read_text(errors="replace"))
+    log = run("stage1_noise.sp", work, bench_deck("stage-1 noise, code 5", header, netlist,
+                                                  (root / "bench/stage1_noise.sp").resolve(), control(groups)))
 
     report(**figures(read_values(log, NAMES), temp_c))
 

@@ -15,7 +15,7 @@ if __package__ in (None, ""):
 
 from measure import bias, stage1_points
 from measure.records import MeasureError, environment, read_table, read_values, report
-from measure.stage1_noise import check_log
+from measure.decks import bench_deck, run
 
 FREQUENCY = 1e6
 NOISE_LOW_HZ = 1e5
@@ -312,19 +312,6 @@ def write_parameters(path, values, corner):
 
 # runs
 
-def run(deck, work, text):
-    """Write and run one deck in work; any ngspice error fails the bench."""
-    path = work / deck
-    path.write_text(text)
-    log = path.with_suffix(".log")
-    result = subprocess.run(["ngspice", "-b", path.name], cwd=work, capture_output=True, text=True, timeout=900)
-    log.write_text(result.stdout + result.stderr)
-    if result.returncode != 0:
-        raise MeasureError(f"ngspice exited with {result.returncode}, see {log}")
-    check_log(log.read_text(errors="replace"))
-    return log
-
-
 def check_tails(values, names):
     """Every tail current printed by a block bench must reach half its design value."""
     dead = []
@@ -387,15 +374,8 @@ def main():
     # block benches
     groups = stage1_points.points(stage1_points.read_cell(netlist.read_text(), "clugain_stage1"))
     for name, control in (("model_stage1", stage1_control(groups)), ("model_stage2", stage2_control())):
-        log = run(f"{name}.sp", work, "\n".join([
-            f"* clugain model, {name[6:]} block bench",
-            f".include {header}",
-            f".include {netlist}",
-            f".include {(root / 'bench' / name).with_suffix('.sp')}",
-            *control,
-            ".end",
-            "",
-        ]))
+        log = run(f"{name}.sp", work, bench_deck(f"clugain model, {name[6:]} block bench", header, netlist,
+                                                 (root / "bench" / name).with_suffix(".sp"), control))
         if name == "model_stage1":
             tails = [f"{kind}_c{code}" for code in STAGE1_POLE_CODES for kind in ("i_tail1", "i_tail2p", "i_tail2n")]
         else:
@@ -420,14 +400,8 @@ def main():
     # model, then the transistor channel that gave none of the parameters
     model_log = run("model_va.sp", work, model_deck("clugain model, gain and noise", header, parameters, osdi,
                                                     model_control(), root))
-    channel_log = run("model_channel.sp", work, "\n".join([
-        "* clugain model, the transistor channel",
-        f".include {header}",
-        f".include {netlist}",
-        f".include {(root / 'bench/model_channel.sp').resolve()}",
-        ".end",
-        "",
-    ]))
+    channel_log = run("model_channel.sp", work, bench_deck("clugain model, the transistor channel", header, netlist,
+                                                           (root / "bench/model_channel.sp").resolve(), []))
     extras = ["vn_1mhz_nv", "vn_10mhz_nv", "f3db_mhz"]
     model = read_values(model_log, [f"model_code{code}_db" for code in CHANNEL_CODES]
                         + [f"model_{name}" for name in extras])

@@ -3,7 +3,8 @@ import math
 import pytest
 
 from measure.records import MeasureError, read_values
-from measure.stage1_noise import (NAMES, check_log, degeneration_half, figures, flicker_density,
+from measure.decks import check_log
+from measure.stage1_noise import (NAMES, degeneration_half, figures, flicker_density,
                                   load_effective, thermal_density)
 
 KT_300 = 1.380649e-23 * 300

@@ -21,7 +21,7 @@ steps are ratios of rsil resistors.
                              +--+--------+---+      +--+------------+
                    VCM ----->| clugain_cmfb1 |      | clugain_cmfb2 |<---- VCM
                              +---------------+      +---------------+
-  IBIAS --> clugain_bias (constant gm, rsil, start-up) --> vbn to every tail
+  IBIAS, VCM --> clugain_bias (constant gm, rsil, start-up, reference at the tails' Vds) --> vbn to every tail
 ```
 
 ## Results
@@ -37,52 +37,61 @@ gives every row at every corner, the main curves, the model and the limits of us
 
 | Row | Limit | Worst | Corner | Source |
 |---|---|---|---|---|
-| function_typ, gain error of the 8 codes in transient | 1 dB | 0.18 dB | tt | stage 1 extracted |
-| function_corners, the same at every corner | 2 dB | 1.66 dB | ff_cold_rwcs | stage 1 extracted |
-| gain_steps, worst 6 dB step error | 0.5 dB | 0.40 dB | ff_cold_rwcs | stage 1 extracted |
+| function_typ, gain error of the 8 codes in transient | 1 dB | 0.26 dB | tt | stage 1 extracted |
+| function_corners, the same at every corner | 2 dB | 1.48 dB | ff_cold_rwcs | stage 1 extracted |
+| gain_steps, worst 6 dB step error | 0.5 dB | 0.24 dB | ss_hot | stage 1 extracted |
 | bandwidth at code 5 | 25 MHz min | 30.2 MHz | ss_hot | stage 1 extracted |
-| noise at 1 MHz, code 5 | 8 nV/rtHz | 4.14 nV/rtHz | ss_hot | stage 1 extracted |
-| noise_stretch | 5 nV/rtHz | 4.14 nV/rtHz | ss_hot | stage 1 extracted |
-| hd3 at 400 mVppd, 1.08 V | -40 dBc | -55.0 dBc | ss_hot_rbcs | stage 1 extracted |
-| hd3_stretch | -46 dBc | -55.0 dBc | ss_hot_rbcs | stage 1 extracted |
+| noise at 1 MHz, code 5 | 8 nV/rtHz | 4.13 nV/rtHz | ss_hot | stage 1 extracted |
+| noise_stretch | 5 nV/rtHz | 4.13 nV/rtHz | ss_hot | stage 1 extracted |
+| hd3 at 400 mVppd, 1.08 V | -40 dBc | -54.2 dBc | ss_hot_rbcs | stage 1 extracted |
+| hd3_stretch | -46 dBc | -54.2 dBc | ss_hot_rbcs | stage 1 extracted |
 | mismatch_yield, 40 samples | 0.95 min | 1.0 | ss_cold and ss_hot | stage 1 extracted |
-| cmfb1_phase_margin | 50 deg min | 72.2 deg | ff_cold_rwcs | stage 1 extracted |
-| cmfb2_phase_margin (2 pF floating or 4 pF per side to ground) | 50 deg min | 82.2 deg | ss_hot | stage 1 extracted |
-| power at code 5 | 4 mW | 3.36 mW | tt | stage 1 extracted |
-| bias_startup, IBIAS with VDD or 20 us late, from IBIAS's first 5% | 10 us | 0.43 us | ss_cold, 20 us late | stage 1 extracted |
-| stage1_steps, the input stage alone, codes 0 to 3 (signoff/clugain_stage1.toml) | 0.5 dB | 0.40 dB | ff_cold_rwcs | extracted |
+| cmfb1_phase_margin | 50 deg min | 66.9 deg | ss_hot | stage 1 extracted |
+| cmfb2_phase_margin (2 pF floating or 4 pF per side to ground) | 50 deg min | 70.3 deg | ss_hot | stage 1 extracted |
+| power at code 5 | 4 mW | 3.43 mW | tt | stage 1 extracted |
+| bias_startup, IBIAS with VDD or 20 us late, from IBIAS's first 5% | 10 us | 1.09 us | ss_hot, IBIAS with VDD | stage 1 extracted |
+| stage1_steps, the input stage alone, codes 0 to 3 (signoff/clugain_stage1.toml) | 0.5 dB | 0.24 dB | ss_hot | extracted |
 | DRC and LVS of the drawn input stage (signoff/clugain_stage1.toml) | clean, match | clean, match | | layout |
-| model_gain, the Verilog-A model's gain at 1 MHz against the transistor channel, every code | 0.3 dB | 0.009 dB | ss_hot_rbcs | model against stage 1 extracted |
+| model_gain, the Verilog-A model's gain at 1 MHz against the transistor channel, every code | 0.3 dB | 0.010 dB | ss_cold | model against stage 1 extracted |
 | logic_bench, failures of the decoder's testbench | 0 | 0 | one run | RTL |
 | logic_reset, unknown outputs after power-up with codes 6 and 7 | 0 | 0 | one run | RTL |
 | flow_violations, detailed-route violations | 0 | 0 | one run | routed block |
 | flow_setup_slack, slow corner, 5% derate | 0 ns min | 4.79 ns | slow Liberty | routed block |
 | flow_hold_slack, fast corner, 5% derate | 0 ns min | 4.25 ns | fast Liberty | routed block |
 
-Rows of our own in the same run: mismatch_yield_rbcs (1.0 of 40 samples at ss_hot_rbcs),
-cmfb1_margin_mismatch and cmfb2_margin_mismatch (lowest 76.1 and 82.9 deg over 40 samples at
-ss_hot_rbcs), hd3_code0 (-48.3 dBc at ss_hot_rbcs, code 0), bias_off_without_ibias (tails at
-0.016% of half their design value at ss_cold with IBIAS left out) and stage1_noise_hand
-(0.95 dB worst, ss_hot). `signoff run signoff/clugain_stage1.toml` ends SIGNOFF PASS, with its
-planted layout fault caught by LVS; the drawn stage takes 8641 um^2.
+Rows of our own in the same run:
 
-The decoder's five rows and our own row flow_sequential (0 latches and flip-flops in the
-synthesised decoder) are judged once in the same run, on the RTL in Icarus and on the routed
-block at the flow's slow and fast Liberty corners. The run's four planted faults are caught: the
-swapped stage-2 switch lines by function_typ (5.46 dB at tt) and by model_gain (5.55 dB at
-ff_cold_rwcs), the start-up slip by bias_startup (24.9 us at ss_cold with IBIAS 20 us late), and
-the decoder's missing default by logic_bench (22 failures).
+| Row | Limit | Worst | Corner | Source |
+|---|---|---|---|---|
+| device_margin, least Vds - Vdsat of every bias, tail, bleed and CMFB device | 50 mV min | 56.7 mV (MP2 of clugain_cmfb2) | ff_cold_rwcs | stage 1 extracted |
+| max_gain, code 5 at 1 MHz | 29.5 to 30.5 dB | 28.75 and 31.50 dB, missed | ss_hot_rbcs, ff_cold_rwcs | stage 1 extracted |
+| model_bw, the model's bandwidth at code 5 against the transistors' | 5% | 4.3% | ss_cold | model against stage 1 extracted |
+| hd3_code0, HD3 at code 0 and 400 mVppd | -40 dBc | -46.9 dBc | ss_hot_rbcs | stage 1 extracted |
+| mismatch_yield_rbcs, 40 samples | 0.95 min | 1.0 | ss_hot_rbcs | stage 1 extracted |
+| cmfb1_margin_mismatch and cmfb2_margin_mismatch, 40 samples | 50 deg min | 68.5 and 71.1 deg | ss_hot_rbcs | stage 1 extracted |
+| bias_off_without_ibias, tails without IBIAS | 2% of half the design value | 0.011% | ss_cold | stage 1 extracted |
+| stage1_noise_hand, the hand formula against .noise | 2 dB | 0.95 dB | ss_hot | stage 1 extracted |
+| flow_sequential, latches and flip-flops | 0 | 0 | one run | routed block |
 
-Maximum gain is the weak point at slow and hot. In 300 fixed-seed mismatch samples with the stage
-extracted, code 5 gives a mean of 28.66 dB at ss_hot_rbcs (lowest 28.21 dB) and 29.00 dB at
-ss_hot (lowest 28.51 dB), none below the 28 dB of the yield row; the output common mode stays
-within 10.6 mV of VCM, and the untrimmed output offset has a sigma of 16.6 mV at tt (0.51 mV
-referred to the input) (`signoff sim signoff/clugain.toml mismatch --corner tt,ss_hot,ss_hot_rbcs
---samples 300 -j 2`, from `make curves`).
+max_gain misses its window, so `signoff run signoff/clugain.toml` ends SIGNOFF OPEN with that row
+on signoff/pending, after three recorded attempts (doc/design_notes.rst, "Maximum gain sags at
+slow and hot"): the top code of each stage follows the pair's gds as well as the resistor ratios,
+and code 5 moves from 30.74 dB at ss_cold to 28.75 dB at ss_hot_rbcs. `signoff run
+signoff/clugain_stage1.toml` ends SIGNOFF PASS, with its planted layout fault caught by LVS; the
+drawn stage takes 17,267 um^2. The decoder's rows are judged once in the same run, on the RTL in
+Icarus and on the routed block at the flow's slow and fast Liberty corners. The run's four
+planted faults are caught: the swapped stage-2 switch lines by function_typ and by model_gain,
+the start-up slip by bias_startup, and the decoder's missing default by logic_bench.
 
-HD3 at code 0 and 400 mVppd misses -40 dBc at one crossing beyond the locked corners (-37.8 dBc at
-ff, 1.08 V, 85 C, low rsil; `make crossings`, stage 1 extracted); the cause is in
-doc/design_notes.rst and the case is on signoff/pending.
+With the drawn stage's wiring resistance extracted too (`make rc-check`, not in CI), the stage's
+worst step is RCSTAGE and the channel's RCGAIN (doc/design_notes.rst).
+
+MISMATCHTEXT
+
+HD3 at code 0 and 400 mVppd misses -40 dBc at one crossing beyond the locked corners (HD3CROSS at
+ff, 1.08 V, 85 C, low rsil; `make crossings`, stage 1 extracted). The cause, three attempts and a
+split of code 0 between the stages that mends it are in doc/design_notes.rst; the case is on
+signoff/pending.
 
 The noise figure is the amplifier's own, because the benches use noiseless 50 ohm source
 resistors. By hand (4kT times 100 ohm), the two sources add 1.4 nV/rtHz at 85 C (1.3 nV/rtHz at
@@ -94,9 +103,11 @@ The plot is made by `make plots` from the bandwidth bench of the same run (stage
 
 ![Layout of the input stage](doc/clugain_stage1_layout.png)
 
-The drawn input stage (layout/clugain_stage1.tcl): the common-centroid input pair with its tails
-and switches in the substrate ring, the bleeds in their n-well above, and the interdigitated
-degeneration and load resistors at the right. Made by `make layout-png` from `make layout`.
+The drawn input stage (layout/clugain_stage1.tcl): the long tails in eight rows at the bottom,
+the common-centroid input pair at the centre with the switch row under it and the degeneration's
+tracks running over both, RS0 at the left and RS1 and RS2 at the right in A B B A banks with end
+dummies, the bleeds in their n-well above the pair and the load bank at the top right. Made by
+`make layout-png` from `make layout`.
 
 ## Getting started
 

@@ -5,8 +5,8 @@ on IHP SG13G2. It runs from the 1.2 V sg13_lv supply and gives 0 to 30 dB of gai
 set by three static gain pins. Two stages of the same form share the gain. Each is an NMOS
 differential pair with two tail sources, switched rsil degeneration between the two sources, an
 rsil load, and a PMOS bleed source beside the load that a five-transistor CMFB amplifier
-controls. A constant-gm bias holds gm times R_B over corners, so every gain step is a ratio of
-rsil resistors. Stage 1 takes the first 18 dB, because its gain divides the noise of stage 2.
+controls through a source follower. A constant-gm bias holds gm times R_B over corners, and its
+reference sits at the tails' own drain voltage, so every gain step is a ratio of rsil resistors. Stage 1 takes the first 18 dB, because its gain divides the noise of stage 2.
 
 ```
                 G2 G1 G0
@@ -194,21 +194,30 @@ outputs sit about VCM. OpenVAF compiles it (`make model`, build/model/clugain.os
 
 The model bench (`python3 -m model.fit`, a command bench of signoff/clugain.toml) fits the
 parameters at its corner from block benches of stage 1 and of stage 2, each loaded by what
-follows it: gain and pole per code from .ac, input noise at 100 kHz and 1 MHz from .noise, and the
-cubic term from a DC transfer matched at 400 mVppd at the stage's output. It then runs the model in
-ngspice and holds its gain at 1 MHz at every code against a whole-channel transistor .ac run that
-supplied none of the parameters (row model_gain). From the run of the table:
+follows it. Gain, pole and input noise come from each stage's .noise run (its transfer from the
+input source to the output, and its input-referred density at 100 kHz and 1 MHz), and the cubic
+term from a DC transfer matched at 400 mVppd at the stage's output. Each pole is fitted by least
+squares to the stage's magnitude from 1 MHz up to the channel's band edge at the code it serves,
+so a stage that is not single-pole is right where the channel's bandwidth is decided. The bench
+then runs the model in ngspice and holds it against a whole-channel transistor run that supplied
+none of the parameters: its gain at 1 MHz at every code (row model_gain, 0.3 dB) and its -3 dB
+bandwidth at code 5 (our row model_bw, 5%). From the run of the table:
 
-| Corner | model_gain | Model noise at 1 MHz | Transistors' noise at 1 MHz | Stage-1 pole, code 5 | Stage-2 pole, code 5 |
-|---|---|---|---|---|---|
-| tt | 0.002 dB | 3.258 nV/rtHz | 3.258 nV/rtHz | 105 MHz | 53 MHz |
-| ss_cold | 0.001 dB | 2.815 nV/rtHz | 2.815 nV/rtHz | 107 MHz | 52 MHz |
-| ss_hot | 0.005 dB | 4.138 nV/rtHz | 4.138 nV/rtHz | 93 MHz | 38 MHz |
-| ss_hot_rbcs | 0.009 dB | 3.927 nV/rtHz | 3.927 nV/rtHz | 113 MHz | 50 MHz |
-| ff_cold_rwcs | 0.001 dB | 2.533 nV/rtHz | 2.533 nV/rtHz | 101 MHz | 63 MHz |
+| Corner | model_gain | Model bandwidth | Transistors' bandwidth | Noise at 1 MHz, model and transistors | Noise at 10 MHz, model and transistors | Stage-1 pole, code 5 | Stage-2 pole, code 5 |
+|---|---|---|---|---|---|---|---|
+| tt | 0.004 dB | 39.3 MHz | 40.4 MHz | 3.25, 3.25 nV/rtHz | 2.50, 2.50 nV/rtHz | 72 MHz | 53 MHz |
+| ss_cold | 0.010 dB | 38.4 MHz | 40.2 MHz | 2.79, 2.79 nV/rtHz | 2.14, 2.14 nV/rtHz | 71 MHz | 52 MHz |
+| ss_hot | 0.001 dB | 29.2 MHz | 30.2 MHz | 4.13, 4.13 nV/rtHz | 3.32, 3.31 nV/rtHz | 57 MHz | 38 MHz |
+| ss_hot_rbcs | 0.003 dB | 37.8 MHz | 39.3 MHz | 3.90, 3.90 nV/rtHz | 2.98, 2.98 nV/rtHz | 73 MHz | 50 MHz |
+| ff_cold_rwcs | 0.008 dB | 43.0 MHz | 44.8 MHz | 2.53, 2.53 nV/rtHz | 1.93, 1.93 nV/rtHz | 72 MHz | 63 MHz |
 
-The limit of model_gain is 0.3 dB. The transistors' noise is the whole channel's .noise at code 5
-in the model bench, with stage 1 extracted.
+The model's bandwidth reads 2.8 to 4.3% low. The poles are those of the band fit, lower than
+each stage's own -3 dB frequency (stage 1 reaches -3 dB near 110 MHz at tt), because stage 1
+falls faster below its -3 dB point than one pole does. Stage 1 at code 0 rises by up to 1 dB
+above 60 MHz, where the long tails' capacitance bypasses the degeneration; it is flat across the
+band, so the model keeps its pole a hundred band edges up and does not show the rise. The
+transistors' noise is the whole channel's .noise at code 5 in the model bench, with stage 1
+extracted, and the noise at 10 MHz is not used by the fit.
 
 The model's noise at 1 MHz is fitted from the stages' own .noise at 100 kHz and 1 MHz, so it
 meets the channel's .noise at 1 MHz closely by construction; between and beyond the two fitting
@@ -225,8 +234,8 @@ The switched-degeneration receiver VGA was published for 1.8 V and higher suppli
 1.08 V with the output common mode at 0.70 V, the load can drop only 0.38 V, which is too little
 for the gm RL that the gain needs. Part of each load current is therefore bled through a PMOS
 current source, and the CMFB loop drives the bleed's gates so that the output common mode sits
-at VCM. The bleed's share moves with I_D RL over corners: in stage 2 it runs from 19.8% at
-ff_cold_rwcs through 44.8% at tt to 63.1% at ss_hot_rbcs (gain bench of the run of the table,
+at VCM. The bleed's share moves with I_D RL over corners: in stage 2 it runs from 19.2% at
+ff_cold_rwcs through 45.8% at tt to 64.8% at ss_hot_rbcs (gain bench of the run of the table,
 stage 2 from its schematic). Stage 1's share is not probed, because its extracted devices are
 renumbered. Its noise is that of a current-source load on a
 differential pair, 8kT 2gm3/(3gm1^2) referred to the input ("Noise, Lecture 11" by Nobuo Oki,
@@ -243,13 +252,16 @@ sources, so that no DC current flows in the degeneration and switching it moves 
 point. With one tail, the noise of the tail current is common mode and cancels at a symmetric
 output ("Noise, Lecture 11", section "Noise in Differential Pairs (6)"). With two, each tail's
 noise current splits between the degeneration and the far side, so part of it becomes
-differential. We budgeted 1 aV^2/Hz for it at tt and sized the tails long.
+differential. We budgeted 1 aV^2/Hz for it at tt and sized the tails long: every user of vbn is
+at L = 3 um, and the reference sits under a replica of the input pair with its gate at VCM, so it
+sees the tails' own drain voltage and every tail copies it within 1.3%. The long tails' ro is
+still only about 2.5 times half the code-0 degeneration, so the degeneration was sized with it.
 
 **A constant-gm bias.** The gain of a degenerated stage is gm RL_eff / (1 + n gm Rs). A beta
 multiplier with an rsil resistor R_B sets gm = c / R_B, and both pairs and the core device share
 one length and one current density, so gm Rs and gm RL_eff are ratios of rsil resistors and the
 gain steps hold over process and temperature. Its start-up is fed from IBIAS, because at ss_cold
-the core does not start by leakage: without IBIAS its tails stay at 0.016% of half their design
+the core does not start by leakage: without IBIAS its tails stay at 0.011% of half their design
 value (row bias_off_without_ibias).
 
 ## Noise technique
@@ -268,11 +280,11 @@ From the stage1_noise bench in the run of the table (stage 1 extracted), code 5,
 
 | Corner | gm1 | gm3 | gmb | RL_eff | Rs | Hand | .noise | Difference |
 |---|---|---|---|---|---|---|---|---|
-| tt | 8.26 mS | 3.11 mS | 0.86 mS | 1715 ohm | 1.5 ohm | 2.94 nV/rtHz | 3.21 nV/rtHz | 0.77 dB |
-| ss_cold | 8.33 mS | 2.95 mS | 0.84 mS | 1541 ohm | 2.3 ohm | 2.54 nV/rtHz | 2.78 nV/rtHz | 0.77 dB |
-| ss_hot | 6.04 mS | 2.67 mS | 0.65 mS | 2228 ohm | 2.9 ohm | 3.64 nV/rtHz | 4.06 nV/rtHz | 0.95 dB |
-| ss_hot_rbcs | 7.60 mS | 3.28 mS | 0.83 mS | 1672 ohm | 2.6 ohm | 3.49 nV/rtHz | 3.86 nV/rtHz | 0.87 dB |
-| ff_cold_rwcs | 9.67 mS | 2.87 mS | 0.94 mS | 1579 ohm | 1.0 ohm | 2.32 nV/rtHz | 2.50 nV/rtHz | 0.64 dB |
+| tt | 8.29 mS | 3.13 mS | 0.86 mS | 1714 ohm | 1.5 ohm | 2.94 nV/rtHz | 3.21 nV/rtHz | 0.77 dB |
+| ss_cold | 8.84 mS | 3.23 mS | 0.89 mS | 1526 ohm | 2.2 ohm | 2.53 nV/rtHz | 2.76 nV/rtHz | 0.77 dB |
+| ss_hot | 6.07 mS | 2.69 mS | 0.66 mS | 2223 ohm | 2.9 ohm | 3.64 nV/rtHz | 4.06 nV/rtHz | 0.94 dB |
+| ss_hot_rbcs | 7.80 mS | 3.38 mS | 0.85 mS | 1660 ohm | 2.6 ohm | 3.48 nV/rtHz | 3.84 nV/rtHz | 0.87 dB |
+| ff_cold_rwcs | 9.53 mS | 2.80 mS | 0.93 mS | 1580 ohm | 1.0 ohm | 2.33 nV/rtHz | 2.51 nV/rtHz | 0.64 dB |
 
 The row's limit is 2 dB. The hand figure reads 0.6 to 1 dB low, because the formula leaves out
 the sense resistors, the tails, the switches' channel noise, the excess thermal noise of a short
