@@ -87,10 +87,10 @@ plots:
 		--source "stage 1 extracted, other blocks schematic"
 
 # the datasheet's curves, from runs of their own; the mismatch runs take the longest
-CURVES_RUN := signoff run curves/clugain_curves.toml -j 2
-CMFB_RUN := signoff sim signoff/clugain.toml cmfb --samples 0 -j 2
-STARTUP_RUN := signoff sim signoff/clugain.toml startup --corner ss_cold -j 2
-MISMATCH_RUN := signoff sim signoff/clugain.toml mismatch --corner tt,ss_hot,ss_hot_rbcs --samples 300 -j 2
+CURVES_RUN := signoff run curves/clugain_curves.toml -j 4
+CMFB_RUN := signoff sim signoff/clugain.toml cmfb --samples 0 -j 4
+STARTUP_RUN := signoff sim signoff/clugain.toml startup --corner ss_cold -j 4
+MISMATCH_RUN := signoff sim signoff/clugain.toml mismatch --corner tt,ss_hot,ss_hot_rbcs --samples 300 -j 4
 PLOT := $(PYTHON) -m curves.plot_curves
 
 curves: curves-runs
