@@ -509,37 +509,40 @@ leaves it out once the wires carry the contacts. The tracks add 1 to 2 ohm. A se
 costs two heads, so we kept the fewest segments that an A B B A bank allows (two for each RS2
 half).
 
-**The steps wait for the new lengths.** The long tails no longer shunt the degeneration, so
-code 0 gains less than the schematic's lengths were sized for, and the drawn stage's worst step
-is 1.26 to 1.65 dB over the locked corners (1.65 dB at ff_cold_rwcs, step 0 to 1;
-`signoff run signoff/clugain_stage1.toml`, extracted, capacitance only). With resistance
-extracted too (`make rc-check`), the worst step is 1.23 to 1.62 dB. The wiring moves each step
-by at most 0.13 dB, the most on step 2 to 3 at ss_cold and ff_cold_rwcs, where code 2 loses
-0.1 dB to the heads of RS2 and RS1:
+**The steps with the re-sized lengths.** The long tails no longer shunt the degeneration, so
+with the old lengths the drawn stage's worst step was 1.26 to 1.65 dB over the locked corners
+(capacitance only). With RS0, RS1 and RS2 sized again on the drawn stage (see the gain stages'
+notes) the stage alone gives, as |step - 6 dB| for steps 0-1, 1-2 and 2-3 (`signoff run
+signoff/clugain_stage1.toml`, extracted with capacitance only, and `make rc-check`, with
+resistance too):
 
 .. list-table::
    :header-rows: 1
 
    * - Corner
-     - Steps 0-1, 1-2, 2-3, capacitance only
-     - Steps 0-1, 1-2, 2-3, with resistance
+     - Capacitance only
+     - With resistance
    * - tt
-     - 1.47, 0.65, 0.30 dB
-     - 1.44, 0.62, 0.37 dB
+     - 0.02, 0.04, 0.07 dB
+     - 0.06, 0.04, 0.01 dB
    * - ss_cold
-     - 1.48, 0.79, 0.51 dB
-     - 1.45, 0.74, 0.64 dB
+     - 0.01, 0.10, 0.17 dB
+     - 0.07, 0.09, 0.31 dB
    * - ss_hot
-     - 1.26, 0.55, 0.13 dB
-     - 1.25, 0.53, 0.16 dB
+     - 0.15, 0.14, 0.24 dB
+     - 0.13, 0.15, 0.21 dB
    * - ss_hot_rbcs
-     - 1.26, 0.55, 0.19 dB
-     - 1.23, 0.52, 0.23 dB
+     - 0.15, 0.12, 0.14 dB
+     - 0.12, 0.13, 0.10 dB
    * - ff_cold_rwcs
-     - 1.65, 0.82, 0.56 dB
-     - 1.62, 0.77, 0.69 dB
+     - 0.17, 0.11, 0.15 dB
+     - 0.23, 0.11, 0.30 dB
 
-The step errors are |step - 6 dB|, from the stage alone loaded by the second stage's input.
+The worst step with resistance is 0.31 dB (ss_cold, step 2 to 3), against 0.63 dB in the first
+drawing. The wiring moves a step by at most 0.15 dB, the most on step 2 to 3 at the cold corners,
+where code 2 loses about 0.1 dB to the heads of RS2 and RS1. The channel's own gain bench with
+the stage's resistance extracted (`make rc-check`, layout/clugain_rc.toml) gives a worst step of
+0.31 dB, also at ss_cold. The steps are from the stage alone, loaded by the second stage's input.
 
 Gain decoder
 ------------
@@ -641,7 +644,8 @@ Crossings
 
 `make crossings` runs the shortest bench of each block once at the crossings that the ranges
 allow beyond the locked corners, from crossings/clugain_crossings.toml, which CI does not run.
-The run of this revision (input stage extracted):
+The run of this revision (input stage extracted; the device margin names the device with the
+least, start-up is the longer of IBIAS with VDD and 20 us late):
 
 .. list-table::
    :header-rows: 1
@@ -651,14 +655,23 @@ The run of this revision (input stage extracted):
      - Result
    * - ff_hot_low (fastest CMFB)
      - ff, 1.08 V, 85 C, bcs
-     - HD3 at code 0 and 400 mVppd -37.8 dBc, missed (see the gain stages' notes); stage-1 steps
-       0.23 dB, channel steps 0.23 dB, HD3 at code 5 -49.8 dBc, pm1 73.8 deg, pm2 82.9 deg,
-       start-up 0 us
+     - HD3 at code 0 and 400 mVppd -37.3 dBc, missed (see the gain stages' notes); HD3 at code 5
+       -50.7 dBc, stage-1 steps 0.17 dB, channel steps 0.17 dB, pm1 64.3 deg, pm2 66.7 deg,
+       start-up 0.51 us, device margin 61 mV (MP2 of clugain_cmfb2)
    * - ss_cold_rbcs (tail headroom)
      - ss, 1.08 V, -40 C, bcs
-     - every row met; HD3 at code 0 -56.8 dBc, at code 5 -58.3 dBc; stage-1 steps 0.21 dB,
-       pm1 77.6 deg, pm2 84.6 deg, start-up 0.36 us with IBIAS 20 us late
-   * - ff_cold_rbcs
+     - every row met; HD3 at code 0 -55.6 dBc, at code 5 -58.3 dBc, stage-1 steps 0.19 dB,
+       pm1 71.3 deg, pm2 75.7 deg, start-up 0.86 us, device margin 71 mV (MVB of the bias)
+   * - ff_cold_rbcs (passives against transistors)
      - ff, 1.32 V, -40 C, bcs
-     - every row met; stage-1 steps 0.36 dB, channel steps 0.36 dB, HD3 at code 0 -63.3 dBc,
-       pm1 73.7 deg, pm2 85.0 deg
+     - every row met; HD3 at code 0 -65.8 dBc, stage-1 steps 0.17 dB, channel steps 0.17 dB,
+       pm1 69.3 deg, pm2 77.6 deg, device margin 88 mV (MVB)
+   * - fs_hot_low (bias cascode, CMFB input)
+     - fs, 1.08 V, 85 C, bcs
+     - every row met; HD3 at code 0 -40.4 dBc, the closest to its limit, at code 5 -52.2 dBc,
+       stage-1 steps 0.19 dB, pm1 68.1 deg, pm2 70.9 deg, start-up 0.99 us, device margin 78 mV
+       (MVB)
+   * - sf_hot_low
+     - sf, 1.08 V, 85 C, bcs
+     - every row met; HD3 at code 0 -45.2 dBc, stage-1 steps 0.12 dB, pm1 68.0 deg,
+       pm2 70.7 deg, device margin 116 mV (MC of the bias)

@@ -84,11 +84,11 @@ planted faults are caught: the swapped stage-2 switch lines by function_typ and 
 the start-up slip by bias_startup, and the decoder's missing default by logic_bench.
 
 With the drawn stage's wiring resistance extracted too (`make rc-check`, not in CI), the stage's
-worst step is RCSTAGE and the channel's RCGAIN (doc/design_notes.rst).
+worst step is 0.31 dB and the channel's 0.31 dB, both at ss_cold (doc/design_notes.rst).
 
 MISMATCHTEXT
 
-HD3 at code 0 and 400 mVppd misses -40 dBc at one crossing beyond the locked corners (HD3CROSS at
+HD3 at code 0 and 400 mVppd misses -40 dBc at one crossing beyond the locked corners (-37.3 dBc at
 ff, 1.08 V, 85 C, low rsil; `make crossings`, stage 1 extracted). The cause, three attempts and a
 split of code 0 between the stages that mends it are in doc/design_notes.rst; the case is on
 signoff/pending.
