@@ -70,7 +70,7 @@ as=16.7p ad=15.2p ps=96.68u pd=86.08u}
 N -360 -400 -380 -400 {lab=cascode}
 C {lab_pin.sym} -380 -400 0 0 {name=l4 lab=cascode}
 N -320 -400 -300 -400 {lab=vss}
-C {lab_pin.sym} -300 -400 2 0 {name=l5 lab=vss}
+N -300 -400 -300 -240 {lab=vss}
 N -320 -370 -320 -270 {lab=drain_2}
 C {lab_wire.sym} -320 -320 0 1 {name=l6 lab=drain_2}
 T {holds the M2 drain at the
@@ -119,7 +119,7 @@ N -180 -400 -180 -470 {lab=cascode}
 N -180 -470 -120 -470 {lab=cascode}
 C {lab_wire.sym} -120 -500 0 1 {name=l9 lab=cascode}
 N -120 -400 -100 -400 {lab=vss}
-C {lab_pin.sym} -100 -400 2 0 {name=l10 lab=vss}
+N -100 -400 -100 -240 {lab=vss}
 N -120 -370 -120 -300 {lab=replica}
 N -120 -300 -120 -270 {lab=replica}
 N -160 -240 -180 -240 {lab=replica}
@@ -150,7 +150,7 @@ C {lab_wire.sym} 220 -500 0 0 {name=l12 lab=top}
 N 80 -400 60 -400 {lab=vcm}
 C {lab_pin.sym} 60 -400 0 0 {name=l13 lab=vcm}
 N 120 -400 140 -400 {lab=vss}
-C {lab_pin.sym} 140 -400 2 0 {name=l14 lab=vss}
+N 140 -400 140 -240 {lab=vss}
 N 120 -370 120 -270 {lab=ref_drain}
 C {lab_wire.sym} 120 -320 0 1 {name=l15 lab=ref_drain}
 N 80 -240 60 -240 {lab=vbn}
@@ -173,7 +173,8 @@ C {sg13g2_pr/sg13_lv_nmos.sym} 300 -240 0 0 {name=MVB l=3u w=9u ng=1 m=1 model=s
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
 as=3.06p ad=3.06p ps=18.68u pd=18.68u}
 N 320 -440 340 -440 {lab=vdd}
-C {lab_pin.sym} 340 -440 2 0 {name=l17 lab=vdd}
+N 340 -440 340 -640 {lab=vdd}
+N 140 -640 340 -640 {lab=vdd}
 N 320 -410 320 -390 {lab=vbn}
 N 280 -440 260 -440 {lab=vbn}
 N 260 -440 260 -390 {lab=vbn}
