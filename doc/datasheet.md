@@ -143,16 +143,16 @@ crosses the transistor hd3 bench at codes 0 and 5 and 400 mVppd:
 
 | Corner | Code | Model | Transistors | Difference |
 |---|---|---|---|---|
-| tt | 0 | -52.1 dBc | -52.1 dBc | +0.1 dB |
-| tt | 5 | -58.4 dBc | -58.5 dBc | +0.1 dB |
-| ss_hot_rbcs | 0 | -48.1 dBc | -48.3 dBc | +0.2 dB |
-| ss_hot_rbcs | 5 | -54.7 dBc | -55.0 dBc | +0.3 dB |
+| tt | 0 | -52.2 dBc | -52.2 dBc | +0.0 dB |
+| tt | 5 | -58.2 dBc | -58.3 dBc | +0.1 dB |
+| ss_hot_rbcs | 0 | -46.7 dBc | -46.9 dBc | +0.2 dB |
+| ss_hot_rbcs | 5 | -53.8 dBc | -54.2 dBc | +0.4 dB |
 
 The sweep holds each check to 3 dB, and all four are met.
 
 The model has one cubic term a stage, matched at 400 mVppd, so it grows at 2 dB a dB of level.
 The transfers show the higher orders that come in above 400 mVppd: at 800 mVppd and code 0 they
-give -25.9 dBc at tt where the model gives -40.1 dBc. The model is not fit for HD3 above
+give -26.1 dBc at tt where the model gives -40.2 dBc. The model is not fit for HD3 above
 400 mVppd.
 
 ![HD3 against output level](hd3_sweep.png)
@@ -318,7 +318,7 @@ are the amplifier's own. By hand (4kT times 100 ohm), the two sources add 1.29 n
 4.4 nV/rtHz at ss_hot at 1 MHz.
 
 **Signal level.** HD3 is judged at 400 mVppd at the output. Above it the stages' higher orders
-come in (HD3 sweep above); at 800 mVppd and code 0 the stage transfers give -25.9 dBc at tt.
+come in (HD3 sweep above); at 800 mVppd and code 0 the stage transfers give -26.1 dBc at tt.
 
 **Noise below 1 MHz.** The noise row is judged at 1 MHz. Flicker noise takes the density above
 8 nV/rtHz below 83 kHz at tt (126 kHz at ss_hot).
