@@ -634,6 +634,23 @@ transfers give -26.1 dBc at tt and the model -40.2 dBc (doc/hd3_sweep.csv). The 
 asks for a cubic term, so the model stays as it is, and the datasheet says it is not fit for HD3
 above 400 mVppd.
 
+**The poles were fitted at each stage's -3 dB point.** Stage 1 is not single-pole: at tt it
+loses 1.0 dB by 40 MHz, where one pole at its own -3 dB frequency (120 MHz) loses 0.5 dB, so the
+model's bandwidth at code 5 read 44.0 MHz against 41.2 MHz on transistors (schematic, scratch
+run of the model bench). model_gain, at 1 MHz only, could not see it. Each pole is now fitted by
+least squares to the stage's magnitude from 1 MHz up to the channel's band edge at the code it
+serves, which is where the channel's bandwidth is decided, and our row model_bw holds the model's
+-3 dB bandwidth at code 5 within 5% of the transistors' (2.8 to 4.3% in run 1, the model low). A
+fit up to the stage's own -3 dB point left 6.8% (scratch run). The rest is the single-pole shape
+itself, and the stage-2 bench being driven through 50 ohm instead of stage 1's output: the two
+stage records in cascade give 40.8 MHz against the channel's 41.2 MHz at tt.
+
+**A stage that rises across the band had no -3 dB point.** With the long tails, stage 1 at code 0
+gains up to 1 dB above 60 MHz, where the tails' drain capacitance bypasses the degeneration, and
+falls 3 dB only beyond the 1 GHz end of its record, so the first model bench run failed at four
+of five corners. The fit no longer needs the stage's own -3 dB point when it is given the band
+edge, and a stage that is flat across the band keeps its pole a hundred band edges up.
+
 **The routed netlist was checked before it was built.** The first whole run of the channel with
 the model failed its [[rebuilt]] check, because build/flow/clugain_dec.spice is written by the
 flow bench inside the run and did not exist when the check ran. CI and `make signoff` now run

@@ -133,11 +133,13 @@ stock OpenROAD flow in build/flow (about 35 s), and `make dec-netlist` runs the 
 its routed netlist, typed out as SPICE, to netlist/clugain_dec.spice. `make layout` draws the
 input stage (build/layout/clugain_stage1.gds), `make rules` measures
 LU.b and the wide-metal spacing rules on it, `make signoff` runs every row at every corner of both
-configurations, `make crossings` runs the crossings beyond the locked corners (not in CI), and
-`bash .ci/run` is what CI runs. `make model` compiles model/clugain.va with OpenVAF,
+configurations, `make crossings` runs the crossings beyond the locked corners (not in CI),
+`make rc-check` runs the channel's gain bench and the drawn stage's row with the stage's wiring
+resistance extracted at every locked corner (not in CI, about half an hour), and `bash .ci/run`
+is what CI runs. `make model` compiles model/clugain.va with OpenVAF,
 `make hd3-sweep` fits the model at tt and ss_hot_rbcs and writes its HD3 over code and level to
 doc/hd3_sweep.csv and doc/hd3_sweep.png with the transistor checks, `make curves` makes the
-datasheet's curves from runs of their own (about an hour at -j 2, most of it the 900 mismatch
+datasheet's curves from runs of their own (CURVESTIME at -j 4, most of it the 900 mismatch
 samples), and `make datasheet-table` types the datasheet's table out of the last whole runs of
 both configurations.
 
