@@ -635,15 +635,17 @@ asks for a cubic term, so the model stays as it is, and the datasheet says it is
 above 400 mVppd.
 
 **The poles were fitted at each stage's -3 dB point.** Stage 1 is not single-pole: at tt it
-loses 1.0 dB by 40 MHz, where one pole at its own -3 dB frequency (120 MHz) loses 0.5 dB, so the
-model's bandwidth at code 5 read 44.0 MHz against 41.2 MHz on transistors (schematic, scratch
-run of the model bench). model_gain, at 1 MHz only, could not see it. Each pole is now fitted by
-least squares to the stage's magnitude from 1 MHz up to the channel's band edge at the code it
-serves, which is where the channel's bandwidth is decided, and our row model_bw holds the model's
--3 dB bandwidth at code 5 within 5% of the transistors' (2.8 to 4.3% in run 1, the model low). A
-fit up to the stage's own -3 dB point left 6.8% (scratch run). The rest is the single-pole shape
-itself, and the stage-2 bench being driven through 50 ohm instead of stage 1's output: the two
-stage records in cascade give 40.8 MHz against the channel's 41.2 MHz at tt.
+loses 1.1 dB by 40 MHz, where one pole at its own -3 dB frequency (121 MHz) loses 0.5 dB
+(schematic, the model bench's stage records). In the first release the model's bandwidth at
+code 5 read 44.4 MHz against 40.4 MHz on transistors at tt, and model_gain, at 1 MHz only,
+could not see it. Each pole is now fitted by least squares to the stage's magnitude from 1 MHz
+up to the channel's band edge at the code it serves, which is where the channel's bandwidth is
+decided, and our row model_bw holds the model's -3 dB bandwidth at code 5 within 5% of the
+transistors' (2.8 to 4.3% in run 1, the model low). The same fit up to each stage's own -3 dB
+frequency still gave 44.0 against 41.2 MHz, 6.8% (schematic, `signoff sim signoff/clugain.toml
+model --corner tt --schematic`). What is left is the single-pole shape itself, and the stage-2
+bench being driven through 50 ohm instead of stage 1's output: the two stage records in cascade
+give 40.8 MHz against the channel's 41.2 MHz at tt.
 
 **A stage that rises across the band had no -3 dB point.** With the long tails, stage 1 at code 0
 gains up to 1 dB above 60 MHz, where the tails' drain capacitance bypasses the degeneration, and
