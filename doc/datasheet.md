@@ -327,11 +327,21 @@ come in (HD3 sweep above); at 800 mVppd and code 0 the stage transfers give -26.
 characterised, and the model reads the code once. Codes 6 and 7 give the 30 dB of code 5.
 
 **Beyond the locked corners.** `make crossings` (not run in CI) found one miss: HD3 at code 0 and
-400 mVppd is -37.8 dBc at ff, 1.08 V, 85 C with the lowest rsil, against -40 dBc (both pairs reach
-triode on the peaks; see the design notes). It is listed in signoff/pending.
+400 mVppd is -37.3 dBc at ff, 1.08 V, 85 C with the lowest rsil, against -40 dBc, because the
+input pair reaches triode on the peaks there. A split of code 0 between the stages (stage 1 at
+-6 dB, stage 2 at +6 dB) mends it on the schematic, but needs a stage-1 setting outside its 6 dB
+ladder (design notes). It is listed in signoff/pending. The next closest is -40.4 dBc at fs,
+1.08 V, 85 C, low rsil. Every device keeps at least 61 mV of Vds above its saturation voltage at
+the crossings.
 
-**What is left out.** Only the input stage is drawn and extracted, and its extraction holds
-capacitance only; stage 2, both CMFB amplifiers and the bias are their schematics with estimated
-wire loads, and the decoder is its routed netlist of kit cells, not its layout. There are no pads,
-ESD or IO cells. Supply rejection, common-mode rejection, offset drift and ageing were not run.
+**Maximum gain over corners.** Code 5 gives 30.14 dB at tt but 28.75 dB at ss_hot_rbcs and
+31.50 dB at ff_cold_rwcs, because the top code of each stage depends on the pair's output
+conductance as well as on resistor ratios. The specification's yield row (28 dB or more) holds;
+our tighter row max_gain (29.5 to 30.5 dB) does not, and is listed in signoff/pending.
+
+**What is left out.** Only the input stage is drawn and extracted, and its sign-off extraction
+holds capacitance only (with its wiring resistance too, the worst gain step is 0.31 dB, from
+`make rc-check`). Stage 2, both CMFB amplifiers and the bias are their schematics with estimated
+wire loads, and the decoder is its routed netlist of kit cells, not its layout. There are no
+pads, ESD or IO cells. Supply rejection, common-mode rejection, offset drift and ageing were not run.
 IBIAS comes from a PMOS mirror in the benches, which is part of the bench, not of clugain.
