@@ -310,8 +310,11 @@ A longer pair does not help because the kit's ro at these densities grows little
 the note on the long tails above), while the pair's capacitance grows fourfold. What would help
 is a top code set by a resistor ratio with an intrinsic gain of at least four times the top gain,
 which these devices do not give within the bandwidth. The specification's yield row, 28 dB or
-more in 38 of 40 samples at ss_cold and ss_hot, is met, and its 300-sample runs are in the
-datasheet.
+more in 38 of 40 samples at ss_cold and ss_hot, is met. In 300 fixed-seed samples with the
+stage extracted (`make curves`), code 5 gives a mean of 28.95 dB at ss_hot (sigma 0.12 dB, lowest
+28.64 dB) and 28.75 dB at ss_hot_rbcs (sigma 0.10 dB, lowest 28.47 dB), against 29.00 and
+28.66 dB in the first release: the repairs narrowed the spread of the samples but not the corner
+loss.
 
 **The CMFB amplifier had no headroom hot with low rsil.** In the first amplifier the bleed gates
 were MB's drain, so MB and the tail MT shared about vbp - VCM + Vth, and vbp is lowest where the

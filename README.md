@@ -86,7 +86,11 @@ the start-up slip by bias_startup, and the decoder's missing default by logic_be
 With the drawn stage's wiring resistance extracted too (`make rc-check`, not in CI), the stage's
 worst step is 0.31 dB and the channel's 0.31 dB, both at ss_cold (doc/design_notes.rst).
 
-MISMATCHTEXT
+In 300 fixed-seed mismatch samples with the stage extracted, code 5 gives a mean of 28.75 dB at
+ss_hot_rbcs (lowest 28.47 dB) and 28.95 dB at ss_hot (lowest 28.64 dB), none below the 28 dB of
+the yield row; the output common mode stays within 9.8 mV of VCM, and the untrimmed output offset
+has a sigma of 18.9 mV at tt (0.59 mV referred to the input) (`signoff sim signoff/clugain.toml
+mismatch --corner tt,ss_hot,ss_hot_rbcs --samples 300 -j 4`, from `make curves`).
 
 HD3 at code 0 and 400 mVppd misses -40 dBc at one crossing beyond the locked corners (-37.3 dBc at
 ff, 1.08 V, 85 C, low rsil; `make crossings`, stage 1 extracted). The cause, three attempts and a
@@ -139,7 +143,7 @@ resistance extracted at every locked corner (not in CI, about half an hour), and
 is what CI runs. `make model` compiles model/clugain.va with OpenVAF,
 `make hd3-sweep` fits the model at tt and ss_hot_rbcs and writes its HD3 over code and level to
 doc/hd3_sweep.csv and doc/hd3_sweep.png with the transistor checks, `make curves` makes the
-datasheet's curves from runs of their own (CURVESTIME at -j 4, most of it the 900 mismatch
+datasheet's curves from runs of their own (about 20 minutes at -j 4, most of it the 900 mismatch
 samples), and `make datasheet-table` types the datasheet's table out of the last whole runs of
 both configurations.
 

@@ -124,15 +124,15 @@ circuits of this revision. Their transistor runs take stage 1 extracted and the 
 their schematics; the HD3 plot's lines come from the model fitted to such runs.
 
 **Gain against frequency at every code**, tt and ss_hot (the bandwidth row's worst corner), from
-`signoff run curves/clugain_curves.toml -j 2`. Code 5 has 40.4 MHz at tt and 30.2 MHz at ss_hot;
+`signoff run curves/clugain_curves.toml -j 4`. Code 5 has 40.4 MHz at tt and 30.2 MHz at ss_hot;
 codes 6 and 7 lie on code 5.
 
 ![Gain against frequency](curves_gain.png)
 
 **Input-referred noise against frequency** at code 5, from the same run (ngspice .noise, noiseless
 source resistors). Flicker noise dominates below about 1 MHz. `make curves-plots` prints from the
-same run: the density falls through 8 nV/rtHz at 83 kHz at tt and 126 kHz at ss_hot, and at
-10 MHz it is 2.50 nV/rtHz at tt and 3.32 nV/rtHz at ss_hot.
+same run: the density falls through 8 nV/rtHz at 82 kHz at tt and 125 kHz at ss_hot, and at
+10 MHz it is 2.50 nV/rtHz at tt and 3.31 nV/rtHz at ss_hot.
 
 ![Input noise against frequency](curves_noise.png)
 
@@ -158,29 +158,30 @@ give -26.1 dBc at tt where the model gives -40.2 dBc. The model is not fit for H
 ![HD3 against output level](hd3_sweep.png)
 
 **Both CM loop gains** at tt and at the locked corner of least phase margin of each loop, from `signoff sim signoff/clugain.toml cmfb
---samples 0 -j 2`: the first stage's loop, and the second stage's with the load floating (2 pF
+--samples 0 -j 4`: the first stage's loop, and the second stage's with the load floating (2 pF
 differential) and grounded (4 pF from each output).
 
 ![CM loop gains](curves_cmfb.png)
 
 **The start-up transient** at ss_cold, where the core needs its start-up, with IBIAS arriving with
-VDD and 20 us after it, from `signoff sim signoff/clugain.toml startup --corner ss_cold -j 2`.
+VDD and 20 us after it, from `signoff sim signoff/clugain.toml startup --corner ss_cold -j 4`.
 Time is counted from the first 5% of the offered IBIAS.
 
 ![Start-up at ss_cold](curves_startup.png)
 
 **Gain at code 5 and output offset over 300 mismatch samples** at tt, ss_hot and ss_hot_rbcs
 (fixed seeds), from `signoff sim signoff/clugain.toml mismatch --corner tt,ss_hot,ss_hot_rbcs
---samples 300 -j 2`:
+--samples 300 -j 4`:
 
 | Corner | Mean gain | Sigma | Lowest | Output CM from VCM |
 |---|---|---|---|---|
-| tt | 30.20 dB | 0.18 dB | 29.64 dB | -7.8 to +10.6 mV |
-| ss_hot | 29.00 dB | 0.15 dB | 28.51 dB | -9.5 to +9.5 mV |
-| ss_hot_rbcs | 28.66 dB | 0.14 dB | 28.21 dB | -10.1 to +9.3 mV |
+| tt | 30.15 dB | 0.14 dB | 29.78 dB | -2.7 to +9.8 mV |
+| ss_hot | 28.95 dB | 0.12 dB | 28.64 dB | -5.3 to +7.2 mV |
+| ss_hot_rbcs | 28.75 dB | 0.10 dB | 28.47 dB | -6.3 to +6.6 mV |
 
 No sample falls below the 28 dB of the yield row or leaves the 50 mV common-mode window, so the
-yield is 1 at all three corners; ss_hot_rbcs has the least margin, 0.21 dB.
+yield is 1 at all three corners; ss_hot_rbcs has the least margin, 0.47 dB. Every sample at the
+hot corners lies below the 29.5 dB of our row max_gain (the corner loss, not mismatch).
 
 ![Mismatch histograms](curves_mismatch.png)
 
@@ -299,9 +300,9 @@ of the histogram run above, at code 5:
 
 | Corner | Output offset, sigma | Largest of 300 | Referred to the input, sigma |
 |---|---|---|---|
-| tt | 16.6 mV | 47.4 mV | 0.51 mV |
-| ss_hot | 14.6 mV | 40.5 mV | 0.52 mV |
-| ss_hot_rbcs | 14.0 mV | 38.6 mV | 0.52 mV |
+| tt | 18.9 mV | 59.1 mV | 0.59 mV |
+| ss_hot | 16.5 mV | 52.5 mV | 0.59 mV |
+| ss_hot_rbcs | 16.2 mV | 51.5 mV | 0.59 mV |
 
 The input-referred figure divides each sample's output offset by its own gain at code 5
 (`make curves-plots` prints these lines). Only code 5 was run for offset.
@@ -321,7 +322,7 @@ are the amplifier's own. By hand (4kT times 100 ohm), the two sources add 1.29 n
 come in (HD3 sweep above); at 800 mVppd and code 0 the stage transfers give -26.1 dBc at tt.
 
 **Noise below 1 MHz.** The noise row is judged at 1 MHz. Flicker noise takes the density above
-8 nV/rtHz below 83 kHz at tt (126 kHz at ss_hot).
+8 nV/rtHz below 82 kHz at tt (125 kHz at ss_hot).
 
 **Gain code.** The gain pins are static: a change of code while the channel runs is not
 characterised, and the model reads the code once. Codes 6 and 7 give the 30 dB of code 5.
