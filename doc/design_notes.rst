@@ -679,15 +679,15 @@ least, start-up is the longer of IBIAS with VDD and 20 us late):
      - ff, 1.08 V, 85 C, bcs
      - HD3 at code 0 and 400 mVppd -37.3 dBc, missed (see the gain stages' notes); HD3 at code 5
        -50.7 dBc, stage-1 steps 0.17 dB, channel steps 0.17 dB, pm1 64.3 deg, pm2 66.7 deg,
-       start-up 0.51 us, device margin 61 mV (MP2 of clugain_cmfb2)
+       start-up 0.51 us, device margin 61 mV (MVB of the bias)
    * - ss_cold_rbcs (tail headroom)
      - ss, 1.08 V, -40 C, bcs
      - every row met; HD3 at code 0 -55.6 dBc, at code 5 -58.3 dBc, stage-1 steps 0.19 dB,
-       pm1 71.3 deg, pm2 75.7 deg, start-up 0.86 us, device margin 71 mV (MVB of the bias)
+       pm1 71.3 deg, pm2 75.7 deg, start-up 0.86 us, device margin 71 mV (MC of the bias)
    * - ff_cold_rbcs (passives against transistors)
      - ff, 1.32 V, -40 C, bcs
      - every row met; HD3 at code 0 -65.8 dBc, stage-1 steps 0.17 dB, channel steps 0.17 dB,
-       pm1 69.3 deg, pm2 77.6 deg, device margin 88 mV (MVB)
+       pm1 69.3 deg, pm2 77.6 deg, device margin 88 mV (MP2 of clugain_cmfb2)
    * - fs_hot_low (bias cascode, CMFB input)
      - fs, 1.08 V, 85 C, bcs
      - every row met; HD3 at code 0 -40.4 dBc, the closest to its limit, at code 5 -52.2 dBc,
@@ -696,4 +696,4 @@ least, start-up is the longer of IBIAS with VDD and 20 us late):
    * - sf_hot_low
      - sf, 1.08 V, 85 C, bcs
      - every row met; HD3 at code 0 -45.2 dBc, stage-1 steps 0.12 dB, pm1 68.0 deg,
-       pm2 70.7 deg, device margin 116 mV (MC of the bias)
+       pm2 70.7 deg, device margin 116 mV (MVB)

@@ -211,8 +211,8 @@ extracted (capacitance only) and the other blocks from their schematics.
        tracked nothing in the core.
      - high
      - M1 is a plain diode, M2's cascode MC is biased from a replica of the core (MR1 under
-       MRC), and the PMOS mirror is eight times wider. Every bias device keeps at least 105 mV at
-       the locked corners (run 1) and 61 mV at the crossings (make crossings), the start-up
+       MRC), and the PMOS mirror is eight times wider. Every bias device keeps at least 110 mV at
+       the locked corners (MC at ss_cold, run 1) and 61 mV at the crossings (make crossings), the start-up
        devices aside, which are off or a closed switch while the core runs. The core's gm R_B
        spread did not tighten (design notes, Bias).
      - our row device_margin; bias_startup and bias_off_without_ibias
