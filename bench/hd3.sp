@@ -8,7 +8,8 @@ vdd vdd 0 {vdd}
 vdd_ref vdd_ref 0 {vdd}
 iref mirror 0 dc 10u
 
-* amplitude set from the small-signal gain, so that the output is 400 mVppd
+* first guess from the small-signal gain; the control block rescales it once from the
+* measured fundamental, because compression leaves the output 2 to 3% short
 .param amplitude=6.3m
 vsp src_p 0 dc 0.7 ac 0.5 sin(0.7 {amplitude / 2} 1meg)
 vsn src_n 0 dc 0.7 ac -0.5 sin(0.7 {-amplitude / 2} 1meg)
@@ -23,8 +24,24 @@ set wr_singlescale
 set wr_vecnames
 ac lin 1 1meg 1meg
 let wanted = 0.2 / abs((v(outp) - v(outn)) / (v(inp) - v(inn)))
+set guess = "$&wanted"
+alterparam amplitude = $guess
+reset
+
+* first pass: fundamental over the last 4 periods, from a 1 ns grid
+tran 1n 8u 0 1n
+linearize v(outp) v(outn)
+let window = time[4000,7999]
+let segment = v(outp)[4000,7999] - v(outn)[4000,7999]
+let in_phase = 2 * mean(segment * cos(2 * pi * 1meg * window))
+let quadrature = 2 * mean(segment * sin(2 * pi * 1meg * window))
+let first_pass_ppd = 2 * sqrt(in_phase * in_phase + quadrature * quadrature)
+print first_pass_ppd
+let wanted = $guess * 0.4 / first_pass_ppd
 alterparam amplitude = $&wanted
 reset
+
+* second pass at the corrected level
 tran 1n 12u 0 1n
 set transient = $curplot
 linearize v(outp) v(outn)

@@ -10,8 +10,8 @@ from .records import MeasureError, read_table, read_values, report
 
 TONE_HZ = 1e6
 OUTPUT_PPD_V = 0.4
-# The deck sets the input from the small-signal gain; a record far from 400 mVppd measured something else.
-OUTPUT_TOLERANCE = 0.1
+# The deck rescales its input once from the measured fundamental, which lands within 0.2%.
+OUTPUT_TOLERANCE = 0.01
 
 
 def harmonics(time, signal, frequency, periods):
@@ -33,7 +33,7 @@ def harmonics(time, signal, frequency, periods):
 def hd3_at_level(first, third):
     """HD3 in dBc from the two amplitudes, once the output is at the row's level."""
     if abs(2 * first / OUTPUT_PPD_V - 1) > OUTPUT_TOLERANCE:
-        raise MeasureError(f"the output is {2e3 * first:.0f} mVppd, not {OUTPUT_PPD_V * 1e3:.0f} mVppd")
+        raise MeasureError(f"the output is {2e3 * first:.1f} mVppd, not {OUTPUT_PPD_V * 1e3:.0f} mVppd within 1%")
     return 20 * np.log10(max(third, 1e-12) / first)
 
 

@@ -46,10 +46,15 @@ def test_short_record_is_refused():
 
 
 def test_level_is_400_mvppd_peak_to_peak():
-    assert hd3_at_level(0.2, 0.002) == pytest.approx(-40)
+    assert hd3_at_level(0.2, 0.002) == pytest.approx(-40, abs=1e-9)
 
 
-@pytest.mark.parametrize("first", [0.1, 0.4, 0.0])
+@pytest.mark.parametrize("first", [0.1981, 0.2019])
+def test_level_within_one_percent_is_taken(first):
+    assert hd3_at_level(first, first / 100) == pytest.approx(-40, abs=1e-9)
+
+
+@pytest.mark.parametrize("first", [0.195, 0.205, 0.1, 0.4, 0.0])
 def test_wrong_output_level_is_refused(first):
     with pytest.raises(MeasureError, match="mVppd"):
         hd3_at_level(first, 1e-4)
