@@ -45,6 +45,49 @@ def read_subckt(text, cell):
     return ports, devices
 
 
+SUFFIXES = {"t": 1e12, "g": 1e9, "meg": 1e6, "k": 1e3, "m": 1e-3, "u": 1e-6, "n": 1e-9, "p": 1e-12, "f": 1e-15}
+
+
+def spice_number(text):
+    match = re.fullmatch(r"([-+]?(?:\d+\.?\d*|\.\d+)(?:e[-+]?\d+)?)(meg|[tgkmunpf])?", text.lower())
+    if not match:
+        raise MeasureError(f"{text} is not a SPICE number")
+    return float(match.group(1)) * SUFFIXES.get(match.group(2), 1.0)
+
+
+def gate_geometry(text, cell, names):
+    """Total gate area (m^2) and the one gate length (m) of a group of MOS devices in a subcircuit."""
+    wanted, area, lengths = {name.lower() for name in names}, 0.0, set()
+    inside = False
+    joined = []
+    for line in text.splitlines():
+        if line.startswith("+") and joined:
+            joined[-1] += " " + line[1:]
+        else:
+            joined.append(line)
+    for line in joined:
+        words = line.split()
+        if not words:
+            continue
+        if words[0].lower() == ".subckt" and len(words) > 1 and words[1] == cell:
+            inside = True
+        elif inside and words[0].lower().startswith(".ends"):
+            break
+        elif inside and words[0].lower() in wanted:
+            sizes = dict(word.lower().split("=", 1) for word in words[1:] if "=" in word)
+            if "w" not in sizes or "l" not in sizes:
+                raise MeasureError(f"{words[0]} has no w or l")
+            width, length = spice_number(sizes["w"]), spice_number(sizes["l"])
+            area += width * length
+            lengths.add(round(length, 12))
+            wanted.discard(words[0].lower())
+    if wanted:
+        raise MeasureError(f"no line for {', '.join(sorted(wanted))} in {cell}")
+    if len(lengths) != 1:
+        raise MeasureError(f"the group has {len(lengths)} gate lengths, not one")
+    return area, lengths.pop()
+
+
 def read_cell(text, cell):
     """Stage 1's devices, after checking its ports."""
     ports, devices = read_subckt(text, cell)
@@ -117,6 +160,7 @@ def probes(groups, instance="xdut.xch.xs1"):
     values = {
         "s1_tail_a": total("tail", NMOS, "ids"),
         "s1_bleed_a": total("bleed", PMOS, "ids"),
+        "s1_id1_a": total("pair", NMOS, "ids"),
         "s1_gm1_s": total("pair", NMOS, "gm"),
         "s1_gmb_s": total("pair", NMOS, "gmb"),
         "s1_gds1_s": total("pair", NMOS, "gds"),

@@ -285,6 +285,15 @@ def bandwidth_error(model_mhz, channel_mhz):
     return 100 * abs(model_mhz - channel_mhz) / channel_mhz
 
 
+def noise_error(model_nv, channel_nv):
+    """Worst |model / channel| input noise in dB over the frequencies compared."""
+    if len(model_nv) != len(channel_nv) or not model_nv:
+        raise MeasureError("the model and the channel give different numbers of noise points")
+    if min(model_nv) <= 0 or min(channel_nv) <= 0:
+        raise MeasureError("an input noise density is not positive")
+    return max(abs(20 * math.log10(model / channel)) for model, channel in zip(model_nv, channel_nv))
+
+
 def model_deck(title, header, parameters, osdi, control, root):
     """A deck of the Verilog-A channel in the fixture, with the fitted parameter file."""
     return "\n".join([
@@ -411,8 +420,11 @@ def main():
 
     model_db = [model[f"model_code{code}_db"] for code in CHANNEL_CODES]
     channel_db = [channel[f"channel_code{code}_db"] for code in CHANNEL_CODES]
+    noise_points = ["vn_1mhz_nv", "vn_10mhz_nv"]
     report(gain_err_max_db=gain_error(model_db, channel_db),
-           bw_err_pct=bandwidth_error(model["model_f3db_mhz"], channel["channel_f3db_mhz"]))
+           bw_err_pct=bandwidth_error(model["model_f3db_mhz"], channel["channel_f3db_mhz"]),
+           noise_err_db=noise_error([model[f"model_{name}"] for name in noise_points],
+                                    [channel[f"channel_{name}"] for name in noise_points]))
     for code in CHANNEL_CODES:
         report(**{f"model_code{code}_db": model_db[code], f"channel_code{code}_db": channel_db[code]})
     report(**{f"{side}_{name}": figures[f"{side}_{name}"]

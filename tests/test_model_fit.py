@@ -4,9 +4,9 @@ import numpy as np
 import pytest
 
 from helpers import write_table
-from model.fit import (PARAMETERS, band_edge, band_pole, bandwidth_error, check_tails, cubic_term, fit_stage,
-                       gain_and_pole, gain_error,
-                       gate_lines, harmonic_ratio, levels, noise_terms, write_parameters)
+from model.fit import (PARAMETERS, band_edge, band_edges, band_pole, bandwidth_error, check_tails, cubic_term,
+                       fit_stage, gain_and_pole, gain_error, gate_lines, harmonic_ratio, levels, noise_error,
+                       noise_terms, write_parameters)
 from measure.records import MeasureError
 
 FREQUENCY = np.logspace(5, 9, 41)
@@ -64,6 +64,36 @@ def test_band_edge_of_two_stages_in_cascade():
     assert edge == pytest.approx(60e6 * math.sqrt(math.sqrt(2) - 1), rel=0.01)
 
 
+def stage_record(gain, pole):
+    return {"frequency": FREQUENCY, "gain": one_pole(gain, pole), "inoise_spectrum": np.full(FREQUENCY.size, 1e-9)}
+
+
+# Stage 1 falls from 200 to 80 MHz over channel codes 0 to 5, stage 2 from 70 to 45 MHz over its codes
+# 0 to 2. Each channel code pairs stage 1's record of that code with stage 2's record of code - 3
+# (0 below code 3); the edges are the closed form of two poles in cascade,
+# f^2 = (sqrt((a + b)^2 + 4ab) - (a + b)) / 2ab with a = 1/p1^2, b = 1/p2^2.
+STAGE1_POLES = [200e6, 150e6, 120e6, 100e6, 90e6, 80e6]
+STAGE2_POLES = [70e6, 55e6, 45e6]
+EDGES_MHZ = [63.31, 59.67, 56.07, 52.66, 43.40, 36.45]
+
+
+def test_band_edges_pair_each_code_with_its_stage_records():
+    first = {code: stage_record(2.0 ** min(code, 3), pole) for code, pole in enumerate(STAGE1_POLES)}
+    second = {code: stage_record(2.0 ** code, pole) for code, pole in enumerate(STAGE2_POLES)}
+    edges = band_edges(first, second)
+    assert sorted(edges) == list(range(6))
+    for code, edge in enumerate(EDGES_MHZ):
+        assert edges[code] / 1e6 == pytest.approx(edge, rel=0.015)
+
+
+def test_band_edges_of_records_on_different_sweeps_fail():
+    first = {code: stage_record(1.0, pole) for code, pole in enumerate(STAGE1_POLES)}
+    second = {code: stage_record(1.0, pole) for code, pole in enumerate(STAGE2_POLES)}
+    second[0] = dict(second[0], frequency=second[0]["frequency"] * 1.01)
+    with pytest.raises(MeasureError, match="different frequencies"):
+        band_edges(first, second)
+
+
 def test_band_pole_needs_points_in_the_band():
     with pytest.raises(MeasureError, match="three points"):
         band_pole(FREQUENCY, one_pole(8.0, 100e6), top=1.2e6)
@@ -72,6 +102,22 @@ def test_band_pole_needs_points_in_the_band():
 @pytest.mark.parametrize("model, channel, error", [(42.0, 40.0, 5.0), (38.0, 40.0, 5.0), (40.0, 80.0, 50.0)])
 def test_bandwidth_error_in_either_direction(model, channel, error):
     assert bandwidth_error(model, channel) == pytest.approx(error)
+
+
+@pytest.mark.parametrize("model, channel, error", [
+    ([3.25, 2.50], [3.25, 2.50], 0.0),
+    ([3.25 * 10 ** (0.4 / 20), 2.50], [3.25, 2.50], 0.4),
+    ([3.25, 2.50], [3.25, 2.50 * 10 ** (0.6 / 20)], 0.6),
+    ([4.49, 2.50], [3.25, 2.50], 2.80726),
+])
+def test_noise_error_takes_the_worse_point(model, channel, error):
+    assert noise_error(model, channel) == pytest.approx(error, abs=1e-4)
+
+
+@pytest.mark.parametrize("model, channel", [([3.2], [3.2, 2.5]), ([0.0, 2.5], [3.2, 2.5]), ([], [])])
+def test_noise_error_of_bad_input_fails(model, channel):
+    with pytest.raises(MeasureError):
+        noise_error(model, channel)
 
 
 def test_bandwidth_error_of_a_dead_channel_fails():
@@ -84,8 +130,8 @@ def test_noise_terms():
     white, flicker = 5.6e-18, 4.7e-12
     density = np.sqrt(white + flicker / FREQUENCY)
     found_white, found_flicker = noise_terms(FREQUENCY, density)
-    assert found_white == pytest.approx(white, rel=1e-6)
-    assert found_flicker == pytest.approx(flicker, rel=1e-6)
+    assert found_white == pytest.approx(white, rel=1e-6, abs=0)
+    assert found_flicker == pytest.approx(flicker, rel=1e-6, abs=0)
 
 
 def test_noise_rising_with_frequency_fails():
@@ -187,8 +233,8 @@ def test_fit_stage_from_records(tmp_path):
     assert values["a2_0"] == pytest.approx(4.0, rel=1e-4)
     assert values["fp2_0"] == pytest.approx(50e6, rel=0.01)
     assert values["k2_0"] == pytest.approx(-1.1, rel=1e-4)
-    assert values["nw2_0"] == pytest.approx(1.4e-17, rel=1e-6)
-    assert values["nf2_0"] == pytest.approx(7e-12, rel=1e-6)
+    assert values["nw2_0"] == pytest.approx(1.4e-17, rel=1e-6, abs=0)
+    assert values["nf2_0"] == pytest.approx(7e-12, rel=1e-6, abs=0)
 
 
 def test_missing_transfer_fails(tmp_path):

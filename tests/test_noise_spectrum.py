@@ -13,14 +13,14 @@ def test_flicker_slope_is_interpolated_on_log_scales():
     # 1/f power gives density ~ f^-1/2, a straight line on log scales through 1 MHz
     frequency = np.array([1e5, 1e7])
     density = 1e-8 * np.sqrt(1e3 / frequency)
-    assert noise_spectrum.density_at(frequency, density, 1e6) == pytest.approx(1e-8 * np.sqrt(1e-3), rel=1e-12)
+    assert noise_spectrum.density_at(frequency, density, 1e6) == pytest.approx(1e-8 * np.sqrt(1e-3), rel=1e-12, abs=0)
 
 
 def test_the_point_itself_is_read_back():
     frequency = np.logspace(3, 8, 101)
     density = np.full_like(frequency, 3e-9)
     density[frequency > 1.01e6] = 6e-9
-    assert noise_spectrum.density_at(frequency, density, 1e6) == pytest.approx(3e-9)
+    assert noise_spectrum.density_at(frequency, density, 1e6) == pytest.approx(3e-9, rel=1e-9, abs=0)
 
 
 @pytest.mark.parametrize("frequency, density, message", [
