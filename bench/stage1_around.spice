@@ -12,6 +12,7 @@ xcm1 o1p o1n vcm vbp1 vbn vdd 0 clugain_cmfb1
 xs2 o1p o1n outp outn s2w1 s2w0 vbp2 vbn vdd 0 clugain_stage2
 xcm2 outp outn vcm vbp2 vbn vdd 0 clugain_cmfb2
 
+xs1_route inp inn o1p o1n vbp1 0 clugain_stage1_route
 xdec_w 0 0 0 sw2 sw1 sw0 s2w1 s2w0 0 clugain_dec_wires
 xbias_w ibias vcm vbn 0 clugain_bias_wires
 xcm1_w vcm vbp1 0 clugain_cmfb_wires

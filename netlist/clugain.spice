@@ -20,6 +20,7 @@ xbias_w ibias vcm vbn vss clugain_bias_wires
 
 * stage 1 and its CM loop
 xs1 inp inn o1p o1n sw1_2 sw1_1 sw1_0 bleed1 vbn vdd vss clugain_stage1
+xs1_route inp inn o1p o1n bleed1 vss clugain_stage1_route
 xcm1 o1p o1n vcm vbp1 vbn vdd vss clugain_cmfb1
 xcm1_w vcm vbp1 vss clugain_cmfb_wires
 

@@ -33,3 +33,13 @@ cbl bleed2 vss 10f
 cvcm vcm vss 20f
 cvbp vbp vss 10f
 .ends clugain_cmfb_wires
+
+.subckt clugain_stage1_route inp inn o1p o1n bleed1 vss
+* The drawn stage's extraction ends at its pins, so the route to the input pins, stage 2, CMFB1's
+* sense resistors and the bleed gate line is added here: inputs 100 um, outputs 150 um, bleed 50 um.
+cinp inp vss 20f
+cinn inn vss 20f
+co1p o1p vss 30f
+co1n o1n vss 30f
+cbl bleed1 vss 10f
+.ends clugain_stage1_route
