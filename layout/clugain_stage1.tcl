@@ -430,6 +430,15 @@ set xp [expr {-[centred pair 4 1] + 0.25}]
 tap ps -$xp $s2_y $xp [expr {$s2_y + $strip}]
 tap ps -$xp $s3_y $xp [expr {$s3_y + $strip}]
 
+# The pair's strips meet no VSS metal but the end dummies' stripes, so a metal3 strap on either
+# side takes both down to the ring, in the gaps beside MS3 and clear of the output risers. The
+# straps keep off the dummies' gate combs, so that a dummy gate left open still shows in LVS.
+set xs [expr {$w3 + $gap / 2 + 0.75}]
+foreach x [list -$xs $xs] {
+    foreach y [list $sw_strip $s2_y $s3_y] { lift $x [expr {$y + $strip / 2}] }
+    rect metal3 [expr {$x - 0.5}] [expr {$sw_strip + 0.1}] [expr {$x + 0.5}] [expr {$s3_y + $strip - 0.1}]
+}
+
 # n-tap ring and well around the bleeds
 set xn [expr {-[centred bleed 4 1] + $gap}]
 set n1_top [expr {$n1_y + $ntap}]
