@@ -16,14 +16,30 @@ LAYERS = {
     "pSD": (14, 0),
     "NWell": (31, 0),
     "PWell.block": (46, 21),
+    "Cont": (6, 0),
     "Metal1": (8, 0),
+    "Via1": (19, 0),
     "Metal2": (10, 0),
+    "Via2": (29, 0),
     "Metal3": (30, 0),
+    "Via3": (49, 0),
     "Metal4": (50, 0),
+    "Via4": (66, 0),
     "Metal5": (67, 0),
+    "TopVia1": (125, 0),
+    "TopMetal1": (126, 0),
+    "TopVia2": (133, 0),
     "TopMetal2": (134, 0),
 }
 
+# metal stack, and the cut below each metal
+METALS = ["Metal1", "Metal2", "Metal3", "Metal4", "Metal5", "TopMetal1", "TopMetal2"]
+CUTS = ["Cont", "Via1", "Via2", "Via3", "Via4", "TopVia1", "TopVia2"]
+
+# drawing, pin and text datatypes a net label may sit on
+LABEL_DATATYPES = (0, 2, 25)
+
+GROUND = "vss"
 LATCHUP_REACH = 20.0
 
 # figure, layer, rule, line wider than, run above, space (um)
@@ -81,6 +97,55 @@ def center(box, dbu):
     return box.center().x * dbu, box.center().y * dbu
 
 
+# Ties joined to ground
+
+def labels(layout, cell, metal, text):
+    number = LAYERS[metal][0]
+    points = []
+    for datatype in LABEL_DATATYPES:
+        index = layout.find_layer(number, datatype)
+        if index is None:
+            continue
+        for item in cell.begin_shapes_rec(index).each():
+            shape = item.shape()
+            if shape.is_text() and shape.text_string == text:
+                points.append(item.trans() * db.Point(shape.text_pos.x, shape.text_pos.y))
+    return points
+
+
+def spots(points):
+    return db.Region([db.Box(point, point).enlarged(1, 1) for point in points])
+
+
+def ground_contacts(layout, cell):
+    # Magic joins every p-tap to the substrate node, so LVS passes a strip that no metal ties to
+    # ground. We follow the metal from the ground labels through the vias instead.
+    metals = [shapes(layout, cell, name).merged() for name in METALS]
+    cuts = [shapes(layout, cell, name) for name in CUTS]
+    marks = [labels(layout, cell, name, GROUND) for name in METALS]
+    if not any(marks):
+        raise CheckError(f"no label {GROUND} on any metal")
+
+    first = next(index for index, points in enumerate(marks) if points)
+    net = [db.Region() for _ in METALS]
+    net[first] = metals[first].interacting(spots(marks[first][:1]))
+    size = None
+    while size != [region.count() for region in net]:
+        size = [region.count() for region in net]
+        for upper in range(1, len(METALS)):
+            vias = cuts[upper].overlapping(net[upper - 1] + net[upper])
+            net[upper - 1] = metals[upper - 1].interacting(net[upper - 1]) + metals[upper - 1].overlapping(vias)
+            net[upper] = metals[upper].interacting(net[upper]) + metals[upper].overlapping(vias)
+
+    # Two pieces labelled alike but joined only through the substrate are not one net.
+    apart = [point for index, points in enumerate(marks) for point in points
+             if net[index].interacting(spots([point])).is_empty()]
+    if apart:
+        where = ", ".join(f"({point.x * layout.dbu:.3f}, {point.y * layout.dbu:.3f})" for point in apart)
+        raise CheckError(f"label {GROUND} at {where} um on metal not joined to the other {GROUND} labels")
+    return cuts[0].overlapping(net[0])
+
+
 # Latch-up reach
 
 def disk(radius):
@@ -125,13 +190,24 @@ def uncovered(nplus, pieces, radius):
     return nplus - reach
 
 
-def latchup(nplus, ties, dbu):
+def latchup(nplus, ties, layout, cell):
+    dbu = layout.dbu
     if nplus.is_empty():
         print("LU.b: no N+ active outside NWell")
         return []
 
     if ties.is_empty():
         print("LU.b: no substrate tie (p+ active outside NWell)")
+    else:
+        joined = ties.overlapping(ground_contacts(layout, cell))
+        if joined.count() < ties.count():
+            print(f"LU.b: {ties.count() - joined.count()} of {ties.count()} p+ areas outside NWell carry no "
+                  f"contact joined to {GROUND} by metal and are not counted")
+        if joined.is_empty():
+            print(f"LU.b: no substrate tie joined to {GROUND} by metal")
+        ties = joined
+
+    if ties.is_empty():
         beyond = nplus
     else:
         pieces = convex_pieces(ties)
@@ -233,9 +309,9 @@ def check(layout, cell):
     # kit's derivations, with PWell.block taken out of the substrate
     outside = shapes(layout, cell, "NWell") + shapes(layout, cell, "PWell.block")
     nplus = activ - shapes(layout, cell, "pSD") - shapes(layout, cell, "nSD.block") - outside
-    ties = (activ & shapes(layout, cell, "pSD")) - outside
+    ties = ((activ & shapes(layout, cell, "pSD")) - outside).merged()
 
-    violations = latchup(nplus, ties, dbu)
+    violations = latchup(nplus, ties, layout, cell)
     metals = {}
     for rule in WIDE_RULES:
         layer = rule[1]

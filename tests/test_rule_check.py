@@ -9,11 +9,12 @@ import pytest
 
 ROOT = Path(__file__).resolve().parents[1]
 SCRIPT = ROOT / "layout" / "rule_check.py"
-CASES = sorted((ROOT / "tests" / "cases" / "rules").glob("*.txt"))
+CASE_DIR = ROOT / "tests" / "cases" / "rules"
+CASES = sorted(CASE_DIR.glob("*.txt"))
 
 
 def read_case(path):
-    case = {"status": None, "figures": [], "says": [], "absent": [], "shapes": []}
+    case = {"status": None, "figures": [], "says": [], "absent": [], "shapes": [], "labels": []}
     for line in path.read_text().splitlines():
         line = line.split("#")[0].strip()
         if not line:
@@ -28,6 +29,10 @@ def read_case(path):
             case["says"].append(rest)
         elif word == "absent":
             case["absent"].append(rest)
+        elif word == "label":
+            layer, text, x, y = rest.split()
+            layer, datatype = (int(part) for part in layer.split("/"))
+            case["labels"].append((layer, datatype, text, float(x), float(y)))
         else:
             layer, datatype = (int(part) for part in word.split("/"))
             case["shapes"].append((layer, datatype, [float(part) for part in rest.split()]))
@@ -35,7 +40,7 @@ def read_case(path):
     return case
 
 
-def write_gds(shapes, path, cells=("case",)):
+def write_gds(shapes, path, cells=("case",), labels=()):
     layout = db.Layout()
     layout.dbu = 0.001
     for name in cells:
@@ -46,6 +51,8 @@ def write_gds(shapes, path, cells=("case",)):
             else:
                 shape = db.DPolygon([db.DPoint(*corners[index:index + 2]) for index in range(0, len(corners), 2)])
             cell.shapes(layout.layer(layer, datatype)).insert(shape)
+        for layer, datatype, text, x, y in labels:
+            cell.shapes(layout.layer(layer, datatype)).insert(db.DText(text, x, y))
     layout.write(str(path))
     return path
 
@@ -66,7 +73,7 @@ def test_cases_are_found():
 @pytest.mark.parametrize("path", CASES, ids=[path.stem for path in CASES])
 def test_case(path, tmp_path):
     case = read_case(path)
-    result, figures = run_check(write_gds(case["shapes"], tmp_path / "case.gds"))
+    result, figures = run_check(write_gds(case["shapes"], tmp_path / "case.gds", labels=case["labels"]))
     output = result.stdout + result.stderr
 
     assert result.returncode == case["status"], output
@@ -113,17 +120,20 @@ def test_unreadable_file(tmp_path):
     assert "cannot read layout" in result.stderr
 
 
-TIE_AND_NPLUS = [(1, 0, [0, 0, 1, 1]), (14, 0, [0, 0, 1, 1]), (1, 0, [2, 0, 9, 1])]
+TIE = [(1, 0, [0, 0, 1, 1]), (14, 0, [0, 0, 1, 1]), (6, 0, [0.42, 0.42, 0.58, 0.58])]
+NPLUS = [(1, 0, [2, 0, 9, 1])]
+TIE_AND_NPLUS = TIE + [(8, 0, [0.37, 0.37, 0.63, 0.63])] + NPLUS
+GROUND = [(8, 25, "vss", 0.5, 0.5)]
 
 
 def test_missing_cell(tmp_path):
-    result, _ = run_check(write_gds(TIE_AND_NPLUS, tmp_path / "case.gds"), "--cell", "nocell")
+    result, _ = run_check(write_gds(TIE_AND_NPLUS, tmp_path / "case.gds", labels=GROUND), "--cell", "nocell")
     assert result.returncode == 2
     assert "no cell nocell" in result.stderr
 
 
 def test_named_cell_among_several(tmp_path):
-    path = write_gds(TIE_AND_NPLUS, tmp_path / "case.gds", cells=("first", "second"))
+    path = write_gds(TIE_AND_NPLUS, tmp_path / "case.gds", cells=("first", "second"), labels=GROUND)
 
     result, _ = run_check(path)
     assert result.returncode == 2
@@ -132,3 +142,56 @@ def test_named_cell_among_several(tmp_path):
     result, figures = run_check(path, "--cell", "second")
     assert result.returncode == 0
     assert figures["lu_b_max_um"] == pytest.approx(8, abs=0.002)
+
+
+# ties joined to vss
+
+def run_case(name, extra, tmp_path):
+    case = read_case(CASE_DIR / name)
+    return run_check(write_gds(case["shapes"] + extra, tmp_path / "case.gds", labels=case["labels"]))
+
+
+def test_floating_tie_counts_once_joined(tmp_path):
+    result, figures = run_case("lu_b_tie_floating.txt", [(19, 0, [31.405, 3.105, 31.595, 3.295])], tmp_path)
+    assert result.returncode == 0, result.stdout
+    assert figures["lu_b_max_um"] == pytest.approx(15, abs=0.002)
+    assert figures["lu_b_beyond_um2"] == 0
+    assert "not counted" not in result.stdout
+
+
+def test_bare_tie_counts_once_contacted(tmp_path):
+    result, figures = run_case("lu_b_tie_bare.txt", [(6, 0, [31.42, 0.42, 31.58, 0.58])], tmp_path)
+    assert result.returncode == 0, result.stdout
+    assert figures["lu_b_max_um"] == pytest.approx(15, abs=0.002)
+
+
+def test_tie_joined_through_two_vias(tmp_path):
+    stack = TIE + NPLUS + [(8, 0, [0.3, 0.3, 0.7, 0.7]), (19, 0, [0.405, 0.405, 0.595, 0.595]),
+                           (10, 0, [0.3, 0.3, 0.7, 0.7]), (30, 0, [0.3, 0.3, 0.7, 0.7])]
+    label = [(30, 25, "vss", 0.5, 0.5)]
+    via2 = (29, 0, [0.405, 0.405, 0.595, 0.595])
+
+    result, figures = run_check(write_gds(stack + [via2], tmp_path / "joined.gds", labels=label))
+    assert result.returncode == 0, result.stdout
+    assert figures["lu_b_max_um"] == pytest.approx(8, abs=0.002)
+
+    result, figures = run_check(write_gds(stack, tmp_path / "open.gds", labels=label))
+    assert result.returncode == 1, result.stdout
+    assert "LU.b: no substrate tie joined to vss by metal" in result.stdout
+    assert "lu_b_max_um" not in figures
+    assert figures["lu_b_beyond_um2"] == pytest.approx(7, abs=0.001)
+
+
+def test_missing_ground_label(tmp_path):
+    labels = [(8, 25, "gnd", 0.5, 0.5)]
+    result, _ = run_check(write_gds(TIE_AND_NPLUS, tmp_path / "case.gds", labels=labels))
+    assert result.returncode == 2
+    assert "no label vss on any metal" in result.stderr
+
+
+def test_ground_labels_on_two_nets(tmp_path):
+    stray = [(8, 0, [5, 3, 6, 3.26])]
+    labels = GROUND + [(8, 25, "vss", 5.5, 3.13)]
+    result, _ = run_check(write_gds(TIE_AND_NPLUS + stray, tmp_path / "case.gds", labels=labels))
+    assert result.returncode == 2
+    assert "not joined" in result.stderr
