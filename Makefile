@@ -33,8 +33,14 @@ sim: netlists layout
 test:
 	$(PYTHON) -m pytest -q tests
 
-rules: build/layout/clugain_stage1.gds
-	$(KLAYOUT_PYTHON) layout/rule_check.py $< --cell clugain_stage1
+# Every drawn block is checked, and the target fails after the last one if any missed.
+DRAWN := clugain_stage1
+
+rules: $(DRAWN:%=build/layout/%.gds)
+	@failed=; for block in $(DRAWN); do \
+		$(KLAYOUT_PYTHON) layout/rule_check.py build/layout/$$block.gds --cell $$block || failed="$$failed $$block"; \
+	done; \
+	if [ -n "$$failed" ]; then echo "rules failed:$$failed"; exit 1; fi
 
 signoff: netlists layout model flow
 	signoff run signoff/clugain.toml
