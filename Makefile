@@ -6,7 +6,7 @@ KLAYOUT_PYTHON ?= $(or $(PYTHON_EXE),python3)
 CELLS := clugain_stage1 clugain_stage2 clugain_cmfb1 clugain_cmfb2 clugain_bias
 NETLISTS := $(CELLS:%=build/xschem/%.spice)
 
-.PHONY: all setup netlists model sim test rules signoff plots curves curves-runs curves-plots datasheet-table layout layout-png rc-check crossings hd3-sweep rtl-sim flow dec-netlist clean
+.PHONY: all setup netlists model sim test rules signoff plots curves curves-runs curves-plots datasheet-table layout layout-png rc-check density-check crossings hd3-sweep rtl-sim flow dec-netlist clean
 
 all: netlists
 
@@ -55,6 +55,10 @@ crossings: netlists layout
 rc-check: netlists layout
 	signoff sim layout/clugain_rc.toml gain -j 2
 	signoff run layout/clugain_stage1_rc.toml -j 2
+
+# the kit's density rules on the drawn stage, which it misses without the chip's fill (not run in CI)
+density-check: layout
+	signoff run layout/clugain_stage1_density.toml --only drc
 
 # the gain decoder: Icarus testbench, stock OpenROAD flow, routed netlist for the channel
 rtl-sim:
