@@ -123,9 +123,9 @@ curves-plots:
 	$(PLOT) mismatch build/signoff/clugain.sim.mismatch/spec/mismatch doc/curves_mismatch.png \
 		--corners tt,ss_hot,ss_hot_rbcs --samples 300 --command "$(MISMATCH_RUN)"
 
-# typed into doc/datasheet.md from the last whole runs of both configurations in signoff/
+# typed into doc/datasheet.md and README.md from the last whole runs of both configurations in signoff/
 datasheet-table:
-	$(PYTHON) -m curves.datasheet_table --splice doc/datasheet.md
+	$(PYTHON) -m curves.datasheet_table --splice doc/datasheet.md --splice README.md
 
 clean:
 	rm -rf build spec

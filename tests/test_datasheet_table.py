@@ -237,3 +237,76 @@ def test_the_table_goes_between_its_marks():
 def test_a_document_without_both_marks_is_refused():
     with pytest.raises(MeasureError, match="exactly once"):
         datasheet_table.splice(f"{datasheet_table.BEGIN_MARK}\nno end\n", "| t |\n")
+
+
+# the README's summary and the noise technique's table
+def test_summary_takes_the_worst_corner(project):
+    table = datasheet_table.summary_table(["signoff/demo.toml"], project / "build", project)
+    rows = rows_of(table)
+    assert rows["noise"] == ["at most 8 nV/rtHz", "9.1", "ss_hot", "no", "stage 1 extracted, other blocks schematic"]
+    assert rows["bandwidth"][1:4] == ["30.17", "ss_hot", "yes"]
+    assert rows["startup"][1:4] == ["0.43", "tt (ibias_delay_us=20)", "yes"]
+    assert rows["model_gain"][1:4] == ["not run", "", "not run"]
+
+
+def test_summary_without_values_fails(project):
+    (project / "build" / "signoff" / "demo" / "spec" / "values.csv").unlink()
+    with pytest.raises(MeasureError, match="no such file"):
+        datasheet_table.summary_table(["signoff/demo.toml"], project / "build", project)
+
+
+NOISE_LOG = """gm1_ms = 8.28667
+gm3_ms = 3.13192
+gmb_ms = 0.858567
+rl_eff_ohm = 1713.91
+rs_ohm = 1.52448
+hand_flicker_nv = 2.08275
+sim_flicker_nv = 2.16823
+hand_nv = 2.87264
+sim_nv = 3.20863
+hand_err_db = 0.960767
+"""
+
+
+def write_noise(project, corners=("tt", "ss_hot"), log=NOISE_LOG):
+    folder = project / "build" / "signoff" / "demo" / "spec" / "stage1_noise"
+    for corner in corners:
+        (folder / corner).mkdir(parents=True)
+        (folder / corner / "command.log").write_text("stage1_noise: running\n" + log)
+    (project / "build" / "signoff" / "demo" / "report.json").write_text(json.dumps({"verdict": "OPEN"}))
+
+
+def test_noise_table_from_the_command_logs(project):
+    write_noise(project)
+    table = datasheet_table.noise_table("signoff/demo.toml", project / "build", project)
+    lines = [line for line in table.splitlines() if line.startswith("| tt") or line.startswith("| ss_hot")]
+    assert lines[0] == ("| tt | 8.29 mS | 3.13 mS | 0.86 mS | 1714 ohm | 1.5 ohm | 2.08 nV/rtHz | 2.17 nV/rtHz "
+                        "| 2.87 nV/rtHz | 3.21 nV/rtHz | 0.96 dB |")
+    assert len(lines) == 2
+    assert "(OPEN)" in table.splitlines()[0]
+
+
+def test_noise_table_with_a_missing_corner_fails(project):
+    write_noise(project, corners=("tt",))
+    with pytest.raises(MeasureError, match="ss_hot"):
+        datasheet_table.noise_table("signoff/demo.toml", project / "build", project)
+
+
+@pytest.mark.parametrize("log, message", [
+    (NOISE_LOG.replace("rs_ohm = 1.52448\n", ""), "0 lines of rs_ohm"),
+    (NOISE_LOG + "rs_ohm = 2\n", "2 lines of rs_ohm"),
+    (NOISE_LOG.replace("gm3_ms = 3.13192", "gm3_ms = 3.1x"), "not a number"),
+])
+def test_garbled_noise_log_fails(project, log, message):
+    write_noise(project, log=log)
+    with pytest.raises(MeasureError, match=message):
+        datasheet_table.noise_table("signoff/demo.toml", project / "build", project)
+
+
+def test_every_kind_of_mark_is_spliced(project):
+    document = "\n".join(f"{begin}\nold\n{end}" for begin, end in datasheet_table.MARKS.values())
+    assert datasheet_table.marks_in(document) == ["table", "summary", "noise"]
+    spliced = datasheet_table.splice(document, "| n |\n", "noise")
+    assert spliced.count("| n |") == 1 and spliced.count("old") == 2
+    with pytest.raises(MeasureError, match="no table mark"):
+        datasheet_table.marks_in("plain text\n")

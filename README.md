@@ -35,43 +35,8 @@ schematics, and clugain_stage1 is not among them. The worst value over the five 
 given, with the corner where it occurs. The datasheet, [doc/datasheet.md](doc/datasheet.md),
 gives every row at every corner, the main curves, the model and the limits of use.
 
-| Row | Limit | Worst | Corner | Source |
-|---|---|---|---|---|
-| function_typ, gain error of the 8 codes in transient | 1 dB | 0.26 dB | tt | stage 1 extracted |
-| function_corners, the same at every corner | 2 dB | 1.48 dB | ff_cold_rwcs | stage 1 extracted |
-| gain_steps, worst 6 dB step error | 0.5 dB | 0.24 dB | ss_hot | stage 1 extracted |
-| bandwidth at code 5 | 25 MHz min | 30.2 MHz | ss_hot | stage 1 extracted |
-| noise at 1 MHz, code 5 | 8 nV/rtHz | 4.13 nV/rtHz | ss_hot | stage 1 extracted |
-| noise_stretch | 5 nV/rtHz | 4.13 nV/rtHz | ss_hot | stage 1 extracted |
-| hd3 at 400 mVppd, 1.08 V | -40 dBc | -54.2 dBc | ss_hot_rbcs | stage 1 extracted |
-| hd3_stretch | -46 dBc | -54.2 dBc | ss_hot_rbcs | stage 1 extracted |
-| mismatch_yield, 40 samples | 0.95 min | 1.0 | ss_cold and ss_hot | stage 1 extracted |
-| cmfb1_phase_margin | 50 deg min | 66.9 deg | ss_hot | stage 1 extracted |
-| cmfb2_phase_margin (2 pF floating or 4 pF per side to ground) | 50 deg min | 70.3 deg | ss_hot | stage 1 extracted |
-| power at code 5 | 4 mW | 3.43 mW | tt | stage 1 extracted |
-| bias_startup, IBIAS with VDD or 20 us late, from IBIAS's first 5% | 10 us | 1.09 us | ss_hot, IBIAS with VDD | stage 1 extracted |
-| stage1_steps, the input stage alone, codes 0 to 3 (signoff/clugain_stage1.toml) | 0.5 dB | 0.24 dB | ss_hot | extracted |
-| DRC and LVS of the drawn input stage (signoff/clugain_stage1.toml) | clean, match | clean, match | | layout |
-| model_gain, the Verilog-A model's gain at 1 MHz against the transistor channel, every code | 0.3 dB | 0.010 dB | ss_cold | model against stage 1 extracted |
-| logic_bench, failures of the decoder's testbench | 0 | 0 | one run | RTL |
-| logic_reset, unknown outputs after power-up with codes 6 and 7 | 0 | 0 | one run | RTL |
-| flow_violations, detailed-route violations | 0 | 0 | one run | routed block |
-| flow_setup_slack, slow corner, 5% derate | 0 ns min | 4.79 ns | slow Liberty | routed block |
-| flow_hold_slack, fast corner, 5% derate | 0 ns min | 4.25 ns | fast Liberty | routed block |
-
-Rows of our own in the same run:
-
-| Row | Limit | Worst | Corner | Source |
-|---|---|---|---|---|
-| device_margin, least Vds - Vdsat of every bias, tail, bleed and CMFB device | 50 mV min | 56.7 mV (MP2 of clugain_cmfb2) | ff_cold_rwcs | stage 1 extracted |
-| max_gain, code 5 at 1 MHz | 29.5 to 30.5 dB | 28.75 and 31.50 dB, missed | ss_hot_rbcs, ff_cold_rwcs | stage 1 extracted |
-| model_bw, the model's bandwidth at code 5 against the transistors' | 5% | 4.3% | ss_cold | model against stage 1 extracted |
-| hd3_code0, HD3 at code 0 and 400 mVppd | -40 dBc | -46.9 dBc | ss_hot_rbcs | stage 1 extracted |
-| mismatch_yield_rbcs, 40 samples | 0.95 min | 1.0 | ss_hot_rbcs | stage 1 extracted |
-| cmfb1_margin_mismatch and cmfb2_margin_mismatch, 40 samples | 50 deg min | 68.5 and 71.1 deg | ss_hot_rbcs | stage 1 extracted |
-| bias_off_without_ibias, tails without IBIAS | 2% of half the design value | 0.011% | ss_cold | stage 1 extracted |
-| stage1_noise_hand, the hand formula against .noise | 2 dB | 0.95 dB | ss_hot | stage 1 extracted |
-| flow_sequential, latches and flip-flops | 0 | 0 | one run | routed block |
+<!-- the summary below is typed out by make datasheet-table -->
+<!-- end of the typed-out summary -->
 
 max_gain misses its window, so `signoff run signoff/clugain.toml` ends SIGNOFF OPEN with that row
 on signoff/pending, after three recorded attempts (doc/design_notes.rst, "Maximum gain sags at
@@ -167,10 +132,8 @@ operating point of the whole channel at code 5 and holds the hand figure within 
 .noise at stage 1's output, referred back by stage 1's gain (a row of our own,
 stage1_noise_hand). The flicker terms are taken from each device's own 1 Hz drain noise.
 
-| Corner | gm1 | gm3 | gmb | RL_eff | Rs | Hand | .noise | Difference |
-|---|---|---|---|---|---|---|---|---|
-| tt | 8.26 mS | 3.11 mS | 0.86 mS | 1715 ohm | 1.5 ohm | 2.94 nV/rtHz | 3.21 nV/rtHz | 0.77 dB |
-| ss_hot | 6.04 mS | 2.67 mS | 0.65 mS | 2228 ohm | 2.9 ohm | 3.64 nV/rtHz | 4.06 nV/rtHz | 0.95 dB |
+<!-- the noise table below is typed out by make datasheet-table -->
+<!-- end of the typed-out noise table -->
 
 These figures come from the run above, with stage 1 extracted. The formula leaves out the sense resistors
 (about 0.4 of the load term), the tails, the switches' channel noise, the excess thermal noise of

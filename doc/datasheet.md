@@ -282,15 +282,8 @@ sections "Noise in Differential Pairs (4)" to "(10)"). The terms add in power be
 are independent ("Interference, lecture 6", section "Independent noise sources"). The flicker
 terms come from each device's own drain noise at 1 Hz, scaled by 1/f.
 
-From the stage1_noise bench in the run of the table (stage 1 extracted), code 5, 1 MHz:
-
-| Corner | gm1 | gm3 | gmb | RL_eff | Rs | Hand | .noise | Difference |
-|---|---|---|---|---|---|---|---|---|
-| tt | 8.29 mS | 3.13 mS | 0.86 mS | 1714 ohm | 1.5 ohm | 2.94 nV/rtHz | 3.21 nV/rtHz | 0.77 dB |
-| ss_cold | 8.84 mS | 3.23 mS | 0.89 mS | 1526 ohm | 2.2 ohm | 2.53 nV/rtHz | 2.76 nV/rtHz | 0.77 dB |
-| ss_hot | 6.07 mS | 2.69 mS | 0.66 mS | 2223 ohm | 2.9 ohm | 3.64 nV/rtHz | 4.06 nV/rtHz | 0.94 dB |
-| ss_hot_rbcs | 7.80 mS | 3.38 mS | 0.85 mS | 1660 ohm | 2.6 ohm | 3.48 nV/rtHz | 3.84 nV/rtHz | 0.87 dB |
-| ff_cold_rwcs | 9.53 mS | 2.80 mS | 0.93 mS | 1580 ohm | 1.0 ohm | 2.33 nV/rtHz | 2.51 nV/rtHz | 0.64 dB |
+<!-- the noise table below is typed out by make datasheet-table -->
+<!-- end of the typed-out noise table -->
 
 The row's limit is 2 dB. The hand figure reads 0.6 to 1 dB low, because the formula leaves out
 the sense resistors, the tails, the switches' channel noise, the excess thermal noise of a short
