@@ -74,13 +74,16 @@ layout: build/layout/clugain_stage1.gds
 
 # Magic would load a stale .mag of the same name and paint over it, so each run starts from an
 # empty folder. Magic exits 0 even after a script error, and the GDS is written last, which
-# makes it the proof of a full run.
+# makes it the proof of a full run. The kit's generators clamp a size they refuse and say so
+# only in a line of the log ("Capacitor width must be <= 30.0"), so such a line fails too.
 build/layout/clugain_stage1.gds: layout/clugain_stage1.tcl
 	rm -rf $(@D)
 	mkdir -p $(@D)
 	magic -dnull -noconsole -rcfile $(MAGICRC) $< < /dev/null > build/magic_stage1.log 2>&1
 	@if grep -q '^Error' build/magic_stage1.log || [ ! -s $@ ]; then \
 		grep '^Error' build/magic_stage1.log; echo "$@ not written; see build/magic_stage1.log"; rm -f $@; exit 1; fi
+	@if grep -qi 'must be' build/magic_stage1.log; then \
+		grep -i 'must be' build/magic_stage1.log; echo "a device generator refused a size; see build/magic_stage1.log"; rm -f $@; exit 1; fi
 
 layout-png: doc/clugain_stage1_layout.png
 
