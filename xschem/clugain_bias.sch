@@ -20,18 +20,18 @@ N -120 -640 -100 -640 {lab=vdd}
 N -100 -640 120 -640 {lab=vdd}
 N 120 -640 140 -640 {lab=vdd}
 
-C {sg13g2_pr/sg13_lv_pmos.sym} -560 -580 0 1 {name=MP1 l=2u w=320u ng=64 m=1 model=sg13_lv_pmos spiceprefix=X
+C {sg13g2_pr/sg13_lv_pmos.sym} -560 -580 0 1 {name=MP1 l=8u w=1280u ng=128 m=1 model=sg13_lv_pmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
-as=62.3p ad=60.8p ps=354.9u pd=344.3u}
-C {sg13g2_pr/sg13_lv_pmos.sym} -340 -580 0 0 {name=MP2 l=2u w=320u ng=64 m=1 model=sg13_lv_pmos spiceprefix=X
+as=246.2p ad=243.2p ps=1349.24u pd=1328.64u}
+C {sg13g2_pr/sg13_lv_pmos.sym} -340 -580 0 0 {name=MP2 l=8u w=1280u ng=128 m=1 model=sg13_lv_pmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
-as=62.3p ad=60.8p ps=354.9u pd=344.3u}
-C {sg13g2_pr/sg13_lv_pmos.sym} -140 -580 0 0 {name=MP4 l=2u w=160u ng=32 m=1 model=sg13_lv_pmos spiceprefix=X
+as=246.2p ad=243.2p ps=1349.24u pd=1328.64u}
+C {sg13g2_pr/sg13_lv_pmos.sym} -140 -580 0 0 {name=MP4 l=8u w=640u ng=64 m=1 model=sg13_lv_pmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
-as=31.9p ad=30.4p ps=182.8u pd=172.2u}
-C {sg13g2_pr/sg13_lv_pmos.sym} 100 -580 0 0 {name=MP3 l=2u w=360u ng=72 m=1 model=sg13_lv_pmos spiceprefix=X
+as=124.6p ad=121.6p ps=684.92u pd=664.32u}
+C {sg13g2_pr/sg13_lv_pmos.sym} 100 -580 0 0 {name=MP3 l=8u w=1440u ng=144 m=1 model=sg13_lv_pmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
-as=69.9p ad=68.4p ps=398u pd=387.4u}
+as=276.6p ad=273.6p ps=1515.32u pd=1494.72u}
 N -580 -610 -580 -640 {lab=vdd}
 N -580 -580 -600 -580 {lab=vdd}
 N -600 -580 -600 -640 {lab=vdd}
@@ -44,8 +44,10 @@ N -100 -580 -100 -640 {lab=vdd}
 N 120 -610 120 -640 {lab=vdd}
 N 120 -580 140 -580 {lab=vdd}
 N 140 -580 140 -640 {lab=vdd}
-T {wide and at L = 2 um: a low Vsg
-leaves room for the cascode} -760 -700 0 0 0.2 0.2 {}
+T {L = 8 um holds the mirror ratio
+with MP1 and MP2 at different Vds.
+Wide for a low Vsg that leaves
+room for the cascode} -760 -708 0 0 0.2 0.2 {}
 T {mirror diode} -290 -610 0 0 0.2 0.2 {}
 T {half a branch
 for the replica} -90 -610 0 0 0.2 0.2 {}
