@@ -41,8 +41,8 @@ def side(words):
     """Which side of the break one element line of the bias cell is on ("drive", "load" or None if
     vbn is not on it), and its words as they go into the broken cell.
 
-    A MOS whose drain or source is on vbn drives vbn and moves behind the break, its gate with it
-    where it is a diode; a MOS with only its gate on vbn stays on the load side, with every tail,
+    A MOS whose drain or source is on vbn drives vbn and moves behind the break, with its gate
+    where it is a diode. A MOS with only its gate on vbn stays on the load side with every tail,
     and so does a capacitor or resistor from vbn to a supply."""
     nodes = [word for word in words[1:] if "=" not in word]
     if NET not in nodes[:-1]:
