@@ -152,6 +152,27 @@ bench's deck). The smallest are MC at ss_cold_rbcs (71 mV), M2 and MVB at ff_hot
 61 mV), MP3 at ss_cold_rbcs (77 mV) and MRP at ff_hot_low (79 mV). The bias draws 0.18 mA from
 VDD at tt (MP1 to MP4), and the channel takes 3.40 mW there (schematic, power bench).
 
+**The core mirror's two halves sat at different Vds.** MP1's drain sits at M1's Vgs while MP2 is
+a diode, so the 2 um mirror's current ratio moved 1.2 to 3.5% over the supply and took gm R_B, and
+with it the top gain, along. At L = 8 um (1280u/8u for MP1 and MP2, MP3 and MP4 scaled with them
+at the same W/L) the imbalance is 0.5 to 1.4% over 1.08 to 1.32 V (schematic, scratch operating
+points), and code 5 moves from 30.14 to 30.06 dB at tt and from 31.50 to 31.33 dB at
+ff_cold_rwcs (`signoff sim signoff/clugain.toml gain`, stage 1 extracted). The core's gate node now
+carries 16 times the gate area, so start-up takes up to 3.4 us at ss_hot (1.1 us before), inside
+the 10 us row. The lower core current at 1.32 V also lowers stage 2's bleed share at ff_cold_rwcs
+from 19.2 to 16.6%, which lifts CMFB2's output towards VDD (see the CMFB notes).
+
+**The vbn loop's stability was shown nowhere.** The replica loop that sets vbn (MREF under the
+pair replica MRP, the level shift MLS and MVB) drives about 75 pF of tail and CMFB gates, and
+its phase margin came only from scratch runs. The bias_loop bench breaks the loop at vbn inside
+the whole channel: a copy of the simulated netlist moves MLS and MVB to a net of their own
+behind a zero-volt source, and every gate on vbn stays as the load; the double injection of the
+CM loops' bench gives the loop gain. It is a one-pole loop with 17 dB of DC gain, crossing over at
+1.1 to 1.6 MHz with 90.5 to 92.5 deg of margin at the locked corners (locked row
+bias_loop_phase_margin, `signoff sim signoff/clugain.toml bias_loop`, stage 1 extracted), so no
+compensation is needed. Breaking the loop at node top instead gives the same figures to five
+digits at tt (scratch run).
+
 Gain stages
 -----------
 
@@ -279,7 +300,8 @@ and 28.21 dB, none below 28 dB, with the output common mode within 10.6 mV of VC
 
 The first release left the corner loss alone. The second release holds code 5 to 29.5 to
 30.5 dB at every locked corner (our row max_gain), which the circuit misses, so the row is on
-signoff/pending with the three attempts below. The spread comes from the top code of each
+signoff/pending with the attempts below and recorded out of reach (out_of_reach in
+signoff/clugain.toml). The spread comes from the top code of each
 stage: stage 1's sources are shorted there, so its gain is gm (RL || R_sense || ro || ro_bleed)
 and the pair's gds alone is about 1/RL (1.08/RL at tt). At ss_hot_rbcs, for example, gm RL falls
 0.49 dB from tt (gm R_B tracking 0.32 dB, the rest the pair against the core), and the pair's and
@@ -305,7 +327,21 @@ code 5 reads 30.74 dB at ss_cold and 28.94 dB at ss_hot (run 1).
      - 29.87 dB (ss_hot_rbcs) to 32.92 dB (ff_cold_rwcs) over tt, ss_hot, ss_hot_rbcs and
        ff_cold_rwcs, and the bandwidth at ss_hot fell to 19.9 MHz; schematic, scratch run, not
        adopted
+   * - 4
+     - The bias core's PMOS mirror at L = 8 um, so its current ratio holds over the supply (see
+       the bias notes)
+     - 28.74 dB (ss_hot_rbcs) to 31.33 dB (ff_cold_rwcs), stage 1 extracted, `signoff sim
+       signoff/clugain.toml gain`; adopted
+   * - 5
+     - R_B in the kit's rppd, whose lower temperature coefficient would flatten the temperature
+       slope (the trial of the design review of the repaired release, RV14, not repeated here)
+     - 28.86 to 30.13 dB, but stage 2's bleed share falls to 1% at ff_cold_rwcs and stage 1's
+       rises to 75.5% at ss_hot_rbcs, outside the CMFB's 10 to 75% range
 
+What is left is a slope with temperature and one with supply. At tt alone code 5 moves
+-0.014 dB/K (30.94, 30.04 and 29.16 dB at -40, 27 and 85 C, from the design review), because the
+pair's intrinsic gain falls from 23 to 17 while RL rises with rsil; and it moves about 0.8 dB from
+1.08 to 1.32 V through the bleed's gds and the core mirror, of which the long mirror took 0.17 dB.
 A longer pair does not help because the kit's ro at these densities grows little with L (see
 the note on the long tails above), while the pair's capacitance grows fourfold. What would help
 is a top code set by a resistor ratio with an intrinsic gain of at least four times the top gain,
@@ -432,6 +468,37 @@ crossings run's figure.
 Benches
 -------
 
+**HD3 was judged below 400 mVppd.** The hd3 bench set its input from the small-signal gain, so
+compression left the output at 388 to 391 mVppd, and measure/hd3.py accepted 10%. At fs, 1.08 V,
+85 C and low rsil the deck gave -40.4 dBc at code 0, a pass, where at 399.3 mVppd it gives
+-39.67 dBc. The bench now measures the fundamental over four periods of a first transient,
+rescales the input once and runs again; the second pass lands within 0.2% of 400 mVppd (399.3 and
+400.0 mVppd at codes 0 and 5 at fs_hot_low, `signoff sim crossings/clugain_crossings.toml hd3
+--corner fs_hot_low`), and the measure refuses a record more than 1% off. Every HD3 figure in the
+documents is from the rescaled bench.
+
+**The noise tests passed any value.** Every test of a density in V^2/Hz compared with
+pytest.approx and a relative tolerance alone, whose default absolute tolerance of 1e-12 passes
+anything below 1e-12, and one expected value was built with the function under test. A pair,
+degeneration or load term halved, or the flicker term's sign flipped, passed every test. The
+tests now give abs=0 and hand-worked values, the band edges are tested with unequal stage
+records, and tests/test_noise_slips.py applies each of five planted slips
+(tests/cases/noise_slips) to a copy of the project and requires a noise test to fail. Half of
+the hand figure of stage1_noise_hand was ngspice's own flicker figure, so the row could not catch
+a wrong flicker term either: the hand figure now takes the flicker from the kit's PSP parameters
+(NFALW, NFBLW, NFCLW, LINTNOI, ALPNOI and the oxide of the corner) and each group's gate area, in
+PSP's strong-inversion form phit q^2 NF(N) / (Cox^2 f) with N = Cox Id / (q gm). At tt it gives
+2.08 nV/rtHz for the pair and bleeds against ngspice's 2.17 nV/rtHz (stage1_noise bench, stage 1
+extracted). The model's input noise is now a row of our own too (model_noise: 1 and 10 MHz at
+code 5 within 0.5 dB of the channel; 0.004 dB at tt and 0.003 dB at ss_hot_rbcs, model bench).
+
+**The route loads went with the extraction.** When stage 1 was extracted it lost its wire-load
+subcircuit, and with it the load of the route to stage 2, CMFB1's sense resistors, the input pins
+and the bleed line, which extraction of the stage alone does not see. clugain_stage1_route puts
+30 fF on o1p and o1n, 20 fF on the inputs and 10 fF on bleed1 back, in the channel and in the
+stage's surround: the bandwidth at ss_hot goes from 30.21 to 30.10 MHz (`signoff sim
+signoff/clugain.toml bandwidth --corner ss_hot`, stage 1 extracted).
+
 **Decoder pins switch a few samples apart.** Going from code 0 to code 6, G2 and G1 cross the
 threshold at slightly different times, so the record shows a code that was never applied for a
 few nanoseconds. measure/function.py skips runs shorter than 50 ns as edges.
@@ -454,6 +521,29 @@ run 1); with IBIAS arriving with VDD it takes 0.12 to 1.09 us, the longest at ss
 
 Drawing the input stage
 -----------------------
+
+**Two p+ strips counted as ties that no metal joined to VSS.** LU.b passed only because the
+strips under and over the input pair were taken as substrate ties, while their Metal1 met only
+the end dummies' stripes. With the metal-joined ring alone the pair's N+ lay 36.15 um from a tie
+(275 um^2 beyond 20 um). LVS cannot see this, because Magic joins every p-tap to the substrate
+node, and the rule script counted every p+ area outside a well as a tie. A Metal3 strap on each
+side of the pair now runs through the gaps beside MS3, with via stacks onto the ring's top strip
+and onto both strips; the straps keep off the dummies' gate combs, so that a dummy gate left open
+still shows in LVS. The rule script counts a p+ area only where one of its contacts reaches the
+vss label through metal and vias, and it refuses a floating tie and a bare tie
+(tests/cases/rules). LU.b is now 11.0 um (`make rules`). The straps add 0.9 fF to each of sp and sn
+(about 355 fF each) and under 0.05 fF to each output, and the stage's area stays 17,267 um^2.
+
+**The MIM generator clamps a size without an error.** The kit's capacitor generator draws a side
+above 30 um at 30 um and says so only in a log line ("Capacitor width must be <= 30.0"). The
+layout target now fails on any such line, so the CMFB capacitors will be drawn as repeated units
+of at most 30 by 30 um.
+
+**Density and antenna rules.** Sign-off runs the kit's DRC without the density rules (the
+stage's configuration does not set density) and never runs the antenna rules. `make
+density-check` runs the drawn stage with density on: it misses exactly the seven global minimum
+densities, M1.j to M5.j (35%) and TM1.c and TM2.c (25%), which the chip meets with its fill and a block
+without fill cannot. The antenna rules were not run.
 
 **Magic reports success after a script error.** Magic exits 0 when a Tcl command of the script
 fails, and it loads a stale .mag of the same name and paints over it. The Makefile starts each

@@ -338,6 +338,14 @@ the crossings.
 conductance as well as on resistor ratios. The specification's yield row (28 dB or more) holds;
 our tighter row max_gain (29.5 to 30.5 dB) does not, and is listed in signoff/pending.
 
+**Rule checks.** The drawn stage passes the kit's KLayout DRC deck as sign-off runs it, which
+leaves out two groups. The antenna rules were not run at all. The density rules are not run in
+sign-off, because they are global minimum densities (35% on Metal1 to Metal5, 25% on TopMetal1 and
+TopMetal2) that the chip meets with its fill: `make density-check` runs them on the stage and it
+misses exactly those seven (M1.j to M5.j, TM1.c, TM2.c). LU.b and the wide-metal spaces, which the
+kit's deck cannot judge here, are measured by our rule script (`make rules`): LU.b is 11.0 um,
+counting only ties that metal joins to VSS.
+
 **What is left out.** Only the input stage is drawn and extracted, and its sign-off extraction
 holds capacitance only (with its wiring resistance too, the worst gain step is 0.31 dB, from
 `make rc-check`). Stage 2, both CMFB amplifiers and the bias are their schematics with estimated
