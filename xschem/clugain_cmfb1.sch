@@ -79,10 +79,10 @@ C {lab_wire.sym} -50 -130 0 0 {name=l4 lab=tail}
 T {Vgs sets the tail between MT's and MB's margins; 9 um2 for matching} -300 -110 0 0 0.2 0.2 {}
 T {matches MA} 160 -180 0 0 0.2 0.2 {}
 
-C {sg13g2_pr/cap_cmim.sym} 200 -330 2 0 {name=CC model=cap_cmim w=80e-6 l=80e-6 m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 200 -330 2 0 {name=CC model=cap_cmim w=86.4e-6 l=86.4e-6 m=1 spiceprefix=X}
 N 200 -360 200 -400 {lab=vdd}
 N 200 -300 200 -270 {lab=amp}
-T {9.6 pF, the dominant pole at amp} 220 -350 0 0 0.2 0.2 {}
+T {11.2 pF, the dominant pole at amp} 220 -350 0 0 0.2 0.2 {}
 
 C {sg13g2_pr/sg13_lv_nmos.sym} -20 -70 0 0 {name=MT l=3u w=9u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
@@ -97,22 +97,31 @@ N -640 0 0 0 {lab=vss}
 N 0 0 660 0 {lab=vss}
 T {one 6.25 uA finger of the vbn reference: low gm for a low crossover} 40 -60 0 0 0.2 0.2 {}
 
-C {sg13g2_pr/sg13_lv_nmos.sym} 640 -270 0 0 {name=MF l=2u w=400u ng=40 m=1 model=sg13_lv_nmos spiceprefix=X
+C {sg13g2_pr/sg13_lv_nmos.sym} 640 -270 0 0 {name=MF l=2u w=150u ng=10 m=1 model=sg13_lv_nmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
-as=79p ad=76p ps=435.8u pd=415.2u}
+as=33p ad=28.5p ps=184.4u pd=153.8u}
 N 660 -300 660 -400 {lab=vdd}
-N 660 -270 680 -270 {lab=vss}
-C {lab_wire.sym} 680 -270 0 1 {name=l6 lab=vss}
+N 660 -270 680 -270 {lab=vbp}
+N 680 -270 680 -200 {lab=vbp}
 N 660 -240 660 -200 {lab=vbp}
 N 660 -200 660 -150 {lab=vbp}
-N 660 -200 780 -200 {lab=vbp}
+N 660 -200 680 -200 {lab=vbp}
+N 680 -200 780 -200 {lab=vbp}
 T {level shift: amp sits Vgs above the bleed gates,
 so MB keeps its margin where vbp is lowest;
 weak inversion keeps that Vgs small for MP2 at the top} 700 -340 0 0 0.2 0.2 {}
 
-C {sg13g2_pr/sg13_lv_nmos.sym} 640 -120 0 0 {name=MS l=3u w=18u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X
+C {sg13g2_pr/isolbox.sym} 860 -140 0 0 {name=DISO model=isolbox l=38u w=25u spiceprefix=X}
+N 780 -200 860 -200 {lab=vbp}
+C {lab_pin.sym} 860 -140 0 1 {name=l8 lab=vdd}
+C {lab_pin.sym} 860 -80 0 1 {name=l9 lab=vss}
+T {MF sits in its own p-well with its body on vbp. With the body on vss its
+threshold rose with vbp, so amp came within 114 mV of VDD at sf, -40 C and 1.32 V
+and MP2 kept 21 mV. The well is sized round MF's 26 by 15 um of active.} 880 -260 0 0 0.2 0.2 {}
+
+C {sg13g2_pr/sg13_lv_nmos.sym} 640 -120 0 0 {name=MS l=3u w=27u ng=3 m=1 model=sg13_lv_nmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
-as=6.12p ad=3.42p ps=37.36u pd=18.76u}
+as=6.48p ad=6.48p ps=37.44u pd=37.44u}
 N 580 -120 620 -120 {lab=vbn}
 C {lab_wire.sym} 590 -120 0 0 {name=l7 lab=vbn}
 N 660 -90 660 -20 {lab=vss}
@@ -120,5 +129,5 @@ N 660 -20 660 0 {lab=vss}
 N 660 -120 680 -120 {lab=vss}
 N 680 -120 680 -20 {lab=vss}
 N 680 -20 660 -20 {lab=vss}
-T {two 6.25 uA fingers: the follower's pole at the bleed gates
-sits above 5 times the crossover} 700 -110 0 0 0.2 0.2 {}
+T {three 6.25 uA fingers: the follower's pole at the bleed gates
+sits above 5 times the crossover with the body on the source} 700 -110 0 0 0.2 0.2 {}
