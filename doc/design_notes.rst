@@ -434,6 +434,51 @@ ss_cold, -3.7 to 6.4 mV at ss_hot and -4.5 to 5.8 mV at ss_hot_rbcs (mismatch be
 Its systematic part, up to 7 mV at ss_cold, comes from amp sitting well above the mirror node, so
 MP2 and MB see a different Vds from MP1 and MA.
 
+**The follower's body effect squeezed the mirror at the skews.** At sf, 1.32 V, -40 C and high
+rsil (sf_cold_high) MP2 of clugain_cmfb2 kept 21.2 mV, because the follower MF's threshold rose
+with vbp (its source near 0.9 V above its grounded body), so amp sat 114 mV below VDD. Wider or
+longer followers and wider mirrors gained at most 29 mV, or took MB below 70 mV at fs_hot_low
+(schematic, scratch operating points):
+
+.. list-table::
+   :header-rows: 1
+
+   * - Change
+     - MP2 at sf_cold_high
+     - MB at fs_hot_low
+   * - as built (400u/2u)
+     - 21.2 mV
+     - 94 mV
+   * - MF 800u/4u, 1200u/6u, 1600u/8u
+     - 37.0, 44.9, 50.1 mV
+     - 83, 78, 74.7 mV
+   * - mirror 48u/1u, 96u/1u
+     - 26.2, 28.7 mV
+     - 94, 95 mV
+   * - MF 400u/2u in an isolbox, body on vbp
+     - 107.5 mV
+     - 36 mV
+   * - MF 150u/2u in an isolbox, body on vbp (adopted)
+     - 78.5 mV
+     - 86 mV
+
+MF now sits in its own p-well (the kit's isolbox, sized round its active until the cell is drawn)
+with its body on vbp, so its Vgs at sf_cold_high falls from 0.307 to 0.249 V and barely moves at
+fs_hot_low (0.124 to 0.116 V). Without gmb the follower's output pole falls and the loop gain rises
+0.8 dB, which cost about 9 deg, so the sink MS has three 6.25 uA fingers and CC is 11.2 pF (CMFB1)
+and 12.6 pF (CMFB2). With the long core mirror too, MP2 keeps 72.3 mV at sf_cold_high and 105.9 mV
+at ff_cold_rwcs (`signoff sim ... margins`, stage 1 extracted). The two CMFB cells now draw about
+55 uA at tt against the 30 uA of the budget; the power row holds (3.44 mW at tt, power bench).
+
+**The margins were a static point.** device_margin holds every bias, tail, bleed and CMFB device
+at code 5 with no signal, which says nothing of the pairs under the 400 mVppd of the HD3 row. The
+margins bench now also runs a 1 MHz transient at codes 0 and 5, rescaled once to 400 mVppd within
+1%, and takes the least Vds - Vdsat of each pair, tail and bleed over the last of three periods
+(the switches work in triode and stay out). Our row signal_margin holds it at 0 mV or more. The
+least is on stage 1's pair at code 0 everywhere but ss_cold, where it is stage 2's tail; the
+crossings ff_hot_low and fs_hot_low miss (both pairs reach triode on the code-0 peaks, as in the
+note below).
+
 **HD3 at code 0 reaches triode in both pairs.** At 0 dB and 400 mVppd each pair's gate rises by
 100 mV on a peak, its source follows by about 90 mV through the large degeneration, and its drain
 falls by 100 mV, so Vds falls by about 0.19 V. At ff, 1.08 V, 85 C and bcs rsil (ff_hot_low) the

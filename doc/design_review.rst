@@ -6,8 +6,9 @@ specification and the plan. Each finding below came with a failing case worked b
 was fixed before the blocks were sized, and no requirement was eased. The second table holds the
 cases of a later review of the plan; they were checked against the circuit as built. The third
 holds the review of the landed channel (RV1 to RV5), the fourth the review of the drawn input
-stage, the model and the logic (RV6 to RV13), and the fifth the review of the second release's
-plan (SR1 to SR5), each with the runs that answer it.
+stage, the model and the logic (RV6 to RV13), the fifth the review of the second release's
+plan (SR1 to SR5), and the sixth the review of the repaired release (RV14 to RV26), each with the
+runs that answer it.
 
 First review
 ------------
@@ -291,7 +292,7 @@ Review of the second release's plan
      - Dropped. A longer pair (L = 1 um at the same W/L) was also tried on the schematic: the
        spread of code 5 over the corners stayed at 3.05 dB and the bandwidth at ss_hot fell to
        19.9 MHz, so it was not adopted.
-     - our row max_gain (on signoff/pending with its three attempts); bandwidth row
+     - our row max_gain (on signoff/pending, recorded out of reach with its attempts); bandwidth row
    * - SR3
      - An integrator whose gates sit on the outputs loads them below the bandwidth row.
      - high
@@ -310,6 +311,122 @@ Review of the second release's plan
        and its devices join the device-margin row.
      - our row device_margin with the loop on; cmfb rows with the loop on (not built yet, on
        signoff/pending)
+
+Review of the repaired release
+------------------------------
+
+Figures come from `signoff run signoff/clugain.toml` of this revision ("run 1"), with the input
+stage extracted and the other blocks from their schematics, unless a row names another run.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 32 8 30 24
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix or reason for none
+     - Covered by
+   * - RV14
+     - max_gain misses at ss_hot_rbcs (28.75 dB) and ff_cold_rwcs (31.50 dB): code 5 falls
+       -0.014 dB/K with the pair's intrinsic gain and moves 0.8 dB over the supply through the
+       bleed's gds and the core mirror, whose halves sit at different Vds.
+     - medium
+     - The core's PMOS mirror is 1280u/8u (imbalance 0.5 to 1.4% over the supply); code 5 is
+       28.74 to 31.33 dB. The row keeps its limits and is recorded out of reach with five
+       attempts (out_of_reach in signoff/clugain.toml); the specification's yield row holds.
+     - max_gain (signoff/pending, printed with its best figure); mismatch_yield and
+       mismatch_yield_rbcs
+   * - RV15
+     - The HD3 bench is judged at 388 to 391 mVppd; at fs, 1.08 V, 85 C, low rsil and code 0 the
+       row reads -40.4 dBc where 400 mVppd gives -39.67 dBc.
+     - high
+     - bench/hd3.sp rescales its input once from the measured fundamental (second pass within
+       0.2%), and measure/hd3.py refuses a record more than 1% off. Every HD3 figure was taken
+       again. The mend, code 0 split between the stages, waits until the specification is built.
+     - hd3, hd3_stretch, hd3_code0; tests/test_hd3.py (390 mVppd refused); hd3_code0 at the
+       crossings (signoff/pending, `make crossings`)
+   * - RV16
+     - device_margin is a static point without the pairs; under 400 mVppd at code 0 and
+       ss_hot_rbcs stage 1's pair keeps 32 mV.
+     - medium
+     - The margins bench adds a transient at codes 0 and 5 at 400 mVppd (rescaled as in the hd3
+       bench) and takes each pair, tail and bleed's least Vds - Vdsat over a settled period.
+     - our row signal_margin (at least 0 mV, every locked corner); device_margin unchanged;
+       tests/test_margins.py
+   * - RV17
+     - No bleed range is left for the offset loop, and one-hot fine taps need 490 um switches.
+     - medium
+     - Taken into the plan of the fine gain and the offset loop (thermometer ladder, switched
+       return of the injector's common-mode current).
+     - the fine bench and the offset-loop rows (not built yet, on signoff/pending)
+   * - RV18
+     - LU.b passes only by counting two p+ strips beside the input pair that no metal joins to
+       VSS; with the joined ring alone the pair's N+ lies 36.15 um from a tie.
+     - high
+     - A Metal3 strap on each side joins both strips to the VSS ring. The rule script counts a
+       tie only where metal joins its contacts to vss, and `make rules` runs on every drawn block.
+     - `make rules` (LU.b 11.0 um, in CI); tests/cases/rules/lu_b_tie_floating.txt and
+       lu_b_tie_bare.txt, refused; signoff run signoff/clugain_stage1.toml (PASS)
+   * - RV19
+     - The MIM generator clamps an 80 um side to 30 um with a log line only, and the CMFB
+       capacitors exceed MIM.g's 5,625 um2.
+     - medium
+     - The layout target fails on any generator line that refuses a size. The capacitors become
+       repeated 30 by 30 um units when the CMFBs are drawn; they are single devices in the
+       schematics until then.
+     - the Makefile's layout target; the CMFB layout (not drawn yet)
+   * - RV20
+     - The wide-metal 'tool:' row is true for all ten rules it names.
+     - low
+     - Kept, with that cause.
+     - signoff/pending (kit_drc_wide_metal); `make rules`
+   * - RV21
+     - The rc-check keeps every wiring resistor at its 27 C value.
+     - low
+     - Not done yet: the table is to be taken again, scaled per corner and with ss_hot, when
+       more blocks are drawn.
+     - `make rc-check` (not in CI)
+   * - RV22
+     - The noise tests pass any value below 1e-12 V2/Hz; a halved pair, degeneration or load term
+       and a flipped flicker sign survive them, and half of the hand figure is ngspice's flicker.
+     - high
+     - Absolute tolerance zero and hand-worked values; a band-edge test with unequal stage
+       records; the hand flicker from the kit's PSP flicker parameters and the gate area; five
+       planted slips applied to a copy, each failing a test; the model's noise held to the channel.
+     - tests/test_noise_slips.py; tests/test_stage1_noise.py, test_flicker.py,
+       test_model_fit.py; our rows model_noise and stage1_noise_hand
+   * - RV23
+     - The vbn replica loop's phase margin is shown only in scratch runs; the documents say only
+       "clean" of the DRC.
+     - medium
+     - The bias_loop bench breaks the loop at vbn inside the channel, with every vbn gate as its
+       load (90.5 to 92.5 deg, bias_loop bench). The datasheet says that the antenna rules were
+       not run and that the density rules miss without fill (`make density-check`).
+     - the locked row bias_loop_phase_margin at every locked corner and at the crossings;
+       tests/test_bias_loop.py
+   * - RV24
+     - Figures in the README and the review table name runs they did not come from.
+     - low
+     - The README's summary and noise tables and the datasheet's tables are typed out of the
+       final runs by curves/datasheet_table.py, each naming its run; the HD3 sweep was run again.
+     - `make datasheet-table`; tests/test_datasheet_table.py; `make hd3-sweep`
+   * - RV25
+     - The route from the drawn stage to stage 2 and CMFB1 lost its wire load with the
+       extraction (ss_hot bandwidth 30.21 against 30.10 MHz with it).
+     - low
+     - clugain_stage1_route (30 fF on o1p and o1n, 20 fF on the inputs, 10 fF on bleed1) in the
+       channel and in the stage's surround.
+     - bandwidth (30.10 MHz at ss_hot); stage1_steps
+   * - RV26
+     - At sf, 1.32 V, -40 C, high rsil CMFB2's MP2 keeps 21 mV of Vds - Vdsat, because the
+       follower's threshold rises with vbp.
+     - medium
+     - The follower MF sits in a kit isolbox with its body on vbp (150u/2u), three sink fingers
+       and larger compensation keep the phase margin. MP2 keeps 72.3 mV at sf_cold_high with the
+       long core mirror.
+     - device_margin at the crossings sf_cold_high and fs_cold_high (`make crossings`); cmfb and
+       mismatch rows
 
 Plan changes
 ------------
