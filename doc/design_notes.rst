@@ -156,8 +156,8 @@ VDD at tt (MP1 to MP4), and the channel takes 3.40 mW there (schematic, power be
 a diode, so the 2 um mirror's current ratio moved 1.2 to 3.5% over the supply and took gm R_B, and
 with it the top gain, along. At L = 8 um (1280u/8u for MP1 and MP2, MP3 and MP4 scaled with them
 at the same W/L) the imbalance is 0.5 to 1.4% over 1.08 to 1.32 V (schematic, scratch operating
-points), and code 5 moves from 30.14 to 30.06 dB at tt and from 31.50 to 31.33 dB at
-ff_cold_rwcs (`signoff sim signoff/clugain.toml gain`, stage 1 extracted). The core's gate node now
+points), and code 5 moves from 30.14 to 30.06 dB at tt and from 31.50 to 31.32 dB at
+ff_cold_rwcs (run 1, stage 1 extracted). The core's gate node now
 carries 16 times the gate area, so start-up takes up to 3.4 us at ss_hot (1.1 us before), inside
 the 10 us row. The lower core current at 1.32 V also lowers stage 2's bleed share at ff_cold_rwcs
 from 19.2 to 16.6%, which lifts CMFB2's output towards VDD (see the CMFB notes).
@@ -330,8 +330,7 @@ code 5 reads 30.74 dB at ss_cold and 28.94 dB at ss_hot (run 1).
    * - 4
      - The bias core's PMOS mirror at L = 8 um, so its current ratio holds over the supply (see
        the bias notes)
-     - 28.74 dB (ss_hot_rbcs) to 31.33 dB (ff_cold_rwcs), stage 1 extracted, `signoff sim
-       signoff/clugain.toml gain`; adopted
+     - 28.74 dB (ss_hot_rbcs) to 31.32 dB (ff_cold_rwcs), run 1; adopted
    * - 5
      - R_B in the kit's rppd, whose lower temperature coefficient would flatten the temperature
        slope (the trial of the design review of the repaired release, RV14, not repeated here)

@@ -333,7 +333,7 @@ stage extracted and the other blocks from their schematics, unless a row names a
        bleed's gds and the core mirror, whose halves sit at different Vds.
      - medium
      - The core's PMOS mirror is 1280u/8u (imbalance 0.5 to 1.4% over the supply); code 5 is
-       28.74 to 31.33 dB. The row keeps its limits and is recorded out of reach with five
+       28.74 to 31.32 dB. The row keeps its limits and is recorded out of reach with five
        attempts (out_of_reach in signoff/clugain.toml); the specification's yield row holds.
      - max_gain (signoff/pending, printed with its best figure); mismatch_yield and
        mismatch_yield_rbcs
