@@ -482,9 +482,11 @@ note below).
 100 mV on a peak, its source follows by about 90 mV through the large degeneration, and its drain
 falls by 100 mV, so Vds falls by about 0.19 V. At ff, 1.08 V, 85 C and bcs rsil (ff_hot_low) the
 DC margin Vds - Vdsat of the stage-1 pair is 0.14 V, small because the threshold is lowest there.
-At the locked corners our row hd3_code0 holds it within -40 dBc (worst -46.9 dBc at ss_hot_rbcs,
-run 1), but not at that crossing. Three attempts, each at ff_hot_low on the schematic with the
-hd3 bench's deck (scratch runs):
+At the locked corners our row hd3_code0 holds it within -40 dBc (worst -46.7 dBc at ss_hot_rbcs,
+run 1), but not at that crossing (-36.2 dBc), nor at fs_hot_low (-39.7 dBc), with the bench's
+output held to 400 mVppd within 1% (`make crossings`, stage 1 extracted). Three attempts, each at
+ff_hot_low on the schematic with the hd3 bench's deck of the time, which left the output 2 to 3%
+short of 400 mVppd (scratch runs):
 
 .. list-table::
    :header-rows: 1

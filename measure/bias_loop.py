@@ -10,8 +10,8 @@ if __package__ in (None, ""):
     sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
 
 from measure import bias, loopgain
-from measure.decks import bench_deck, run
-from measure.records import MeasureError, environment, read_table, read_values, report
+from measure.decks import bench_deck, command_paths, run
+from measure.records import MeasureError, read_table, read_values, report
 from measure.stage1_points import NMOS, PMOS
 
 CELL = "clugain_bias"
@@ -131,12 +131,7 @@ def judge(folder, log):
 
 
 def main():
-    root = Path.cwd()
-    work = Path(environment("SIGNOFF_DIR"))
-    header = Path(environment("SIGNOFF_HEADER")).resolve()
-    netlist = Path(environment("SIGNOFF_NETLIST")).resolve()
-    environment("SPICE_USERINIT_DIR")
-    work.mkdir(parents=True, exist_ok=True)
+    root, work, header, netlist = command_paths()
 
     broken = work / "cells_broken.spice"
     broken.write_text(break_loop(netlist.read_text()))

@@ -2,8 +2,9 @@
 
 import re
 import subprocess
+from pathlib import Path
 
-from .records import MeasureError
+from .records import MeasureError, environment
 
 # A failed gmin step is one of ngspice's fallbacks on the way to an operating point; the
 # solution it lands on is checked by the tail current.
@@ -36,3 +37,15 @@ def run(deck, work, text):
         raise MeasureError(f"ngspice exited with {result.returncode}, see {log}")
     check_log(log.read_text(errors="replace"))
     return log
+
+
+def command_paths():
+    """The project root, and the run folder (made here), corner header and simulated netlist that
+    signoff gives a command bench."""
+    root = Path.cwd()
+    work = Path(environment("SIGNOFF_DIR"))
+    header = Path(environment("SIGNOFF_HEADER")).resolve()
+    netlist = Path(environment("SIGNOFF_NETLIST")).resolve()
+    environment("SPICE_USERINIT_DIR")
+    work.mkdir(parents=True, exist_ok=True)
+    return root, work, header, netlist

@@ -11,9 +11,9 @@ if __package__ in (None, ""):
     sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
 
 from measure import bias
-from measure.decks import bench_deck, run
+from measure.decks import bench_deck, command_paths, run
 from measure.hd3 import harmonics
-from measure.records import MeasureError, environment, read_table, read_values, report
+from measure.records import MeasureError, read_table, read_values, report
 from measure.stage1_points import NMOS, PMOS, read_subckt
 
 STARTUP = "ibias"
@@ -245,12 +245,7 @@ def signal_margins(work, header, netlist, root, found, code):
 
 
 def main():
-    root = Path.cwd()
-    work = Path(environment("SIGNOFF_DIR"))
-    header = Path(environment("SIGNOFF_HEADER")).resolve()
-    netlist = Path(environment("SIGNOFF_NETLIST")).resolve()
-    environment("SPICE_USERINIT_DIR")
-    work.mkdir(parents=True, exist_ok=True)
+    root, work, header, netlist = command_paths()
     text = netlist.read_text()
 
     # operating point at code 5

@@ -11,18 +11,21 @@ PMOS = "sg13_lv_pmos"
 RSIL = "rsil"
 
 
-def read_subckt(text, cell):
-    """(ports, [(name, nodes, model)]) of the MOS and rsil lines in one subcircuit, continuation
-    lines joined."""
+def joined_lines(text):
+    """The netlist's lines with each continuation line joined to the one before."""
     lines = []
     for line in text.splitlines():
         if line.startswith("+") and lines:
             lines[-1] += " " + line[1:]
         else:
             lines.append(line)
+    return lines
 
+
+def read_subckt(text, cell):
+    """(ports, [(name, nodes, model)]) of the MOS and rsil lines in one subcircuit."""
     devices, inside, ports = [], False, None
-    for line in lines:
+    for line in joined_lines(text):
         words = line.split()
         if not words:
             continue
@@ -59,13 +62,7 @@ def gate_geometry(text, cell, names):
     """Total gate area (m^2) and the one gate length (m) of a group of MOS devices in a subcircuit."""
     wanted, area, lengths = {name.lower() for name in names}, 0.0, set()
     inside = False
-    joined = []
-    for line in text.splitlines():
-        if line.startswith("+") and joined:
-            joined[-1] += " " + line[1:]
-        else:
-            joined.append(line)
-    for line in joined:
+    for line in joined_lines(text):
         words = line.split()
         if not words:
             continue
