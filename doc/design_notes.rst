@@ -764,12 +764,12 @@ datasheet's table), a degree-7 fit gives HD3 at 400 mVppd of -55.2 dBc at code 0
 spline of the same record gives -64.9 dBc (within 1.5 dB at codes 1 to 3; a scratch script over
 the run's files). The cubic term is the one that gives the spline's own HD3 for the tone that maps
 to 400 mVppd at the stage's output (model/fit.py, cubic_term). Against the hd3 bench at
-codes 0 and 5 and 400 mVppd the whole model is within 0.4 dB at tt and ss_hot_rbcs
+codes 0 and 5 and 400 mVppd the whole model is within 0.2 dB at tt and ss_hot_rbcs
 (`make hd3-sweep`).
 
 **One cubic term does not hold above 400 mVppd.** The model's HD3 grows at 2 dB a dB of level,
 while the stage transfers in cascade rise faster above 400 mVppd: at 800 mVppd and code 0 the
-transfers give -26.1 dBc at tt and the model -40.2 dBc (doc/hd3_sweep.csv). The specification
+transfers give -26.1 dBc at tt and the model -40.4 dBc (doc/hd3_sweep.csv). The specification
 asks for a cubic term, so the model stays as it is, and the datasheet says it is not fit for HD3
 above 400 mVppd.
 

@@ -151,16 +151,16 @@ crosses the transistor hd3 bench at codes 0 and 5 and 400 mVppd:
 
 | Corner | Code | Model | Transistors | Difference |
 |---|---|---|---|---|
-| tt | 0 | -52.2 dBc | -52.2 dBc | +0.0 dB |
-| tt | 5 | -58.2 dBc | -58.3 dBc | +0.1 dB |
-| ss_hot_rbcs | 0 | -46.7 dBc | -46.9 dBc | +0.2 dB |
-| ss_hot_rbcs | 5 | -53.8 dBc | -54.2 dBc | +0.4 dB |
+| tt | 0 | -52.4 dBc | -52.3 dBc | -0.2 dB |
+| tt | 5 | -58.3 dBc | -58.3 dBc | +0.0 dB |
+| ss_hot_rbcs | 0 | -46.8 dBc | -46.7 dBc | -0.1 dB |
+| ss_hot_rbcs | 5 | -53.9 dBc | -54.1 dBc | +0.2 dB |
 
 The sweep holds each check to 3 dB, and all four are met.
 
 The model has one cubic term a stage, matched at 400 mVppd, so it grows at 2 dB a dB of level.
 The transfers show the higher orders that come in above 400 mVppd: at 800 mVppd and code 0 they
-give -26.1 dBc at tt where the model gives -40.2 dBc. The model is not fit for HD3 above
+give -26.1 dBc at tt where the model gives -40.4 dBc. The model is not fit for HD3 above
 400 mVppd.
 
 ![HD3 against output level](hd3_sweep.png)
