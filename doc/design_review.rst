@@ -113,7 +113,8 @@ Review of the landed channel
 ----------------------------
 
 Figures marked extracted come from runs with the drawn input stage extracted and the other blocks
-from their schematics; "run 1" is `signoff run signoff/clugain.toml` of this revision, which CI
+from their schematics; "run 1" is `signoff run signoff/clugain.toml` of the revision that answered each
+finding (the power, step, margin and model figures marked run 1 are this revision's), which CI
 repeats.
 
 .. list-table::
@@ -139,9 +140,9 @@ repeats.
        the core starts by leakage at every corner was wrong at ss_cold.
      - medium
      - measure/startup.py counts from the first 5% of IBIAS. The startup_off bench leaves IBIAS
-       out: at ss_cold the tails stay at 0.016% of half their design value (extracted, run 1),
+       out: at ss_cold the tails stay at 0.022% of half their design value (extracted, run 1),
        so only the start-up brings the core up there. The design note is corrected.
-     - bias_startup (0.43 us worst, ss_cold with IBIAS 20 us late, extracted, run 1) and our row
+     - bias_startup (3.40 us worst, ss_hot with IBIAS with VDD, extracted, run 1) and our row
        bias_off_without_ibias; tests/test_startup.py
    * - RV3
      - Maximum gain had little margin at slow and hot: 7 of 300 samples below 28 dB at
@@ -150,8 +151,9 @@ repeats.
      - The sag was split (design notes, schematic): the spread of the samples came from the
        bias, and most of the corner loss from the pair's gds and gm R_B tracking. The bias core, mirrors and
        reference device are four times wider at four times the current (R_B about a quarter as long); power at
-       tt went from 3.22 mW (schematic, old bias) to 3.36 mW (extracted, run 1). 300 samples, extracted: ss_hot_rbcs mean 28.67 dB, sigma 0.115 dB,
-       lowest 28.25 dB, none below 28 dB; ss_hot mean 29.01 dB, sigma 0.127 dB, lowest 28.55 dB.
+       tt went from 3.22 mW (schematic, old bias) to 3.36 mW (extracted, the run of that revision). 300 samples, extracted, of this revision
+       (`make curves`): ss_hot_rbcs mean 28.74 dB, sigma 0.10 dB, lowest 28.45 dB, none below 28 dB; ss_hot mean 28.92 dB,
+       sigma 0.12 dB, lowest 28.59 dB.
      - mismatch_yield at ss_cold and ss_hot and our row mismatch_yield_rbcs (40 samples in CI);
        `signoff sim signoff/clugain.toml mismatch --corner ss_hot_rbcs --samples 300`
    * - RV4
@@ -160,7 +162,7 @@ repeats.
      - low
      - Sizes kept: the tail and input device share the headroom below the bleed gate, and
        widening the input devices to 4 um gives the tail 117 mV but leaves the input device
-       12 mV (schematic, scratch operating points). Over 40 mismatch samples at ss_hot_rbcs (extracted, run 1) pm1 stays within 76.0
+       12 mV (schematic, scratch operating points). Over 40 mismatch samples at ss_hot_rbcs (extracted, the run of that revision) pm1 stays within 76.0
        to 77.2 deg (76.7 nominal) and pm2 within 82.8 to 83.8 deg (83.3 nominal); over 300
        samples there the output CM error stays within 10.3 mV (extracted).
      - our rows cmfb1_margin_mismatch and cmfb2_margin_mismatch (40 samples, ss_hot_rbcs); the
@@ -173,8 +175,8 @@ repeats.
        DC margin Vds - Vdsat of 0.14 V where the threshold is lowest. Stage 1 alone gives
        -41.1 dBc there (schematic, scratch runs of bench/hd3.sp at that crossing). A mend moves the pair's operating point or the gain plan at code 0, which
        is a plan change for the drawn stage. Kept as our row hd3_code0 at every locked corner
-       (worst -48.3 dBc at ss_hot_rbcs, extracted, run 1) and listed on signoff/pending with
-       -37.8 dBc at the crossing (extracted, make crossings).
+       (worst -46.7 dBc at ss_hot_rbcs, extracted, run 1) and listed on signoff/pending with
+       -36.2 dBc at the crossing (extracted, make crossings, the bench at 400 mVppd within 1%).
      - our row hd3_code0 (bench/hd3.sp at code 0); crossings/clugain_crossings.toml
 
 Review of the drawn stage, the model and the logic
@@ -205,7 +207,7 @@ extracted (capacitance only) and the other blocks from their schematics.
        6.25 uA per 9 um finger the kit's long NMOS has a VA of about 2.5 V at any L from 1 to
        8 um, and a cascode does not fit in the tails' 0.2 V at ss_cold (design notes). The
        pair's intrinsic gain was not raised (SR2 and max_gain below).
-     - gain_steps (0.24 dB worst, ss_hot, run 1), function rows, our rows device_margin and
+     - gain_steps (0.25 dB worst, ss_hot, run 1), function rows, our rows device_margin and
        max_gain
    * - RV7
      - The bias core left saturation (M2 at ss_cold, the cascode at 85 C) and its cascode gate
@@ -213,7 +215,8 @@ extracted (capacitance only) and the other blocks from their schematics.
      - high
      - M1 is a plain diode, M2's cascode MC is biased from a replica of the core (MR1 under
        MRC), and the PMOS mirror is eight times wider. Every bias device keeps at least 110 mV at
-       the locked corners (MC at ss_cold, run 1) and 61 mV at the crossings (make crossings), the start-up
+       the locked corners (MC at ss_cold, the run of that revision; every device held by device_margin keeps 105 mV or more
+       since, run 1) and 60 mV at the crossings (make crossings), the start-up
        devices aside, which are off or a closed switch while the core runs. The core's gm R_B
        spread did not tighten (design notes, Bias).
      - our row device_margin; bias_startup and bias_off_without_ibias
@@ -223,8 +226,9 @@ extracted (capacitance only) and the other blocks from their schematics.
      - medium
      - The five-transistor amplifier drives the bleed gates through an NMOS source follower with
        a vbn sink, and its compensation moved to the amplifier's output. Every CMFB device keeps
-       at least 57 mV (MP2 of clugain_cmfb2 at ff_cold_rwcs, run 1). The two CMFB cells draw
-       41 uA against the 30 uA of the power budget (power 3.43 mW at tt, run 1).
+       at least 57 mV (MP2 of clugain_cmfb2 at ff_cold_rwcs, in the run of that revision), and 105.9 mV
+       since RV26 (run 1). The two CMFB cells draw about 55 uA against the 30 uA of the power budget
+       (power 3.39 mW at tt, run 1).
      - our row device_margin; cmfb rows at every corner and over 40 samples at ss_hot_rbcs;
        mismatch rows; crossings fs_hot_low and sf_hot_low
    * - RV9
@@ -243,7 +247,7 @@ extracted (capacitance only) and the other blocks from their schematics.
      - medium
      - Each pole is fitted by least squares to the stage's magnitude from 1 MHz to the channel's
        band edge at the code it serves. Our row model_bw holds the model's -3 dB bandwidth at
-       code 5 within 5% of the transistors' (4.3% worst, ss_cold, run 1), and the model bench
+       code 5 within 5% of the transistors' (4.3% worst, tt, run 1), and the model bench
        prints both noises at 10 MHz.
      - our row model_bw; tests/test_model_fit.py (one-pole, two-pole and flat records)
    * - RV11
@@ -284,7 +288,7 @@ Review of the second release's plan
        step error.
      - high
      - The 27 steps within stage 2 are held to 0.25 dB and the three carries to 0.5 dB, printed
-       apart. The repairs above took the worst 6 dB step from 0.40 to 0.24 dB (run 1).
+       apart. The repairs above took the worst 6 dB step from 0.40 to 0.25 dB (run 1).
      - the fine bench's rows fine_steps and carry_steps (not built yet, on signoff/pending)
    * - SR2
      - Raising gm RL_eff alone does not make the top code a ratio.
@@ -448,7 +452,7 @@ Plan changes
        branch, the start-up sink MX and the reference device four times wider (which keeps their
        voltages) and R_B about a quarter as long (88.9 um against 358 um); the start-up device MS is unchanged, and the tails'
        current density is unchanged.
-     - mismatch rows; power (3.36 mW at tt, extracted, run 1)
+     - mismatch rows; power (3.39 mW at tt, extracted, run 1)
    * - PC2
      - Left at its old width, the cascode bias branch (MP4 and MCB) ran at an eighth of a core
        branch instead of a half, and every operating point at ss_cold converged only through
@@ -456,7 +460,7 @@ Plan changes
      - low
      - MP4 and MCB (since replaced by the core replica, RV7) scaled with the rest, which brings back the cascode voltage and lets gmin
        stepping converge at ss_cold.
-     - every bench at ss_cold; stage1_noise_hand at ss_cold (0.77 dB, extracted, run 1)
+     - every bench at ss_cold; stage1_noise_hand at ss_cold (0.80 dB, extracted, run 1)
    * - PC3
      - A start-up slip that holds the core off (the start-up device's drain on core_n) also stops
        the bias taking IBIAS, so the mirror delivered nothing, the start-up measure found no
@@ -480,7 +484,7 @@ Plan changes
      - A level shift in the CMFB (RV8) costs current: each cell draws 20.7 uA at tt, 41 uA for
        both against the 30 uA of the budget.
      - low
-     - Accepted: the power row holds (3.43 mW at tt, run 1, against 4 mW). A one-finger
+     - Accepted: the power row holds (3.39 mW at tt, run 1, against 4 mW). A one-finger
        follower would need about 20 pF of compensation per loop to keep its pole five times
        above the crossover.
      - power row

@@ -305,8 +305,35 @@ def test_garbled_noise_log_fails(project, log, message):
 
 def test_every_kind_of_mark_is_spliced(project):
     document = "\n".join(f"{begin}\nold\n{end}" for begin, end in datasheet_table.MARKS.values())
-    assert datasheet_table.marks_in(document) == ["table", "summary", "noise"]
+    assert datasheet_table.marks_in(document) == ["table", "summary", "noise", "model"]
     spliced = datasheet_table.splice(document, "| n |\n", "noise")
-    assert spliced.count("| n |") == 1 and spliced.count("old") == 2
+    assert spliced.count("| n |") == 1 and spliced.count("old") == 3
     with pytest.raises(MeasureError, match="no table mark"):
         datasheet_table.marks_in("plain text\n")
+
+
+MODEL_LOG = """gain_err_max_db = 0.0037344
+model_f3db_mhz = 38.466
+channel_f3db_mhz = 40.1758
+model_vn_1mhz_nv = 3.25552
+channel_vn_1mhz_nv = 3.25553
+model_vn_10mhz_nv = 2.51217
+channel_vn_10mhz_nv = 2.51146
+noise_err_db = 0.00246
+model_fp1_5_mhz = 68.7005
+model_fp2_2_mhz = 53.3622
+"""
+
+
+def test_model_table_from_the_command_logs(project):
+    folder = project / "build" / "signoff" / "demo" / "spec" / "model"
+    for corner in ("tt", "ss_hot"):
+        (folder / corner).mkdir(parents=True)
+        (folder / corner / "command.log").write_text(MODEL_LOG.replace("40.1758", "40.1758" if corner == "tt" else "30.0724"))
+    (project / "build" / "signoff" / "demo" / "report.json").write_text(json.dumps({"verdict": "OPEN"}))
+    table = datasheet_table.model_table("signoff/demo.toml", project / "build", project)
+    lines = [line for line in table.splitlines() if line.startswith("| tt") or line.startswith("| ss_hot")]
+    assert lines[0] == ("| tt | 0.004 dB | 38.5 MHz | 40.2 MHz | 3.26 nV/rtHz | 3.26 nV/rtHz | 2.51 nV/rtHz "
+                        "| 2.51 nV/rtHz | 0.002 dB | 69 MHz | 53 MHz |")
+    assert "| 30.1 MHz |" in lines[1]
+    assert "model against stage 1 extracted" in table.splitlines()[0]

@@ -93,11 +93,12 @@ tests (tests/test_noise_slips.py).
 With the drawn stage's wiring resistance extracted too (`make rc-check`, not in CI), the stage's
 worst step is 0.31 dB and the channel's 0.31 dB, both at ss_cold (doc/design_notes.rst).
 
-In 300 fixed-seed mismatch samples with the stage extracted, code 5 gives a mean of 28.75 dB at
-ss_hot_rbcs (lowest 28.47 dB) and 28.95 dB at ss_hot (lowest 28.64 dB), none below the 28 dB of
-the yield row; the output common mode stays within 9.8 mV of VCM, and the untrimmed output offset
-has a sigma of 18.9 mV at tt (0.59 mV referred to the input) (`signoff sim signoff/clugain.toml
-mismatch --corner tt,ss_hot,ss_hot_rbcs --samples 300 -j 4`, from `make curves`).
+In 300 fixed-seed mismatch samples with the stage extracted, code 5 gives a mean of 28.74 dB at
+ss_hot_rbcs (lowest 28.45 dB) and 28.92 dB at ss_hot (lowest 28.59 dB), none below the 28 dB of
+the yield row; the output common mode stays within 8.6 mV of VCM, and the untrimmed output offset
+has a sigma of 18.7 mV at tt (0.59 mV referred to the input) (`signoff sim signoff/clugain.toml
+mismatch --corner tt,ss_hot,ss_hot_rbcs --samples 300 -j 4`, from `make curves`; the gain and
+common-mode figures tallied from its sample records).
 
 HD3 at code 0 and 400 mVppd misses -40 dBc at two crossings beyond the locked corners, -36.2 dBc at
 ff and -39.7 dBc at fs, both at 1.08 V, 85 C and low rsil (`make crossings`, stage 1 extracted),
