@@ -186,8 +186,8 @@ def test_output_level_is_the_fundamental():
 
 
 def test_rescale_from_the_measured_level():
-    assert margins.rescaled(0.2, 0.380) == pytest.approx(0.2 * 0.4 / 0.380, rel=1e-12)
-    assert margins.rescaled(0.05, 0.800) == pytest.approx(0.025, rel=1e-12)
+    assert margins.rescaled(0.2, 0.380) == pytest.approx(0.2 * 0.4 / 0.380, rel=1e-12, abs=0)
+    assert margins.rescaled(0.05, 0.800) == pytest.approx(0.025, rel=1e-12, abs=0)
     with pytest.raises(MeasureError):
         margins.rescaled(0.2, 0.0)
 
