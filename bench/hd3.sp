@@ -2,7 +2,7 @@
 
 .include fixture.spice
 
-xdut inp inn outp outn g2 g1 g0 vcm ibias vdd 0 clugain
+xdut inp inn outp outn g2 g1 g0 f2 f1 f0 vcm ibias vdd 0 clugain
 
 vdd vdd 0 {vdd}
 vdd_ref vdd_ref 0 {vdd}
@@ -18,6 +18,9 @@ vsn src_n 0 dc 0.7 ac -0.5 sin(0.7 {-amplitude / 2} 1meg)
 vg2 gate2 0 dc {vdd * floor(code / 4)}
 vg1 gate1 0 dc {vdd * (floor(code / 2) - 2 * floor(code / 4))}
 vg0 gate0 0 dc {vdd * (code - 2 * floor(code / 2))}
+vf2 fine2 0 dc 0
+vf1 fine1 0 dc 0
+vf0 fine0 0 dc 0
 
 .control
 set wr_singlescale

@@ -27,6 +27,16 @@ rsw0 line0 sw0 1k
 rsw1 line1 sw1 1k
 rsw2 line2 sw2 1k
 vlo2 lo_src 0 dc 0
+rlo2_11 lo_src s2w11 1k
+rlo2_10 lo_src s2w10 1k
+rlo2_9 lo_src s2w9 1k
+rlo2_8 lo_src s2w8 1k
+rlo2_7 lo_src s2w7 1k
+rlo2_6 lo_src s2w6 1k
+rlo2_5 lo_src s2w5 1k
+rlo2_4 lo_src s2w4 1k
+rlo2_3 lo_src s2w3 1k
+rlo2_2 lo_src s2w2 1k
 rlo2_1 lo_src s2w1 1k
 rlo2_0 lo_src s2w0 1k
 

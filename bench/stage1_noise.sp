@@ -2,7 +2,7 @@
 
 .include fixture.spice
 
-xdut inp inn outp outn g2 g1 g0 vcm ibias vdd 0 clugain
+xdut inp inn outp outn g2 g1 g0 f2 f1 f0 vcm ibias vdd 0 clugain
 
 vdd vdd 0 {vdd}
 vdd_ref vdd_ref 0 {vdd}
@@ -17,6 +17,9 @@ esn src_n cm_in diff 0 -0.5
 vg2 gate2 0 dc {vdd}
 vg1 gate1 0 dc 0
 vg0 gate0 0 dc {vdd}
+vf2 fine2 0 dc 0
+vf1 fine1 0 dc 0
+vf0 fine0 0 dc 0
 
 * The operating-point probes and the analyses are written by measure/stage1_noise.py, which finds
 * stage 1's devices in the netlist that is simulated.

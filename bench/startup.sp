@@ -2,7 +2,7 @@
 
 .include fixture.spice
 
-xdut inp inn outp outn g2 g1 g0 vcm ibias vdd 0 clugain
+xdut inp inn outp outn g2 g1 g0 f2 f1 f0 vcm ibias vdd 0 clugain
 
 * ibias_on = 0 leaves IBIAS out, to show the core's state without its start-up current
 .param ibias_delay_us=0 ibias_on=1
@@ -16,6 +16,9 @@ vsn src_n 0 dc 0.7
 vg2 gate2 0 pwl(0 0 1u {vdd})
 vg1 gate1 0 dc 0
 vg0 gate0 0 pwl(0 0 1u {vdd})
+vf2 fine2 0 dc 0
+vf1 fine1 0 dc 0
+vf0 fine0 0 dc 0
 
 * stage 1's tails come from the supply balance, as in probes.spice
 .save v(vdd) i(vdd) @iref[current] @n.xmirror_out.nsg13_lv_pmos[ids]

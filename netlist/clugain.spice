@@ -4,15 +4,17 @@
 
 * The CM loops close here, at the bleed gates, so that the cmfb bench can break them in
 * clugain_channel without touching the product.
-.subckt clugain inp inn outp outn g2 g1 g0 vcm ibias vdd vss
-xch inp inn outp outn g2 g1 g0 vcm ibias vbp1 vbp1 vbp2 vbp2 vdd vss clugain_channel
+.subckt clugain inp inn outp outn g2 g1 g0 f2 f1 f0 vcm ibias vdd vss
+xch inp inn outp outn g2 g1 g0 f2 f1 f0 vcm ibias vbp1 vbp1 vbp2 vbp2 vdd vss clugain_channel
 .ends clugain
 
-.subckt clugain_channel inp inn outp outn g2 g1 g0 vcm ibias vbp1 bleed1 vbp2 bleed2 vdd vss
+.subckt clugain_channel inp inn outp outn g2 g1 g0 f2 f1 f0 vcm ibias vbp1 bleed1 vbp2 bleed2 vdd vss
 
 * gain decoder
-xdec g2 g1 g0 sw1_2 sw1_1 sw1_0 sw2_1 sw2_0 vdd vss clugain_dec
-xdec_w g2 g1 g0 sw1_2 sw1_1 sw1_0 sw2_1 sw2_0 vss clugain_dec_wires
+xdec g2 g1 g0 f2 f1 f0 sw1_2 sw1_1 sw1_0
++ sw2_11 sw2_10 sw2_9 sw2_8 sw2_7 sw2_6 sw2_5 sw2_4 sw2_3 sw2_2 sw2_1 sw2_0 vdd vss clugain_dec
+xdec_w g2 g1 g0 f2 f1 f0 sw1_2 sw1_1 sw1_0
++ sw2_11 sw2_10 sw2_9 sw2_8 sw2_7 sw2_6 sw2_5 sw2_4 sw2_3 sw2_2 sw2_1 sw2_0 vss clugain_dec_wires
 
 * bias
 xbias ibias vcm vbn vdd vss clugain_bias
@@ -25,7 +27,8 @@ xcm1 o1p o1n vcm vbp1 vbn vdd vss clugain_cmfb1
 xcm1_w vcm vbp1 vss clugain_cmfb_wires
 
 * stage 2 and its CM loop
-xs2 o1p o1n outp outn sw2_1 sw2_0 bleed2 vbn vdd vss clugain_stage2
+xs2 o1p o1n outp outn
++ sw2_11 sw2_10 sw2_9 sw2_8 sw2_7 sw2_6 sw2_5 sw2_4 sw2_3 sw2_2 sw2_1 sw2_0 bleed2 vbn vdd vss clugain_stage2
 xs2_w outp outn bleed2 vss clugain_stage2_wires
 xcm2 outp outn vcm vbp2 vbn vdd vss clugain_cmfb2
 xcm2_w vcm vbp2 vss clugain_cmfb_wires

@@ -1,16 +1,30 @@
 * Estimated wire loads of the undrawn blocks, on their port nets
 * Metal2 at about 0.2 fF/um over substrate; a drawn block drops its own subcircuit.
 
-.subckt clugain_dec_wires g2 g1 g0 sw1_2 sw1_1 sw1_0 sw2_1 sw2_0 vss
-* gain pins 100 um, switch lines to stage 1 200 um, to stage 2 300 um
+.subckt clugain_dec_wires g2 g1 g0 f2 f1 f0 sw1_2 sw1_1 sw1_0
++ sw2_11 sw2_10 sw2_9 sw2_8 sw2_7 sw2_6 sw2_5 sw2_4 sw2_3 sw2_2 sw2_1 sw2_0 vss
+* gain pins 100 um, switch lines to stage 1 200 um, to stage 2's ladder 300 um
 cg2 g2 vss 20f
 cg1 g1 vss 20f
 cg0 g0 vss 20f
+cf2 f2 vss 20f
+cf1 f1 vss 20f
+cf0 f0 vss 20f
 cs12 sw1_2 vss 40f
 cs11 sw1_1 vss 40f
 cs10 sw1_0 vss 40f
-cs21 sw2_1 vss 60f
-cs20 sw2_0 vss 60f
+cs2_11 sw2_11 vss 60f
+cs2_10 sw2_10 vss 60f
+cs2_9 sw2_9 vss 60f
+cs2_8 sw2_8 vss 60f
+cs2_7 sw2_7 vss 60f
+cs2_6 sw2_6 vss 60f
+cs2_5 sw2_5 vss 60f
+cs2_4 sw2_4 vss 60f
+cs2_3 sw2_3 vss 60f
+cs2_2 sw2_2 vss 60f
+cs2_1 sw2_1 vss 60f
+cs2_0 sw2_0 vss 60f
 .ends clugain_dec_wires
 
 .subckt clugain_bias_wires ibias vcm vbn vss
