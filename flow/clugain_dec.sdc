@@ -18,8 +18,10 @@ set_driving_cell -lib_cell sg13g2_buf_1 -pin X [all_inputs]
 set_load 0.055 [get_ports {sw1[0]}]
 set_load 0.100 [get_ports {sw1[1]}]
 set_load 0.330 [get_ports {sw1[2]}]
-set_load 0.180 [get_ports {sw2[0]}]
-set_load 0.295 [get_ports {sw2[1]}]
+
+# Stage 2's ladder switches are not sized yet, so every one of its lines carries the load of the
+# largest stage-2 line of the first release (320 um switch and 60 fF of wire).
+set_load 0.295 [get_ports {sw2[*]}]
 
 set_timing_derate -early 0.95
 set_timing_derate -late 1.05

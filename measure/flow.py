@@ -9,7 +9,7 @@ from pathlib import Path
 from .records import NUMBER, MeasureError, report
 
 RESULTS = Path("ihp-sg13g2") / "clugain_dec" / "base"
-OUTPUTS = ["sw1[2]", "sw1[1]", "sw1[0]", "sw2[1]", "sw2[0]"]
+OUTPUTS = ["sw1[2]", "sw1[1]", "sw1[0]", *[f"sw2[{bit}]" for bit in range(11, -1, -1)]]
 TIMING = ["setup_slack_slow", "hold_slack_fast", "setup_slack_fast", "hold_slack_slow",
           "slew_violations", "capacitance_violations"]
 REGISTERS = ["latches", "flip_flops"]

@@ -13,8 +13,8 @@ ROOT = Path(__file__).resolve().parents[1]
 RTL = ROOT / "rtl" / "clugain_dec.sv"
 TESTBENCH = ROOT / "rtl" / "tb" / "clugain_dec_tb.sv"
 
-# two power-up codes, then both codes of each of the 64 ordered pairs
-CHECKS = 2 + 2 * 64
+# twelve power-up codes, then both codes of each of the 4,096 ordered pairs of (G, F)
+CHECKS = 12 + 2 * 64 * 64
 FIGURES = ["checks", "failures", "unknown_outputs"]
 TIMEOUT_S = 120
 

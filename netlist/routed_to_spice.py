@@ -7,7 +7,8 @@ import sys
 from pathlib import Path
 
 SUBCKT = "clugain_dec"
-PORTS = ["g[2]", "g[1]", "g[0]", "sw1[2]", "sw1[1]", "sw1[0]", "sw2[1]", "sw2[0]"]
+PORTS = ["g[2]", "g[1]", "g[0]", "f[2]", "f[1]", "f[0]", "sw1[2]", "sw1[1]", "sw1[0]",
+         *[f"sw2[{bit}]" for bit in range(11, -1, -1)]]
 SUPPLIES = {"VDD": "vdd", "VSS": "vss"}
 IDENTIFIER = r"\\\S+\s|[A-Za-z_][\w$]*"
 
