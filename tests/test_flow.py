@@ -6,10 +6,20 @@ from measure import flow
 from measure.records import MeasureError
 
 TIMING = """OpenROAD 26Q2
-port sw1[2] 5.17 4.27
-port sw1[1] 5.02 4.33
-port sw1[0] 5.09 4.25
-port sw2[1] 5.19 4.24
+port sw1[2] 5.18 4.27
+port sw1[1] 4.98 4.33
+port sw1[0] 5.00 4.27
+port sw2[11] 4.86 4.30
+port sw2[10] 4.87 4.29
+port sw2[9] 4.89 4.30
+port sw2[8] 4.86 4.29
+port sw2[7] 4.86 4.31
+port sw2[6] 4.89 4.27
+port sw2[5] 5.36 4.25
+port sw2[4] 4.96 4.28
+port sw2[3] 5.17 4.27
+port sw2[2] 4.95 4.29
+port sw2[1] 5.09 4.28
 port sw2[0] 4.79 4.38
 setup_slack_slow 4.787
 hold_slack_fast 4.248
@@ -54,8 +64,9 @@ def test_negative_slack_is_kept(tmp_path, capsys):
 
 
 @pytest.mark.parametrize("old, new, message", [
-    ("port sw2[0] 4.79 4.38\n", "", "no slack for output sw2"),
-    ("port sw1[0] 5.09 4.25", "port sw1[0] INF INF", "unconstrained"),
+    ("port sw2[0] 4.79 4.38\n", "", r"no slack for output sw2\[0\]"),
+    ("port sw2[11] 4.86 4.30\n", "", r"no slack for output sw2\[11\]"),
+    ("port sw1[0] 5.00 4.27", "port sw1[0] INF INF", "unconstrained"),
     ("setup_slack_slow 4.787", "setup_slack_slow 1e+30", "not the slack"),
     ("hold_slack_fast 4.248\n", "", "hold_slack_fast"),
     ("slew_violations 0", "slew_violations many", "not a number"),

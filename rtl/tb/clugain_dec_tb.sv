@@ -15,9 +15,9 @@ module clugain_dec_tb;
 
   clugain_dec dut (.g(g), .f(f), .sw1(sw1), .sw2(sw2));
 
-  // The table in dB, so that it is not written the way the decoder is. Stage 1 follows the
-  // coarse code alone up to 18 dB, stage 2 takes what is left of the total, and each step of a
-  // stage (6 dB in stage 1, 1 dB in stage 2) asserts one more switch line from the bottom.
+  // The table is worked out in dB here rather than looked up as in the decoder. Stage 1 follows
+  // the coarse code alone up to 18 dB, stage 2 takes what is left of the total, and each step of
+  // a stage (6 dB in stage 1, 1 dB in stage 2) asserts one more switch line from the bottom.
   function automatic logic [14:0] expected(input int coarse, input int fine);
     int coarse_db, fine_db, gain_db, stage1_db, stage2_db;
     coarse_db = 6 * (coarse > 5 ? 5 : coarse);
