@@ -29,7 +29,6 @@ op
 
 * Setting N is driven as G = floor(N / 6) and F = N - 6 G, which gives G = 5 and F = 0 at 30 dB.
 .control
-save inp inn outp outn
 let high = v(vdd)
 set high = $&high
 foreach setting 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15 16 17 18 19 20 21 22 23 24 25 26 27 28 29 30
