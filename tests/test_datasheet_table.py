@@ -305,9 +305,9 @@ def test_garbled_noise_log_fails(project, log, message):
 
 def test_every_kind_of_mark_is_spliced(project):
     document = "\n".join(f"{begin}\nold\n{end}" for begin, end in datasheet_table.MARKS.values())
-    assert datasheet_table.marks_in(document) == ["table", "summary", "noise", "model"]
+    assert datasheet_table.marks_in(document) == ["table", "summary", "noise", "model", "fine"]
     spliced = datasheet_table.splice(document, "| n |\n", "noise")
-    assert spliced.count("| n |") == 1 and spliced.count("old") == 3
+    assert spliced.count("| n |") == 1 and spliced.count("old") == 4
     with pytest.raises(MeasureError, match="no table mark"):
         datasheet_table.marks_in("plain text\n")
 
@@ -337,3 +337,35 @@ def test_model_table_from_the_command_logs(project):
                         "| 2.51 nV/rtHz | 0.002 dB | 69 MHz | 53 MHz |")
     assert "| 30.1 MHz |" in lines[1]
     assert "model against stage 1 extracted" in table.splitlines()[0]
+
+
+def write_fine(project, corners=("tt", "ss_hot")):
+    """Settings N dB at tt; at ss_hot every setting 0.1 dB low from 12 dB, a 0.1 dB carry at 11 to 12."""
+    folder = project / "build" / "signoff" / "demo" / "spec" / "fine"
+    for corner in corners:
+        lines = []
+        for setting in range(31):
+            gain = setting - (0.1 if corner == "ss_hot" and setting >= 12 else 0)
+            lines += [f"gain_setting{setting}_db = {gain}", f"f3db_setting{setting}_mhz = {45 - setting / 2 if corner == 'tt' else 30}",
+                      f"vn_setting{setting}_nv = {40 / (setting + 1) if corner == 'tt' else 50 / (setting + 1)}"]
+        (folder / corner).mkdir(parents=True)
+        (folder / corner / "run.log").write_text("\n".join(lines) + "\n")
+    (project / "build" / "signoff" / "demo" / "report.json").write_text(json.dumps({"verdict": "OPEN"}))
+
+
+def test_fine_table_from_the_run_logs(project):
+    write_fine(project)
+    table = datasheet_table.fine_table("signoff/demo.toml", project / "build", project)
+    lines = {line.split("|")[1].strip(): [cell.strip() for cell in line.split("|")[2:-1]]
+             for line in table.splitlines() if line.split("|")[1:2] and line.split("|")[1].strip().endswith(" dB")}
+    assert lines["0 dB"] == ["0, 0", "0.00 dB", "", "", "40.00 nV/rtHz", "50.00 nV/rtHz (ss_hot)", "45.0 MHz", "30.0 MHz (ss_hot)"]
+    assert lines["12 dB"][:4] == ["2, 0", "12.00 dB", "1.000 dB (carry)", "0.100 dB (ss_hot)"]
+    assert lines["13 dB"][3] == "0.000 dB (tt)"
+    assert lines["30 dB"][:2] == ["5, 0", "30.00 dB"]
+    assert len(lines) == 31
+
+
+def test_fine_table_with_a_missing_corner_fails(project):
+    write_fine(project, corners=("tt",))
+    with pytest.raises(MeasureError, match="ss_hot"):
+        datasheet_table.fine_table("signoff/demo.toml", project / "build", project)
