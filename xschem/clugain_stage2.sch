@@ -366,16 +366,17 @@ T {L = 3 um like every vbn user, 128 fingers, 0.8 mA} 400 1610 0 0 0.2 0.2 {}
 T {Every switch sits at the middle of its branch,
 at the source common mode, so its Ron does not
 move with the signal.} 440 -250 0 0 0.2 0.2 {}
-T {The branches are a thermometer ladder: sw[i]
-adds branch i+1 in parallel with those below it.
-Each switch is sized for Ron at 2% of its
-branch at tt, so Ron's rise over corners (1.9
-times at ss_hot, against 1.35 for rsil) scales
-every switched branch alike.} 440 -150 0 0 0.2 0.2 {}
-T {RS0 carries no switch, so 0 dB is the bare
-resistor at every corner. A tied-on switch would
-make every setting a ratio, but here Ron's drift
-moves each step by under 0.01 dB.} 440 10 0 0 0.2 0.2 {}
-T {Lengths sized by simulation at tt for 1 dB
-steps, with 0, 6 and 12 dB as in the two-branch
-stage.} 440 130 0 0 0.2 0.2 {}
+T {The branches form a thermometer ladder, where
+sw[i] adds branch i+1 in parallel with those
+below it. Each switch is sized for Ron at 2%
+of its branch at tt, so Ron's rise over corners
+(1.9 times at ss_hot, against 1.35 for rsil)
+scales every switched branch alike.} 440 -150 0 0 0.2 0.2 {}
+T {RS0 has no switch, so 0 dB keeps its gain at
+every corner. A switch tied on would make every
+setting a ratio, but Ron's drift moves no step
+by more than 0.011 dB, and the switch would
+lower 0 dB by up to 0.075 dB at ss_hot_rbcs.} 440 10 0 0 0.2 0.2 {}
+T {Lengths are sized by simulation at tt for 1 dB
+steps that keep 0, 6 and 12 dB where the coarse
+codes had them.} 440 150 0 0 0.2 0.2 {}
