@@ -19,8 +19,8 @@ set_load 0.055 [get_ports {sw1[0]}]
 set_load 0.100 [get_ports {sw1[1]}]
 set_load 0.330 [get_ports {sw1[2]}]
 
-# Stage 2's ladder switches are not sized yet, so every one of its lines carries the load of the
-# largest stage-2 line of the first release (320 um switch and 60 fF of wire).
+# Every ladder line carries the load of the first release's largest stage-2 line (320 um switch
+# and 60 fF of wire), which bounds the ladder's switches of 7.98 to 94.62 um.
 set_load 0.295 [get_ports {sw2[*]}]
 
 set_timing_derate -early 0.95
