@@ -511,6 +511,32 @@ stage-2 setting above 12 dB, and changes the decoder's table and the model's cod
 with the rework of stage 2 for the fine gain. The case stays on signoff/pending with the
 crossings run's figure.
 
+Fine gain
+---------
+
+**Stage 2's fine steps needed switches that track each other.** The switches' resistance rises
+1.9 times from tt to ss_hot against 1.35 times for rsil, so a switch that takes a different share
+of each branch moves the steps over corners, and one-hot taps would need about 490 um of switch
+each. We made stage 2's degeneration a thermometer ladder of twelve rsil branches beside RS0,
+each with its switch in the middle and sized for an on-resistance of 2% of its branch at tt
+(7.98 to 94.62 um, 373 um in all, against 480 um in the two-branch stage). Every branch then
+keeps one share at each corner, from 1.47% at ff_cold_rwcs to 3.35% at ss_hot_rbcs (scratch
+block bench of stage 2 with its bias and CM loop, the voltage across each switch).
+
+**Equal 1 dB steps are not equal conductances.** The gain is 1 / (D / a + 1 / A0) with
+D = 1 + n gm Rs, so we sized the branches by simulation at tt, from 8.23 kohm for 0 to 1 dB down
+to 673 ohm for 11 to 12 dB. In the same scratch block bench the steps are 1 dB within 0.005 dB at
+tt and within 0.029 dB at every locked corner, and 0, 6 and 12 dB stay within 0.001 dB of the
+two-branch stage at tt, with the bandwidth, noise and HD3 at 12 dB moving by at most 0.07 MHz,
+0.02 nV/rtHz and 0.01 dB. The cost is 6.5 mm of 1 um rsil in the ladder, against 0.37 mm in the
+two-branch stage, because the low steps are small conductances; stage 2 will be well above the
+20,000 um^2 estimated for it when it is drawn.
+
+**RS0 has no switch.** A switch tied on in the same 2% ratio changed no step by more than
+0.011 dB, but it lowered stage 2's 0 dB by up to 0.075 dB (ss_hot_rbcs), which codes 0 to 3 at
+F = 0 would see (scratch block bench). Without it stage 2's 0 dB setting is the resistor of the
+first release at every corner.
+
 Benches
 -------
 
@@ -686,8 +712,11 @@ the stage's resistance extracted (`make rc-check`, layout/clugain_rc.toml) gives
 Gain decoder
 ------------
 
-The decoder (rtl/clugain_dec.sv) is one case statement with an arm for codes 5, 6 and 7 and a
-default. flow/run.sh takes it through the stock OpenROAD flow for ihp-sg13g2 in build/flow, with a
+The decoder (rtl/clugain_dec.sv) turns each pin group into dB with a case statement that has
+its own arm for codes 6 and 7 and a default, holds the sum to 30 dB, and looks the switch lines
+up in a table of the 31 settings that has a default too. A table per setting keeps the fine
+code's slip (tests/faults/decoder_fine_entry.patch, one wrong 9 dB entry) a one-line change that
+the logic bench catches. flow/run.sh takes it through the stock OpenROAD flow for ihp-sg13g2 in build/flow, with a
 100 MHz virtual clock, 2 ns input and output delays, a 5% derate, and the slow (1.08 V, 125 C) and
 fast (1.32 V, -40 C) Liberty corners. The switch lines are loaded with the gate capacitance of
 the switches they drive plus the estimated wires of clugain_dec_wires. We took the gate
@@ -717,21 +746,20 @@ at ff, -40 C and 1.32 V, the largest of the corners we read (scratch ngspice run
      - 289 fF
      - 40 fF
      - 330 fF
-   * - sw2[0]
-     - 160 um
-     - 116 fF
-     - 60 fF
-     - 180 fF
-   * - sw2[1]
-     - 320 um
-     - 231 fF
+   * - sw2[11:0]
+     - 7.98 to 94.62 um
+     - up to 68 fF, scaled by width from 320 um
      - 60 fF
      - 295 fF
 
-The routed block has 13 cells and no violation. The flow drives sw1[2] and sw2[1] from buf_8
-and the other lines from buf_1, so sw2[0] has a 1.2 ns edge at the slow corner. The lines are
-static, and the channel's figures did not move when the routed netlist replaced the hand-written
-one (function 0.182 dB and gain steps 0.095 dB at tt, before and after). netlist/routed_to_spice.py
+Every ladder line keeps the load of the first release's largest stage-2 line (320 um, 231 fF
+and 60 fF of wire), which bounds each of the ladder's switches.
+
+With the fine code the routed block has 42 cells (555 um^2 with 13 buf_8 and 8 buf_1 on the
+ports) in the same 140 um die, no violation and no latch, with 4.836 ns of setup slack at the
+slow corner and 4.213 ns of hold slack at the fast corner (flow bench, run 1). The lines are
+static. In the first release the channel's figures did not move when the routed netlist replaced
+a hand-written one (function 0.182 dB and gain steps 0.095 dB at tt, before and after). netlist/routed_to_spice.py
 types the flow's 6_final.v out as SPICE of the kit's cells, and the [[rebuilt]] entry of
 signoff/clugain.toml compares the committed file with the one that the flow bench writes.
 

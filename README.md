@@ -2,20 +2,21 @@
 
 clugain is a two-stage differential programmable-gain amplifier for the baseband of a low-power
 receiver on IHP SG13G2. It runs from the 1.2 V sg13_lv supply (1.08 to 1.32 V, -40 to 85 C) and
-gives 0 to 30 dB in 6 dB steps, set by three static gain pins. Each stage is an NMOS pair with
-switched rsil degeneration between its two tail sources, an rsil load and a PMOS bleed beside the
+gives 0 to 30 dB in 1 dB steps, set by three static gain pins in 6 dB steps and three static
+fine pins that add 0 to 5 dB. Each stage is an NMOS pair with switched rsil degeneration between
+its two tail sources (in stage 2 a thermometer ladder of twelve branches), an rsil load and a PMOS bleed beside the
 load that a CMFB loop controls. A constant-gm bias holds gm times Rs over corners, so the gain
 steps are ratios of rsil resistors.
 
 ```
-                G2 G1 G0
+           G2 G1 G0  F2 F1 F0
                    |
-            +------v------+ sw1[2:0]        sw2[1:0]
+            +------v------+ sw1[2:0]        sw2[11:0]
             | clugain_dec |---------+----------------------+
             +-------------+         |                      |
                              +------v-------+       +------v-------+
   INP --[source 2x50 ohm]--->|clugain_stage1|-o1p-->|clugain_stage2|--> OUTP -+
-  INN ---------------------->| 0/6/12/18 dB |-o1n-->|  0/6/12 dB   |--> OUTN -+- 2 pF MIM (next stage)
+  INN ---------------------->| 0/6/12/18 dB |-o1n-->| 0 to 12 dB   |--> OUTN -+- 2 pF MIM (next stage)
                              +--^--------^--+       +--^--------^--+
                            vbp1 |        | vbn    vbp2 |        | vbn
                              +--+--------+---+      +--+------------+
@@ -163,6 +164,7 @@ both configurations.
 | INP, INN | input | differential input, DC-coupled, common mode at VCM |
 | OUTP, OUTN | output | differential output, common mode at VCM; the next stage may be 2 pF between OUTP and OUTN or up to 4 pF from each output to ground |
 | G2, G1, G0 | input | static gain code, CMOS levels of VDD; codes 6 and 7 give 30 dB |
+| F2, F1, F0 | input | static fine code, CMOS levels of VDD: adds 0 to 5 dB (6 and 7 add 5 dB), up to 30 dB in all |
 | VCM | input | common-mode reference, 0.70 V at every supply, draws no DC current |
 | IBIAS | input | 10 uA reference current sunk by the bias |
 | VDD, VSS | supply | 1.2 V sg13_lv supply and ground |

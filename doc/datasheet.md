@@ -1,22 +1,25 @@
 # clugain datasheet
 
 clugain is a programmable-gain differential amplifier for the baseband of a low-power receiver
-on IHP SG13G2. It runs from the 1.2 V sg13_lv supply and gives 0 to 30 dB of gain in 6 dB steps,
-set by three static gain pins. Two stages of the same form share the gain. Each is an NMOS
+on IHP SG13G2. It runs from the 1.2 V sg13_lv supply and gives 0 to 30 dB of gain in 1 dB steps,
+set by three static gain pins in 6 dB steps and three static fine pins that add 0 to 5 dB. Two
+stages of the same form share the gain. Each is an NMOS
 differential pair with two tail sources, switched rsil degeneration between the two sources, an
 rsil load, and a PMOS bleed source beside the load that a five-transistor CMFB amplifier
 controls through a source follower. A constant-gm bias holds gm times R_B over corners, and its
-reference sits at the tails' own drain voltage, so every gain step is a ratio of rsil resistors. Stage 1 takes the first 18 dB, because its gain divides the noise of stage 2.
+reference sits at the tails' own drain voltage, so every gain step is a ratio of rsil resistors.
+Stage 1 takes whole 6 dB steps up to 18 dB, because its gain divides the noise of stage 2, and
+stage 2 takes the rest, 0 to 12 dB in 1 dB steps through a thermometer ladder of rsil branches.
 
 ```
-                G2 G1 G0
+           G2 G1 G0  F2 F1 F0
                    |
-            +------v------+ sw1[2:0]        sw2[1:0]
+            +------v------+ sw1[2:0]        sw2[11:0]
             | clugain_dec |---------+----------------------+
             +-------------+         |                      |
                              +------v-------+       +------v-------+
   INP --[source 2x50 ohm]--->|clugain_stage1|-o1p-->|clugain_stage2|--> OUTP -+
-  INN ---------------------->| 0/6/12/18 dB |-o1n-->|  0/6/12 dB   |--> OUTN -+- 2 pF (next stage)
+  INN ---------------------->| 0/6/12/18 dB |-o1n-->| 0 to 12 dB   |--> OUTN -+- 2 pF (next stage)
                              +--^--------^--+       +--^--------^--+
                            vbp1 |        | vbn    vbp2 |        | vbn
                              +--+--------+---+      +--+------------+
@@ -32,6 +35,7 @@ reference sits at the tails' own drain voltage, so every gain step is a ratio of
 | INP, INN | input | differential input, DC-coupled, common mode at VCM |
 | OUTP, OUTN | output | differential output, common mode at VCM |
 | G2, G1, G0 | input | static gain code, CMOS levels of VDD |
+| F2, F1, F0 | input | static fine code, CMOS levels of VDD: adds 0 to 5 dB; tie low for the 6 dB steps alone |
 | VCM | input | common-mode reference, 0.70 V, draws no DC current |
 | IBIAS | input | 10 uA reference current, sunk by the bias |
 | VDD, VSS | supply | 1.2 V sg13_lv supply and ground |
@@ -46,21 +50,38 @@ reference sits at the tails' own drain voltage, so every gain step is a ratio of
 | IBIAS | 10 uA, from a PMOS mirror on VDD; it may arrive up to 20 us after VDD |
 | Source | 50 ohm on each input |
 | Load | 2 pF between OUTP and OUTN, or up to 4 pF from each output to ground |
-| Gain pins | static, CMOS levels of VDD |
+| Gain and fine pins | static, CMOS levels of VDD |
 
 ## Gain code
 
-The decoder turns the gain code into thermometer-coded switch lines, active high. Codes 6 and 7
-give the 30 dB of code 5.
+The setting is N = min(6 min(G, 5) + min(F, 5), 30) dB, so G gives 6 dB steps, F adds 0 to 5 dB,
+codes 6 and 7 of either group count as 5, and the sum stops at 30 dB. Stage 1 takes
+6 min(floor(N / 6), 3) dB and stage 2 the rest. The decoder turns the setting into
+thermometer-coded switch lines, active high: sw1 has one line a 6 dB step of stage 1 and sw2 one
+line a 1 dB step of stage 2. With F = 0 the settings are the six of the 6 dB steps:
 
-| Code (G2 G1 G0) | Gain | Stage 1 | Stage 2 | sw1 | sw2 |
+| Code (G2 G1 G0) | Gain | Stage 1 | Stage 2 | sw1 | sw2 lines high |
 |---|---|---|---|---|---|
-| 0 (000) | 0 dB | 0 dB | 0 dB | 000 | 00 |
-| 1 (001) | 6 dB | 6 dB | 0 dB | 001 | 00 |
-| 2 (010) | 12 dB | 12 dB | 0 dB | 011 | 00 |
-| 3 (011) | 18 dB | 18 dB | 0 dB | 111 | 00 |
-| 4 (100) | 24 dB | 18 dB | 6 dB | 111 | 01 |
-| 5, 6, 7 | 30 dB | 18 dB | 12 dB | 111 | 11 |
+| 0 (000) | 0 dB | 0 dB | 0 dB | 000 | none |
+| 1 (001) | 6 dB | 6 dB | 0 dB | 001 | none |
+| 2 (010) | 12 dB | 12 dB | 0 dB | 011 | none |
+| 3 (011) | 18 dB | 18 dB | 0 dB | 111 | none |
+| 4 (100) | 24 dB | 18 dB | 6 dB | 111 | sw2[5:0] |
+| 5, 6, 7 | 30 dB | 18 dB | 12 dB | 111 | all twelve |
+
+For example G = 2 and F = 3 give 15 dB (stage 1 at 12 dB, sw2[2:0] high), and G = 4 with F = 7
+gives 29 dB (stage 1 at 18 dB, stage 2 at 11 dB). Three of the thirty 1 dB steps are carries,
+5 to 6, 11 to 12 and 17 to 18 dB, where stage 1 steps up 6 dB while stage 2 steps down 5 dB, so
+each carries stage 1's own 6 dB step error. Our rows hold the other 27 steps to 0.25 dB
+(fine_steps) and the carries to the 0.5 dB of the 6 dB steps (carry_steps), and the least
+bandwidth over all 31 settings to 25 MHz (bandwidth_all).
+
+The table below gives every setting from the fine bench (.ac at 1 MHz and .noise at 1 MHz on
+the whole channel, the pins driven through the decoder): its gain and step at tt, the worst step
+error over the locked corners, the input noise and the -3 dB bandwidth.
+
+<!-- the fine table below is typed out by make datasheet-table -->
+<!-- end of the typed-out fine table -->
 
 ## Performance
 
@@ -196,10 +217,12 @@ hot corners lies below the 29.5 dB of our row max_gain (the corner loss, not mis
 
 ## The Verilog-A model
 
-model/clugain.va has the pins of the channel. Its gain code is read from G2 G1 G0 against half of
-VDD and is static. Each stage is a noise source at its input, a cubic transfer
-y = a (x + k x^3) and one pole, with a, k, the white level and the flicker coefficient given per
-stage code, and stage 1's pole also per stage-2 code, because stage 2's input loads it. The
+model/clugain.va has the pins of the channel. Its setting is read from G2 G1 G0 and F2 F1 F0
+against half of VDD, decoded as in the gain code table, and is static. Each stage is a noise
+source at its input, a cubic transfer y = a (x + k x^3) and one pole, with a, k, the white level
+and the flicker coefficient given per stage setting (stage 1 at its four, stage 2 at its
+thirteen), and stage 1's pole also by what loads it, because stage 2's input changes with its
+setting. The
 outputs sit about VCM. OpenVAF compiles it (`make model`, build/model/clugain.osdi).
 
 The model bench (`python3 -m model.fit`, a command bench of signoff/clugain.toml) fits the
