@@ -495,3 +495,37 @@ Plan changes
        tails' drain capacitance lifts stage 1's gain above 60 MHz at code 0, where stage 2's pole
        already sets the channel's band.
      - bandwidth row; model_bw (a stage flat over the band keeps its pole above it)
+   * - PC7
+     - The plan puts every ladder switch in its branch's ratio, which would give the always-on
+       0 dB resistor RS0 a switch tied on. That switch lowers stage 2's 0 dB by up to 0.075 dB
+       (ss_hot_rbcs), which codes 0 to 3 at F = 0 would carry, and moves no step by more than
+       0.011 dB.
+     - low
+     - RS0 keeps no switch, so stage 2's 0 dB is the first release's resistor at every corner;
+       the twelve switched branches keep one Ron / R of 2% at tt (scratch block bench of stage 2).
+     - fine_steps, carry_steps and gain_steps at every locked corner
+   * - PC8
+     - The ladder needs 6.5 mm of 1 um rsil against 0.37 mm in the two-branch stage, because the
+       low steps are small conductances (8.23 kohm for 0 to 1 dB), so stage 2 will be well above
+       the 20,000 um^2 estimated for it.
+     - low
+     - Accepted while stage 2 is undrawn. The area is counted again when it is drawn; a 0.5 um
+       rsil halves it at a cost in matching.
+     - none until stage 2 is drawn
+   * - PC9
+     - The plan's slip for the fine gain is a wrong stage-2 entry in the decoder's table. The
+       channel simulates the routed netlist, which a patch to the RTL does not change unless the
+       flow runs inside the fault, so only the logic bench sees such a slip.
+     - low
+     - Both slips are planted: the decoder's wrong 9 dB entry, caught by logic_bench, and a
+       slipped decimal point in one half of a ladder branch, caught by fine_steps on the fine
+       bench.
+     - tests/faults/decoder_fine_entry.patch; tests/faults/stage2_ladder_branch_length.patch
+   * - PC10
+     - The function bench applied the eight gain codes only, so no fine setting reached the
+       whole channel through the decoder in a transient.
+     - medium
+     - It now applies fourteen codes (G, F): the eight gain codes at F = 0, five fine settings
+       with the carries 5 to 6 and 17 to 18 dB taken directly and F = 6 and 7, and G = 5 with
+       F = 3. Each is judged against its own nominal gain, and the run grows from 42 to 66 us.
+     - function_typ and function_corners
