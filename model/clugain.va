@@ -3,68 +3,76 @@
 `include "constants.vams"
 `include "disciplines.vams"
 
-module clugain(inp, inn, outp, outn, g2, g1, g0, vcm, ibias, vdd, vss);
-    inout inp, inn, outp, outn, g2, g1, g0, vcm, ibias, vdd, vss;
-    electrical inp, inn, outp, outn, g2, g1, g0, vcm, ibias, vdd, vss;
+module clugain(inp, inn, outp, outn, g2, g1, g0, f2, f1, f0, vcm, ibias, vdd, vss);
+    inout inp, inn, outp, outn, g2, g1, g0, f2, f1, f0, vcm, ibias, vdd, vss;
+    electrical inp, inn, outp, outn, g2, g1, g0, f2, f1, f0, vcm, ibias, vdd, vss;
 
     // stage inputs with their noise, stage outputs behind their poles
     electrical x1, y1, x2, y2;
 
-    // gain at 1 MHz, stage 1 by its code 0..3, stage 2 by its code 0..2
-    parameter real a1_0 = 1.0 from (0:inf);
-    parameter real a1_1 = 2.0 from (0:inf);
-    parameter real a1_2 = 4.0 from (0:inf);
-    parameter real a1_3 = 8.0 from (0:inf);
-    parameter real a2_0 = 1.0 from (0:inf);
-    parameter real a2_1 = 2.0 from (0:inf);
-    parameter real a2_2 = 4.0 from (0:inf);
+    // stage 1 by its code 0..3: gain at 1 MHz, cubic term in 1/V^2 at its input (y = a (x + k x^3)),
+    // white input noise in V^2/Hz and flicker in V^2 at 1 Hz
+    parameter real a1_0 = 1.0 from (0:inf), a1_1 = 2.0 from (0:inf), a1_2 = 4.0 from (0:inf),
+        a1_3 = 8.0 from (0:inf);
+    parameter real k1_0 = 0.0, k1_1 = 0.0, k1_2 = 0.0, k1_3 = 0.0;
+    parameter real nw1_0 = 0.0 from [0:inf), nw1_1 = 0.0 from [0:inf), nw1_2 = 0.0 from [0:inf),
+        nw1_3 = 0.0 from [0:inf);
+    parameter real nf1_0 = 0.0 from [0:inf), nf1_1 = 0.0 from [0:inf), nf1_2 = 0.0 from [0:inf),
+        nf1_3 = 0.0 from [0:inf);
 
-    // pole in Hz; stage 1 also by the stage-2 code that loads it (codes 3, 4 and 5)
-    parameter real fp1_0 = 150e6 from (0:inf);
-    parameter real fp1_1 = 150e6 from (0:inf);
-    parameter real fp1_2 = 150e6 from (0:inf);
-    parameter real fp1_3 = 150e6 from (0:inf);
-    parameter real fp1_4 = 150e6 from (0:inf);
-    parameter real fp1_5 = 150e6 from (0:inf);
-    parameter real fp2_0 = 45e6 from (0:inf);
-    parameter real fp2_1 = 45e6 from (0:inf);
-    parameter real fp2_2 = 45e6 from (0:inf);
+    // Stage 1's pole in Hz is given for each of the 31 settings, because stage 2's input loads
+    // stage 1 and changes with stage 2's setting. Every setting is one pair of stage codes.
+    parameter real fp1_0 = 150e6 from (0:inf), fp1_1 = 150e6 from (0:inf), fp1_2 = 150e6 from (0:inf),
+        fp1_3 = 150e6 from (0:inf), fp1_4 = 150e6 from (0:inf), fp1_5 = 150e6 from (0:inf),
+        fp1_6 = 150e6 from (0:inf), fp1_7 = 150e6 from (0:inf), fp1_8 = 150e6 from (0:inf),
+        fp1_9 = 150e6 from (0:inf), fp1_10 = 150e6 from (0:inf), fp1_11 = 150e6 from (0:inf),
+        fp1_12 = 150e6 from (0:inf), fp1_13 = 150e6 from (0:inf), fp1_14 = 150e6 from (0:inf),
+        fp1_15 = 150e6 from (0:inf), fp1_16 = 150e6 from (0:inf), fp1_17 = 150e6 from (0:inf),
+        fp1_18 = 150e6 from (0:inf), fp1_19 = 150e6 from (0:inf), fp1_20 = 150e6 from (0:inf),
+        fp1_21 = 150e6 from (0:inf), fp1_22 = 150e6 from (0:inf), fp1_23 = 150e6 from (0:inf),
+        fp1_24 = 150e6 from (0:inf), fp1_25 = 150e6 from (0:inf), fp1_26 = 150e6 from (0:inf),
+        fp1_27 = 150e6 from (0:inf), fp1_28 = 150e6 from (0:inf), fp1_29 = 150e6 from (0:inf),
+        fp1_30 = 150e6 from (0:inf);
 
-    // cubic term in 1/V^2 at each stage's own input, y = a (x + k x^3)
-    parameter real k1_0 = 0.0;
-    parameter real k1_1 = 0.0;
-    parameter real k1_2 = 0.0;
-    parameter real k1_3 = 0.0;
-    parameter real k2_0 = 0.0;
-    parameter real k2_1 = 0.0;
-    parameter real k2_2 = 0.0;
+    // stage 2 by its setting 0..12 (dB): gain, pole, cubic term and noise as for stage 1
+    parameter real a2_0 = 1.000 from (0:inf), a2_1 = 1.122 from (0:inf), a2_2 = 1.259 from (0:inf),
+        a2_3 = 1.413 from (0:inf), a2_4 = 1.585 from (0:inf), a2_5 = 1.778 from (0:inf),
+        a2_6 = 1.995 from (0:inf), a2_7 = 2.239 from (0:inf), a2_8 = 2.512 from (0:inf),
+        a2_9 = 2.818 from (0:inf), a2_10 = 3.162 from (0:inf), a2_11 = 3.548 from (0:inf),
+        a2_12 = 3.981 from (0:inf);
+    parameter real fp2_0 = 45e6 from (0:inf), fp2_1 = 45e6 from (0:inf), fp2_2 = 45e6 from (0:inf),
+        fp2_3 = 45e6 from (0:inf), fp2_4 = 45e6 from (0:inf), fp2_5 = 45e6 from (0:inf),
+        fp2_6 = 45e6 from (0:inf), fp2_7 = 45e6 from (0:inf), fp2_8 = 45e6 from (0:inf),
+        fp2_9 = 45e6 from (0:inf), fp2_10 = 45e6 from (0:inf), fp2_11 = 45e6 from (0:inf),
+        fp2_12 = 45e6 from (0:inf);
+    parameter real k2_0 = 0.0, k2_1 = 0.0, k2_2 = 0.0, k2_3 = 0.0, k2_4 = 0.0, k2_5 = 0.0, k2_6 = 0.0,
+        k2_7 = 0.0, k2_8 = 0.0, k2_9 = 0.0, k2_10 = 0.0, k2_11 = 0.0, k2_12 = 0.0;
+    parameter real nw2_0 = 0.0 from [0:inf), nw2_1 = 0.0 from [0:inf), nw2_2 = 0.0 from [0:inf),
+        nw2_3 = 0.0 from [0:inf), nw2_4 = 0.0 from [0:inf), nw2_5 = 0.0 from [0:inf),
+        nw2_6 = 0.0 from [0:inf), nw2_7 = 0.0 from [0:inf), nw2_8 = 0.0 from [0:inf),
+        nw2_9 = 0.0 from [0:inf), nw2_10 = 0.0 from [0:inf), nw2_11 = 0.0 from [0:inf),
+        nw2_12 = 0.0 from [0:inf);
+    parameter real nf2_0 = 0.0 from [0:inf), nf2_1 = 0.0 from [0:inf), nf2_2 = 0.0 from [0:inf),
+        nf2_3 = 0.0 from [0:inf), nf2_4 = 0.0 from [0:inf), nf2_5 = 0.0 from [0:inf),
+        nf2_6 = 0.0 from [0:inf), nf2_7 = 0.0 from [0:inf), nf2_8 = 0.0 from [0:inf),
+        nf2_9 = 0.0 from [0:inf), nf2_10 = 0.0 from [0:inf), nf2_11 = 0.0 from [0:inf),
+        nf2_12 = 0.0 from [0:inf);
 
-    // noise at each stage's input: white in V^2/Hz, flicker in V^2 at 1 Hz
-    parameter real nw1_0 = 0.0 from [0:inf);
-    parameter real nw1_1 = 0.0 from [0:inf);
-    parameter real nw1_2 = 0.0 from [0:inf);
-    parameter real nw1_3 = 0.0 from [0:inf);
-    parameter real nf1_0 = 0.0 from [0:inf);
-    parameter real nf1_1 = 0.0 from [0:inf);
-    parameter real nf1_2 = 0.0 from [0:inf);
-    parameter real nf1_3 = 0.0 from [0:inf);
-    parameter real nw2_0 = 0.0 from [0:inf);
-    parameter real nw2_1 = 0.0 from [0:inf);
-    parameter real nw2_2 = 0.0 from [0:inf);
-    parameter real nf2_0 = 0.0 from [0:inf);
-    parameter real nf2_1 = 0.0 from [0:inf);
-    parameter real nf2_2 = 0.0 from [0:inf);
-
-    integer code, code1, code2;
-    real a1, a2, fp1, fp2, k1, k2, nw1, nf1, nw2, nf2;
+    integer coarse, fine, setting, code1, code2;
+    real half, a1, a2, fp1, fp2, k1, k2, nw1, nf1, nw2, nf2;
     real vin, vx1, vx2;
 
     analog begin
-        // gain code, read once against half of VDD
-        code = 4 * (V(g2, vss) > 0.5 * V(vdd, vss)) + 2 * (V(g1, vss) > 0.5 * V(vdd, vss))
-            + (V(g0, vss) > 0.5 * V(vdd, vss));
-        code1 = (code < 3) ? code : 3;
-        code2 = (code < 4) ? 0 : ((code == 4) ? 1 : 2);
+        // pins read against half of VDD
+        half = 0.5 * V(vdd, vss);
+        coarse = 4 * (V(g2, vss) > half) + 2 * (V(g1, vss) > half) + (V(g0, vss) > half);
+        fine = 4 * (V(f2, vss) > half) + 2 * (V(f1, vss) > half) + (V(f0, vss) > half);
+
+        // setting N = min(6 min(G, 5) + min(F, 5), 30) dB, split as 6 code1 + code2
+        setting = 6 * ((coarse < 5) ? coarse : 5) + ((fine < 5) ? fine : 5);
+        setting = (setting < 30) ? setting : 30;
+        code1 = (setting / 6 < 3) ? setting / 6 : 3;
+        code2 = setting - 6 * code1;
 
         // stage 1 at its code
         case (code1)
@@ -73,20 +81,57 @@ module clugain(inp, inn, outp, outn, g2, g1, g0, vcm, ibias, vdd, vss);
             2: begin a1 = a1_2; k1 = k1_2; nw1 = nw1_2; nf1 = nf1_2; end
             default: begin a1 = a1_3; k1 = k1_3; nw1 = nw1_3; nf1 = nf1_3; end
         endcase
-        case (code < 5 ? code : 5)
+
+        // stage 1's pole at the setting
+        case (setting)
             0: fp1 = fp1_0;
             1: fp1 = fp1_1;
             2: fp1 = fp1_2;
             3: fp1 = fp1_3;
             4: fp1 = fp1_4;
-            default: fp1 = fp1_5;
+            5: fp1 = fp1_5;
+            6: fp1 = fp1_6;
+            7: fp1 = fp1_7;
+            8: fp1 = fp1_8;
+            9: fp1 = fp1_9;
+            10: fp1 = fp1_10;
+            11: fp1 = fp1_11;
+            12: fp1 = fp1_12;
+            13: fp1 = fp1_13;
+            14: fp1 = fp1_14;
+            15: fp1 = fp1_15;
+            16: fp1 = fp1_16;
+            17: fp1 = fp1_17;
+            18: fp1 = fp1_18;
+            19: fp1 = fp1_19;
+            20: fp1 = fp1_20;
+            21: fp1 = fp1_21;
+            22: fp1 = fp1_22;
+            23: fp1 = fp1_23;
+            24: fp1 = fp1_24;
+            25: fp1 = fp1_25;
+            26: fp1 = fp1_26;
+            27: fp1 = fp1_27;
+            28: fp1 = fp1_28;
+            29: fp1 = fp1_29;
+            default: fp1 = fp1_30;
         endcase
 
-        // stage 2 at its code
+        // stage 2 at its setting
         case (code2)
             0: begin a2 = a2_0; fp2 = fp2_0; k2 = k2_0; nw2 = nw2_0; nf2 = nf2_0; end
             1: begin a2 = a2_1; fp2 = fp2_1; k2 = k2_1; nw2 = nw2_1; nf2 = nf2_1; end
-            default: begin a2 = a2_2; fp2 = fp2_2; k2 = k2_2; nw2 = nw2_2; nf2 = nf2_2; end
+            2: begin a2 = a2_2; fp2 = fp2_2; k2 = k2_2; nw2 = nw2_2; nf2 = nf2_2; end
+            3: begin a2 = a2_3; fp2 = fp2_3; k2 = k2_3; nw2 = nw2_3; nf2 = nf2_3; end
+            4: begin a2 = a2_4; fp2 = fp2_4; k2 = k2_4; nw2 = nw2_4; nf2 = nf2_4; end
+            5: begin a2 = a2_5; fp2 = fp2_5; k2 = k2_5; nw2 = nw2_5; nf2 = nf2_5; end
+            6: begin a2 = a2_6; fp2 = fp2_6; k2 = k2_6; nw2 = nw2_6; nf2 = nf2_6; end
+            7: begin a2 = a2_7; fp2 = fp2_7; k2 = k2_7; nw2 = nw2_7; nf2 = nf2_7; end
+            8: begin a2 = a2_8; fp2 = fp2_8; k2 = k2_8; nw2 = nw2_8; nf2 = nf2_8; end
+            9: begin a2 = a2_9; fp2 = fp2_9; k2 = k2_9; nw2 = nw2_9; nf2 = nf2_9; end
+            10: begin a2 = a2_10; fp2 = fp2_10; k2 = k2_10; nw2 = nw2_10; nf2 = nf2_10; end
+            11: begin a2 = a2_11; fp2 = fp2_11; k2 = k2_11; nw2 = nw2_11; nf2 = nf2_11; end
+            default: begin a2 = a2_12; fp2 = fp2_12; k2 = k2_12; nw2 = nw2_12; nf2 = nf2_12; end
         endcase
 
         // The internal nodes are written as 1 ohm branches, so a noise current of S A^2/Hz

@@ -29,21 +29,46 @@ SWEEP_POINTS = 81
 FLAT_REACH = 100
 
 STAGE1_CODES = range(4)
-# channel codes 4 and 5 hold stage 1 at its code 3 and only give its pole under stage 2's gain
-STAGE1_POLE_CODES = range(6)
-STAGE2_CODES = range(3)
-CHANNEL_CODES = range(8)
+STAGE2_CODES = range(13)
+SETTINGS = range(31)
+STAGE1_LINES = 3
+STAGE2_LINES = 12
+
+# Every setting once (G = 0 to 4 with F = 0 to 5, then G = 5), the codes G = 6 and 7, and F past 5.
+PINS = ([(coarse, fine) for coarse in range(5) for fine in range(6)]
+        + [(5, 0), (6, 0), (7, 0), (4, 7), (7, 7)])
+# bandwidth and noise at 30 dB, the rows' setting
+BAND_PINS = (5, 0)
 
 PARAMETERS = (
-    [f"a1_{code}" for code in STAGE1_CODES] + [f"a2_{code}" for code in STAGE2_CODES]
-    + [f"fp1_{code}" for code in STAGE1_POLE_CODES] + [f"fp2_{code}" for code in STAGE2_CODES]
-    + [f"k1_{code}" for code in STAGE1_CODES] + [f"k2_{code}" for code in STAGE2_CODES]
-    + [f"nw1_{code}" for code in STAGE1_CODES] + [f"nf1_{code}" for code in STAGE1_CODES]
-    + [f"nw2_{code}" for code in STAGE2_CODES] + [f"nf2_{code}" for code in STAGE2_CODES]
+    [f"{name}1_{code}" for name in ("a", "k", "nw", "nf") for code in STAGE1_CODES]
+    + [f"fp1_{setting}" for setting in SETTINGS]
+    + [f"{name}2_{code}" for name in ("a", "fp", "k", "nw", "nf") for code in STAGE2_CODES]
 )
+MODEL_CARD = "clugain_fit"
 
 PARAMETER_FILE = "model_params.spice"
 RUN_FILE = "model_run.json"
+GAIN_FILE = "model_gain.csv"
+
+
+# settings
+
+def setting_of(coarse, fine):
+    """The channel's setting in dB for the codes G and F on the gain pins."""
+    return min(6 * min(coarse, 5) + min(fine, 5), 30)
+
+
+def stage_codes(setting):
+    """Stage 1's code (6 dB steps) and stage 2's setting (1 dB steps) of a channel setting."""
+    code1 = min(setting // 6, 3)
+    return code1, setting - 6 * code1
+
+
+def pins_of(setting):
+    """The codes G and F that give a setting with F at most 5."""
+    coarse = min(setting // 6, 5)
+    return coarse, setting - 6 * coarse
 
 
 # fits
@@ -165,9 +190,9 @@ def cubic_term(vin, vout, peak=MATCH_PEAK_V):
 
 
 def gain_error(model_db, channel_db):
-    """Worst |model - channel| over the codes, in dB."""
+    """Worst |model - channel| over the settings, in dB."""
     if len(model_db) != len(channel_db) or not model_db:
-        raise MeasureError("the model and the channel give different numbers of codes")
+        raise MeasureError("the model and the channel give different numbers of settings")
     return max(abs(model - channel) for model, channel in zip(model_db, channel_db))
 
 
@@ -183,15 +208,20 @@ def levels(code, lines):
     return [code > line for line in range(lines)]
 
 
-def analyses(prefix, output, code, reach_code):
-    """Noise sweep (gain, pole and input noise) and, for a stage's own codes, the DC transfer."""
+def line_lines(source, code, lines):
+    """alter lines that put a thermometer code on the sources of one stage's switch lines."""
+    return [f"alter {source}{line} dc = {'$high' if high else 0}" for line, high in enumerate(levels(code, lines))]
+
+
+def analyses(prefix, output, record, transfer=None):
+    """Noise sweep (gain, pole and input noise) and, where transfer names the code, the DC transfer."""
     lines = [
         f"noise v({output}p, {output}n) vdiff dec 10 100k 1g",
         "setplot previous",
         "let gain = onoise_spectrum / inoise_spectrum",
-        f"wrdata {prefix}_noise_{code}.txt inoise_spectrum gain",
+        f"wrdata {prefix}_noise_{record}.txt inoise_spectrum gain",
     ]
-    if reach_code:
+    if transfer is not None:
         # point 10 of the noise sweep is 1 MHz
         lines += [
             f"let reach = {SWEEP_PEAK_V} / gain[10]",
@@ -201,68 +231,75 @@ def analyses(prefix, output, code, reach_code):
             "dc vdiff -$reach $reach $step",
             "let vin = v(inp) - v(inn)",
             f"let vout = v({output}p) - v({output}n)",
-            f"wrdata {prefix}_dc_{code}.txt vin vout",
+            f"wrdata {prefix}_dc_{transfer}.txt vin vout",
         ]
     return lines
 
 
+def stage2_tail_lines(suffix, instance="xs2"):
+    return [f"let i_tail2p_{suffix} = @n.{instance}.xmtp.nsg13_lv_nmos[ids]",
+            f"let i_tail2n_{suffix} = @n.{instance}.xmtn.nsg13_lv_nmos[ids]"]
+
+
+def stage1_tails():
+    return [f"{kind}_c{setting}" for setting in SETTINGS for kind in ("i_tail1", "i_tail2p", "i_tail2n")]
+
+
+def stage2_tails():
+    return [f"{kind}_c{code}" for code in STAGE2_CODES for kind in ("i_tail2p", "i_tail2n")]
+
+
 def stage1_control(groups):
+    """Stage 1 at every setting, loaded by stage 2 at the setting's own stage-2 code; the DC
+    transfer of each stage-1 code is taken where stage 2 is at 0 dB."""
     lines = [".control", "set wr_singlescale", "set wr_vecnames", "let high = @vdd[dc]", "set high = $&high"]
     tail = stage1_tail_probe(groups, "xs1")
-    for code in STAGE1_POLE_CODES:
-        stage1_lines = levels(min(code, 3), 3)
-        stage2_lines = levels(max(code - 3, 0), 2)
-        lines.append(f"* code {code}")
-        for line, high in enumerate(stage1_lines):
-            lines.append(f"alter vsw{line} dc = {'$high' if high else 0}")
-        for line, high in enumerate(stage2_lines):
-            lines.append(f"alter vs2w{line} dc = {'$high' if high else 0}")
-        lines += analyses("s1", "o1", code, code in STAGE1_CODES)
-        lines += [
-            f"let i_tail1_c{code} = {tail}",
-            f"let i_tail2p_c{code} = @n.xs2.xmtp.nsg13_lv_nmos[ids]",
-            f"let i_tail2n_c{code} = @n.xs2.xmtn.nsg13_lv_nmos[ids]",
-            f"print i_tail1_c{code} i_tail2p_c{code} i_tail2n_c{code}",
-            "destroy all",
-        ]
+    for setting in SETTINGS:
+        code1, code2 = stage_codes(setting)
+        lines.append(f"* setting {setting}")
+        lines += line_lines("vsw", code1, STAGE1_LINES) + line_lines("vs2w", code2, STAGE2_LINES)
+        lines += analyses("s1", "o1", setting, code1 if code2 == 0 else None)
+        lines += [f"let i_tail1_c{setting} = {tail}", *stage2_tail_lines(f"c{setting}"),
+                  f"print i_tail1_c{setting} i_tail2p_c{setting} i_tail2n_c{setting}", "destroy all"]
     return lines + [".endc"]
 
 
 def stage2_control():
     lines = [".control", "set wr_singlescale", "set wr_vecnames", "let high = @vdd[dc]", "set high = $&high"]
     for code in STAGE2_CODES:
-        lines.append(f"* code {code}")
-        for line, high in enumerate(levels(code, 2)):
-            lines.append(f"alter vsw{line} dc = {'$high' if high else 0}")
-        lines += analyses("s2", "out", code, True)
-        lines += [
-            f"let i_tail2p_c{code} = @n.xs2.xmtp.nsg13_lv_nmos[ids]",
-            f"let i_tail2n_c{code} = @n.xs2.xmtn.nsg13_lv_nmos[ids]",
-            f"print i_tail2p_c{code} i_tail2n_c{code}",
-            "destroy all",
-        ]
+        lines.append(f"* setting {code}")
+        lines += line_lines("vsw", code, STAGE2_LINES)
+        lines += analyses("s2", "out", code, code)
+        lines += [*stage2_tail_lines(f"c{code}"), f"print i_tail2p_c{code} i_tail2n_c{code}", "destroy all"]
     return lines + [".endc"]
 
 
-def gate_lines(code):
-    """alter lines that put a code on the gain pins, G2 first."""
-    return [f"alter vg{pin} dc = {'$high' if code >> pin & 1 else 0}" for pin in (2, 1, 0)]
+def pin_lines(coarse, fine=0):
+    """alter lines that put the codes G and F on the gain pins, G2 and F2 first."""
+    return [f"alter v{kind}{pin} dc = {'$high' if code >> pin & 1 else 0}"
+            for kind, code in (("g", coarse), ("f", fine)) for pin in (2, 1, 0)]
 
 
-def model_control():
+def gain_name(side, coarse, fine):
+    return f"{side}_g{coarse}f{fine}_db"
+
+
+def comparison_control(side, pins=PINS):
+    """The analyses that the model and the transistor channel share: the gain at 1 MHz at every
+    pin setting, then bandwidth and noise at BAND_PINS. Figures are named after side."""
     lines = [".control", "let high = @vdd[dc]", "set high = $&high"]
-    for code in CHANNEL_CODES:
-        lines += gate_lines(code)
-        lines += ["ac lin 1 1meg 1meg",
-                  f"let model_code{code}_db = db((v(outp) - v(outn)) / (v(inp) - v(inn)))",
-                  f"print model_code{code}_db"]
-    lines += gate_lines(5)
-    lines += bandwidth_lines("model")
+    for coarse, fine in pins:
+        name = gain_name(side, coarse, fine)
+        lines += pin_lines(coarse, fine)
+        lines += ["ac lin 1 1meg 1meg", f"let {name} = db((v(outp) - v(outn)) / (v(inp) - v(inn)))", f"print {name}"]
+    lines += pin_lines(*BAND_PINS)
+    lines += bandwidth_lines(side)
+    # a noise run at one frequency leaves its spectrum as the current plot
     lines += ["noise v(outp, outn) vdiff lin 1 1meg 1meg",
-              "let model_vn_1mhz_nv = inoise_spectrum * 1e9", "print model_vn_1mhz_nv",
+              f"let {side}_vn_1mhz_nv = inoise_spectrum * 1e9", f"print {side}_vn_1mhz_nv",
               "noise v(outp, outn) vdiff lin 1 10meg 10meg",
-              "let model_vn_10mhz_nv = inoise_spectrum * 1e9", "print model_vn_10mhz_nv", ".endc"]
-    return lines
+              f"let {side}_vn_10mhz_nv = inoise_spectrum * 1e9", f"print {side}_vn_10mhz_nv"]
+    return lines + [".endc"]
 
 
 def bandwidth_lines(prefix):
@@ -295,7 +332,7 @@ def noise_error(model_nv, channel_nv):
 
 
 def model_deck(title, header, parameters, osdi, control, root):
-    """A deck of the Verilog-A channel in the fixture, with the fitted parameter file."""
+    """A deck of the Verilog-A channel in the fixture, with the fitted model card."""
     return "\n".join([
         f"* {title}",
         ".control",
@@ -311,11 +348,12 @@ def model_deck(title, header, parameters, osdi, control, root):
 
 
 def write_parameters(path, values, corner):
+    """The model card of the fitted values, one parameter a line."""
     missing = [name for name in PARAMETERS if name not in values or not math.isfinite(values[name])]
     if missing:
         raise MeasureError(f"no fitted value for {', '.join(missing)}")
-    lines = [f"* clugain model parameters fitted at {corner} by model/fit.py"]
-    lines += [f".param {name} = {values[name]:.9e}" for name in PARAMETERS]
+    lines = [f"* clugain model parameters, generated at {corner} by model/fit.py", f".model {MODEL_CARD} clugain"]
+    lines += [f"+ {name}={values[name]:.9e}" for name in PARAMETERS]
     Path(path).write_text("\n".join(lines) + "\n")
 
 
@@ -338,34 +376,59 @@ def stage_records(work, prefix, codes):
 
 
 def band_edges(first, second):
-    """The channel's band edge at each of its codes 0 to 5, from the stage records in cascade:
-    stage 1's record of a channel code and stage 2's record of its own code."""
+    """The channel's band edge at each setting, from the stage records in cascade: stage 1's record
+    of that setting and stage 2's record of the setting's stage-2 code."""
     edges = {}
-    for code in STAGE1_POLE_CODES:
-        one, two = first[code], second[max(code - 3, 0)]
+    for setting in first:
+        one, two = first[setting], second[stage_codes(setting)[1]]
         if not np.array_equal(one["frequency"], two["frequency"]):
             raise MeasureError("the stage records were swept over different frequencies")
-        edges[code] = band_edge(one["frequency"], one["gain"], two["gain"])
+        edges[setting] = band_edge(one["frequency"], one["gain"], two["gain"])
     return edges
 
 
-def fit_stage(work, prefix, stage, own_codes, pole_codes, tops=None):
-    """The model parameters of one stage from its bench's records; each pole is fitted from 1 MHz
-    up to tops[code] (default the stage's own -3 dB frequency)."""
+def stage_terms(work, prefix, stage, code, record, top):
+    """Gain, cubic term and input noise of one stage at one of its codes, and the pole fitted from
+    1 MHz up to top."""
+    gain, pole = band_pole(record["frequency"], record["gain"], top)
+    white, flicker = noise_terms(record["frequency"], record["inoise_spectrum"])
+    transfer = read_table(work / f"{prefix}_dc_{code}.txt", ["vin", "vout"])
+    terms = {f"a{stage}_{code}": gain, f"k{stage}_{code}": cubic_term(transfer["vin"], transfer["vout"]),
+             f"nw{stage}_{code}": white, f"nf{stage}_{code}": flicker}
+    return terms, pole
+
+
+def fit(work):
+    """Every model parameter from the stage benches' records in work.
+
+    Each pole is fitted up to the channel's band edge at the setting that it serves. Stage 1's
+    pole is fitted at every setting, since stage 2's input loads it. Stage 2's setting k is fitted
+    at channel setting 18 + k, with stage 1 at its top code, which is the one stage-1 code that
+    every k meets and the one of the bandwidth row."""
+    first = stage_records(work, "s1", SETTINGS)
+    second = stage_records(work, "s2", STAGE2_CODES)
+    edges = band_edges(first, second)
     values = {}
-    records = stage_records(work, prefix, pole_codes)
-    for code in pole_codes:
-        record = records[code]
-        gain, pole = band_pole(record["frequency"], record["gain"], None if tops is None else tops[code])
-        values[f"fp{stage}_{code}"] = pole
-        if code in own_codes:
-            white, flicker = noise_terms(record["frequency"], record["inoise_spectrum"])
-            transfer = read_table(work / f"{prefix}_dc_{code}.txt", ["vin", "vout"])
-            values[f"a{stage}_{code}"] = gain
-            values[f"nw{stage}_{code}"] = white
-            values[f"nf{stage}_{code}"] = flicker
-            values[f"k{stage}_{code}"] = cubic_term(transfer["vin"], transfer["vout"])
+    for setting in SETTINGS:
+        record = first[setting]
+        values[f"fp1_{setting}"] = band_pole(record["frequency"], record["gain"], edges[setting])[1]
+    for code in STAGE1_CODES:
+        terms, _ = stage_terms(work, "s1", 1, code, first[6 * code], edges[6 * code])
+        values.update(terms)
+    for code in STAGE2_CODES:
+        terms, values[f"fp2_{code}"] = stage_terms(work, "s2", 2, code, second[code], edges[18 + code])
+        values.update(terms)
     return values
+
+
+def write_gains(path, pins, model, channel):
+    """The gain comparison at every pin setting as a table, for the record."""
+    lines = ["# generated by model/fit.py: gain at 1 MHz, model against the transistor channel",
+             "setting_db,coarse,fine,model_db,channel_db,difference_db"]
+    for coarse, fine in pins:
+        ours, theirs = model[gain_name("model", coarse, fine)], channel[gain_name("channel", coarse, fine)]
+        lines.append(f"{setting_of(coarse, fine)},{coarse},{fine},{ours:.4f},{theirs:.4f},{ours - theirs:+.4f}")
+    Path(path).write_text("\n".join(lines) + "\n")
 
 
 def main():
@@ -382,22 +445,14 @@ def main():
 
     # block benches
     groups = stage1_points.points(stage1_points.read_cell(netlist.read_text(), "clugain_stage1"))
-    for name, control in (("model_stage1", stage1_control(groups)), ("model_stage2", stage2_control())):
+    for name, control, tails in (("model_stage1", stage1_control(groups), stage1_tails()),
+                                 ("model_stage2", stage2_control(), stage2_tails())):
         log = run(f"{name}.sp", work, bench_deck(f"clugain model, {name[6:]} block bench", header, netlist,
                                                  (root / "bench" / name).with_suffix(".sp"), control))
-        if name == "model_stage1":
-            tails = [f"{kind}_c{code}" for code in STAGE1_POLE_CODES for kind in ("i_tail1", "i_tail2p", "i_tail2n")]
-        else:
-            tails = [f"{kind}_c{code}" for code in STAGE2_CODES for kind in ("i_tail2p", "i_tail2n")]
         check_tails(read_values(log, tails), tails)
 
     # fit
-    # Each pole is fitted up to the channel's band edge at the code it serves; stage 2's code k
-    # serves channel code 3 + k, its widest band.
-    edges = band_edges(stage_records(work, "s1", STAGE1_POLE_CODES), stage_records(work, "s2", STAGE2_CODES))
-    values = fit_stage(work, "s1", 1, STAGE1_CODES, STAGE1_POLE_CODES, edges)
-    values.update(fit_stage(work, "s2", 2, STAGE2_CODES, STAGE2_CODES,
-                            {code: edges[3 + code] for code in STAGE2_CODES}))
+    values = fit(work)
     parameters = work / PARAMETER_FILE
     write_parameters(parameters, values, corner)
     (work / RUN_FILE).write_text(json.dumps({
@@ -408,28 +463,33 @@ def main():
 
     # model, then the transistor channel that gave none of the parameters
     model_log = run("model_va.sp", work, model_deck("clugain model, gain and noise", header, parameters, osdi,
-                                                    model_control(), root))
+                                                    comparison_control("model"), root))
     channel_log = run("model_channel.sp", work, bench_deck("clugain model, the transistor channel", header, netlist,
-                                                           (root / "bench/model_channel.sp").resolve(), []))
+                                                           (root / "bench/model_channel.sp").resolve(),
+                                                           comparison_control("channel")))
     extras = ["vn_1mhz_nv", "vn_10mhz_nv", "f3db_mhz"]
-    model = read_values(model_log, [f"model_code{code}_db" for code in CHANNEL_CODES]
+    model = read_values(model_log, [gain_name("model", *pins) for pins in PINS]
                         + [f"model_{name}" for name in extras])
-    channel = read_values(channel_log, [f"channel_code{code}_db" for code in CHANNEL_CODES]
+    channel = read_values(channel_log, [gain_name("channel", *pins) for pins in PINS]
                           + [f"channel_{name}" for name in extras] + list(bias.HALF_DESIGN_A))
     bias.check(channel)
+    write_gains(work / GAIN_FILE, PINS, model, channel)
 
-    model_db = [model[f"model_code{code}_db"] for code in CHANNEL_CODES]
-    channel_db = [channel[f"channel_code{code}_db"] for code in CHANNEL_CODES]
+    model_db = [model[gain_name("model", *pins)] for pins in PINS]
+    channel_db = [channel[gain_name("channel", *pins)] for pins in PINS]
+    worst = max(range(len(PINS)), key=lambda index: abs(model_db[index] - channel_db[index]))
     noise_points = ["vn_1mhz_nv", "vn_10mhz_nv"]
-    report(gain_err_max_db=gain_error(model_db, channel_db),
+    report(gain_err_max_db=gain_error(model_db, channel_db), gain_err_worst_setting_db=setting_of(*PINS[worst]),
            bw_err_pct=bandwidth_error(model["model_f3db_mhz"], channel["channel_f3db_mhz"]),
            noise_err_db=noise_error([model[f"model_{name}"] for name in noise_points],
                                     [channel[f"channel_{name}"] for name in noise_points]))
-    for code in CHANNEL_CODES:
-        report(**{f"model_code{code}_db": model_db[code], f"channel_code{code}_db": channel_db[code]})
+    for coarse in range(8):
+        report(**{f"model_code{coarse}_db": model[gain_name("model", coarse, 0)],
+                  f"channel_code{coarse}_db": channel[gain_name("channel", coarse, 0)]})
     report(**{f"{side}_{name}": figures[f"{side}_{name}"]
               for name in extras for side, figures in (("model", model), ("channel", channel))})
-    report(model_fp1_5_mhz=values["fp1_5"] / 1e6, model_fp2_2_mhz=values["fp2_2"] / 1e6)
+    # named after the G code as the datasheet table reads them: both poles at 30 dB
+    report(model_fp1_5_mhz=values["fp1_30"] / 1e6, model_fp2_2_mhz=values["fp2_12"] / 1e6)
 
 
 if __name__ == "__main__":

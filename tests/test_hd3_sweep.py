@@ -2,8 +2,8 @@ import numpy as np
 import pytest
 
 from helpers import write_table
-from model.hd3_sweep import (CODES, LEVELS_MVPPD, check, compare, hd3_of_record, stage_codes, sweep_control,
-                               transfer_hd3, transistor_hd3)
+from model.hd3_sweep import (LEVELS_MVPPD, above_text, check, compare, hd3_of_record, judge, sweep_control,
+                             sweep_levels, transfer_hd3, transistor_hd3, write_csv)
 from measure.records import MeasureError
 
 VALUES = """\
@@ -24,8 +24,8 @@ def write_values(tmp_path, text):
 
 def test_transistor_rows_by_corner(tmp_path):
     path = write_values(tmp_path, VALUES)
-    assert transistor_hd3(path, "tt") == {5: pytest.approx(-58.4952), 0: pytest.approx(-52.1483)}
-    assert transistor_hd3(path, "ss_hot_rbcs") == {5: pytest.approx(-55.0), 0: pytest.approx(-48.3)}
+    assert transistor_hd3(path, "tt") == {30: pytest.approx(-58.4952, abs=0), 0: pytest.approx(-52.1483, abs=0)}
+    assert transistor_hd3(path, "ss_hot_rbcs") == {30: pytest.approx(-55.0, abs=0), 0: pytest.approx(-48.3, abs=0)}
 
 
 def test_missing_row_fails(tmp_path):
@@ -53,12 +53,33 @@ def test_compare_in_both_directions():
 
 
 def test_a_miss_is_written_into_its_row():
-    rows = [{"corner": "tt", "code": code, "level_mvppd": level, "model_hd3_dbc": -60.0}
-            for code in (0, 5) for level in (200, 400)]
-    check(rows, {0: -52.0, 5: -59.0}, "tt")
+    rows = [{"corner": "tt", "setting_db": setting, "level_mvppd": level, "model_hd3_dbc": -60.0}
+            for setting in (0, 17, 30) for level in (200, 400)]
+    check(rows, {0: -52.0, 30: -59.0}, "tt")
     checked = [row for row in rows if "check" in row]
-    assert [(row["code"], row["check"]) for row in checked] == [(0, "missed"), (5, "met")]
+    assert [(row["setting_db"], row["check"]) for row in checked] == [(0, "missed"), (30, "met")]
     assert all(row["level_mvppd"] == 400 for row in checked)
+
+
+def test_settings_above_the_limit_are_named():
+    rows = [{"corner": corner, "setting_db": setting, "level_mvppd": level, "model_hd3_dbc": hd3}
+            for corner, setting, level, hd3 in [
+                ("tt", 0, 400, -41.0), ("tt", 0, 800, -30.0), ("tt", 5, 400, -39.9), ("ss_hot_rbcs", 0, 400, -38.2),
+                ("ss_hot_rbcs", 12, 400, -40.0), ("ss_hot_rbcs", 30, 400, -55.0)]]
+    above = judge(rows)
+    assert above == [("tt", 5), ("ss_hot_rbcs", 0)]
+    assert [row.get("limit") for row in rows] == ["within", None, "above", "above", "within", "within"]
+    assert above_text(above) == "tt 5 dB, ss_hot_rbcs 0 dB"
+    assert above_text([]) == "none"
+
+
+def test_csv_names_the_settings_above(tmp_path):
+    rows = [{"corner": "tt", "setting_db": 5, "coarse": 0, "fine": 5, "stage1_code": 0, "stage2_setting": 5,
+             "level_mvppd": 400, "output_mvppd": 399.7, "model_hd3_dbc": -39.5, "transfer_hd3_dbc": -39.9}]
+    write_csv(tmp_path / "hd3.csv", rows, ["tt"], 1.08, "abc123", judge(rows))
+    lines = (tmp_path / "hd3.csv").read_text().splitlines()
+    assert lines[1].endswith("settings above it: tt 5 dB")
+    assert lines[3] == "tt,5,0,5,0,5,400,399.70,-39.50,-39.90,above,,,"
 
 
 def test_hd3_of_a_known_record(tmp_path):
@@ -78,15 +99,24 @@ def test_garbled_record_fails(tmp_path):
         hd3_of_record(path)
 
 
-def test_sweep_writes_every_code_and_level():
-    text = "\n".join(sweep_control())
-    for code in CODES:
-        for level in LEVELS_MVPPD:
-            assert f"wrdata hd3_{code}_{level}.txt vout" in text
+def test_sweep_writes_every_setting_at_400_and_every_level_at_the_g_codes():
+    lines = sweep_control()
+    records = [line.split()[1] for line in lines if line.startswith("wrdata")]
+    assert [f"hd3_{setting}_400.txt" in records for setting in range(31)] == [True] * 31
+    for setting in (0, 6, 12, 18, 24, 30):
+        assert [f"hd3_{setting}_{level}.txt" in records for level in LEVELS_MVPPD] == [True] * len(LEVELS_MVPPD)
+    assert "hd3_17_800.txt" not in records
+    assert len(records) == 6 * len(LEVELS_MVPPD) + 25
+    # 17 dB is G = 2, F = 5
+    first = lines.index("alter vg2 dc = 0", lines.index("wrdata hd3_16_400.txt vout"))
+    assert lines[first:first + 6] == ["alter vg2 dc = 0", "alter vg1 dc = $high", "alter vg0 dc = 0",
+                                      "alter vf2 dc = $high", "alter vf1 dc = 0", "alter vf0 dc = $high"]
 
 
-def test_stage_codes():
-    assert [stage_codes(code) for code in CODES] == [(0, 0), (1, 0), (2, 0), (3, 0), (3, 1), (3, 2)]
+def test_sweep_levels():
+    assert sweep_levels(0) == LEVELS_MVPPD
+    assert sweep_levels(30) == LEVELS_MVPPD
+    assert sweep_levels(29) == [400]
 
 
 def cubic(gain, k, reach, points=81):

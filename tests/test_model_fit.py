@@ -4,9 +4,10 @@ import numpy as np
 import pytest
 
 from helpers import write_table
-from model.fit import (PARAMETERS, band_edge, band_edges, band_pole, bandwidth_error, check_tails, cubic_term,
-                       fit_stage, gain_and_pole, gain_error, gate_lines, harmonic_ratio, levels, noise_error,
-                       noise_terms, write_parameters)
+from model.fit import (BAND_PINS, PARAMETERS, PINS, band_edge, band_edges, band_pole, bandwidth_error, check_tails,
+                       comparison_control, cubic_term, fit, gain_and_pole, gain_error, harmonic_ratio, levels,
+                       noise_error, noise_terms, pin_lines, pins_of, setting_of, stage1_control, stage2_control,
+                       stage_codes, stage_terms, write_gains, write_parameters)
 from measure.records import MeasureError
 
 FREQUENCY = np.logspace(5, 9, 41)
@@ -64,32 +65,37 @@ def test_band_edge_of_two_stages_in_cascade():
     assert edge == pytest.approx(60e6 * math.sqrt(math.sqrt(2) - 1), rel=0.01)
 
 
-def stage_record(gain, pole):
-    return {"frequency": FREQUENCY, "gain": one_pole(gain, pole), "inoise_spectrum": np.full(FREQUENCY.size, 1e-9)}
+def stage_record(gain, pole, frequency=FREQUENCY, white=1e-18, flicker=1e-12):
+    return {"frequency": frequency, "gain": one_pole(gain, pole, frequency),
+            "inoise_spectrum": np.sqrt(white + flicker / frequency)}
 
 
-# Stage 1 falls from 200 to 80 MHz over channel codes 0 to 5, stage 2 from 70 to 45 MHz over its codes
-# 0 to 2. Each channel code pairs stage 1's record of that code with stage 2's record of code - 3
-# (0 below code 3); the edges are the closed form of two poles in cascade,
-# f^2 = (sqrt((a + b)^2 + 4ab) - (a + b)) / 2ab with a = 1/p1^2, b = 1/p2^2.
-STAGE1_POLES = [200e6, 150e6, 120e6, 100e6, 90e6, 80e6]
-STAGE2_POLES = [70e6, 55e6, 45e6]
-EDGES_MHZ = [63.31, 59.67, 56.07, 52.66, 43.40, 36.45]
+# Stage 1 falls from 200 to 80 MHz over the settings 0 to 30 (4 MHz a setting), stage 2 from 150 to
+# 54 MHz over its settings 0 to 12 (8 MHz a setting). Each setting pairs stage 1's record of that
+# setting with stage 2's record of its own stage-2 setting; the edges are the closed form of two
+# poles in cascade, f^2 = (sqrt((a + b)^2 + 4ab) - (a + b)) / 2ab with a = 1/p1^2, b = 1/p2^2. At
+# setting 30, p1 = 80 and p2 = 54 MHz give 41.17 MHz; stage 2 one setting off moves it 8.8%. The
+# records run at 40 points a decade so that interpolation stays within 0.3%.
+DENSE = np.logspace(5, 9, 161)
+STAGE1_POLES = [200e6 - 4e6 * setting for setting in range(31)]
+STAGE2_POLES = [150e6 - 8e6 * code for code in range(13)]
+EDGES_MHZ = {0: 109.86, 5: 86.80, 6: 104.10, 11: 82.52, 17: 77.10, 18: 88.78, 23: 70.14, 24: 66.28, 29: 45.70,
+             30: 41.17}
 
 
-def test_band_edges_pair_each_code_with_its_stage_records():
-    first = {code: stage_record(2.0 ** min(code, 3), pole) for code, pole in enumerate(STAGE1_POLES)}
-    second = {code: stage_record(2.0 ** code, pole) for code, pole in enumerate(STAGE2_POLES)}
+def test_band_edges_pair_each_setting_with_its_stage_records():
+    first = {setting: stage_record(1.0, pole, DENSE) for setting, pole in enumerate(STAGE1_POLES)}
+    second = {code: stage_record(1.0, pole, DENSE) for code, pole in enumerate(STAGE2_POLES)}
     edges = band_edges(first, second)
-    assert sorted(edges) == list(range(6))
-    for code, edge in enumerate(EDGES_MHZ):
-        assert edges[code] / 1e6 == pytest.approx(edge, rel=0.015)
+    assert sorted(edges) == list(range(31))
+    for setting, edge in EDGES_MHZ.items():
+        assert edges[setting] / 1e6 == pytest.approx(edge, rel=0.01)
 
 
 def test_band_edges_of_records_on_different_sweeps_fail():
-    first = {code: stage_record(1.0, pole) for code, pole in enumerate(STAGE1_POLES)}
+    first = {setting: stage_record(1.0, pole) for setting, pole in enumerate(STAGE1_POLES)}
     second = {code: stage_record(1.0, pole) for code, pole in enumerate(STAGE2_POLES)}
-    second[0] = dict(second[0], frequency=second[0]["frequency"] * 1.01)
+    second[12] = dict(second[12], frequency=second[12]["frequency"] * 1.01)
     with pytest.raises(MeasureError, match="different frequencies"):
         band_edges(first, second)
 
@@ -192,22 +198,95 @@ def test_gain_error_in_both_orders():
     assert gain_error([0.3, 6.0], [0.0, 6.0]) == pytest.approx(0.3)
 
 
-def test_gain_error_needs_equal_codes():
+def test_gain_error_needs_equal_settings():
     with pytest.raises(MeasureError):
         gain_error([0.0, 6.0], [0.0])
 
 
-# codes
+# settings
+@pytest.mark.parametrize("coarse, fine, setting", [
+    (0, 0, 0), (0, 5, 5), (0, 7, 5), (1, 0, 6), (2, 5, 17), (3, 0, 18), (4, 5, 29), (4, 7, 29), (5, 0, 30),
+    (5, 3, 30), (6, 0, 30), (7, 7, 30)])
+def test_setting_of_the_pins(coarse, fine, setting):
+    assert setting_of(coarse, fine) == setting
+
+
+@pytest.mark.parametrize("setting, codes", [
+    (0, (0, 0)), (5, (0, 5)), (6, (1, 0)), (11, (1, 5)), (12, (2, 0)), (17, (2, 5)), (18, (3, 0)), (23, (3, 5)),
+    (24, (3, 6)), (29, (3, 11)), (30, (3, 12))])
+def test_stage_codes_of_a_setting(setting, codes):
+    assert stage_codes(setting) == codes
+
+
+def test_pins_of_a_setting():
+    assert [pins_of(setting) for setting in (0, 5, 6, 17, 24, 29, 30)] == [
+        (0, 0), (0, 5), (1, 0), (2, 5), (4, 0), (4, 5), (5, 0)]
+
+
+def test_compared_pins_cover_every_setting_and_every_g_code():
+    assert sorted({setting_of(*pins) for pins in PINS}) == list(range(31))
+    assert all((coarse, 0) in PINS for coarse in range(8))
+    assert len(PINS) == len(set(PINS))
+    assert BAND_PINS == (5, 0)
+
+
 def test_thermometer_lines():
     assert levels(0, 3) == [False, False, False]
     assert levels(1, 3) == [True, False, False]
     assert levels(2, 3) == [True, True, False]
     assert levels(5, 3) == [True, True, True]
+    assert levels(12, 12) == [True] * 12
+    assert levels(7, 12) == [True] * 7 + [False] * 5
 
 
-def test_gate_lines_put_g2_as_the_high_bit():
-    assert gate_lines(4) == ["alter vg2 dc = $high", "alter vg1 dc = 0", "alter vg0 dc = 0"]
-    assert gate_lines(1) == ["alter vg2 dc = 0", "alter vg1 dc = 0", "alter vg0 dc = $high"]
+def test_pin_lines_put_the_high_bit_first():
+    assert pin_lines(4) == ["alter vg2 dc = $high", "alter vg1 dc = 0", "alter vg0 dc = 0",
+                            "alter vf2 dc = 0", "alter vf1 dc = 0", "alter vf0 dc = 0"]
+    assert pin_lines(1, 6) == ["alter vg2 dc = 0", "alter vg1 dc = 0", "alter vg0 dc = $high",
+                               "alter vf2 dc = $high", "alter vf1 dc = $high", "alter vf0 dc = 0"]
+
+
+def block(lines, start, end="destroy all"):
+    """The lines of one setting in a control block, from its label to its cleanup."""
+    first = lines.index(start)
+    return lines[first:lines.index(end, first)]
+
+
+def test_stage1_bench_drives_both_stages_at_each_setting():
+    lines = stage1_control({"tail": ["xm1", "xm2"]})
+    # 17 dB is stage 1 at code 2 and stage 2 at 5 dB
+    setting = block(lines, "* setting 17")
+    assert [line for line in setting if line.startswith("alter vsw")] == [
+        "alter vsw0 dc = $high", "alter vsw1 dc = $high", "alter vsw2 dc = 0"]
+    assert [line for line in setting if line.startswith("alter vs2w")] == (
+        [f"alter vs2w{line} dc = $high" for line in range(5)] + [f"alter vs2w{line} dc = 0" for line in range(5, 12)])
+    assert "wrdata s1_noise_17.txt inoise_spectrum gain" in setting
+    assert not any("s1_dc_" in line for line in setting)
+    # the transfer of each stage-1 code is taken with stage 2 at 0 dB
+    assert [line for line in lines if line.startswith("wrdata s1_dc_")] == [
+        f"wrdata s1_dc_{code}.txt vin vout" for code in range(4)]
+    assert "wrdata s1_dc_3.txt vin vout" in block(lines, "* setting 18")
+    assert sum(line.startswith("wrdata s1_noise_") for line in lines) == 31
+
+
+def test_stage2_bench_drives_twelve_lines():
+    lines = stage2_control()
+    setting = block(lines, "* setting 7")
+    assert [line for line in setting if line.startswith("alter")] == (
+        [f"alter vsw{line} dc = $high" for line in range(7)] + [f"alter vsw{line} dc = 0" for line in range(7, 12)])
+    assert "wrdata s2_dc_7.txt vin vout" in setting
+    assert sum(line.startswith("wrdata s2_noise_") for line in lines) == 13
+
+
+def test_model_and_channel_run_the_same_analyses():
+    model, channel = comparison_control("model"), comparison_control("channel")
+    assert [line.replace("model", "channel") for line in model] == channel
+    assert "print channel_g2f7_db" not in channel
+    assert "print channel_g4f7_db" in channel
+    assert sum(line.startswith("ac lin 1 1meg 1meg") for line in channel) == len(PINS)
+    # bandwidth and noise at G = 5, F = 0
+    start = channel.index("ac dec 40 1meg 1g")
+    assert channel[start - 6:start] == pin_lines(5, 0)
 
 
 # bias and records
@@ -218,49 +297,99 @@ def test_dead_tail_fails():
     check_tails({"i_tail1_c3": 5e-4}, ["i_tail1_c3"])
 
 
-def write_stage(tmp_path, gain, pole, k, white, flicker, codes=(0,)):
-    for code in codes:
-        spectrum = np.sqrt(white + flicker / FREQUENCY)
-        write_table(tmp_path / f"s2_noise_{code}.txt",
-                    {"frequency": FREQUENCY, "inoise_spectrum": spectrum, "gain": one_pole(gain, pole)})
-        vin, vout = sweep(gain, k)
-        write_table(tmp_path / f"s2_dc_{code}.txt", {"v-sweep": vin, "vin": vin, "vout": vout})
+def write_transfer(path, gain, k):
+    vin, vout = sweep(gain, k)
+    write_table(path, {"v-sweep": vin, "vin": vin, "vout": vout})
 
 
-def test_fit_stage_from_records(tmp_path):
-    write_stage(tmp_path, 4.0, 50e6, -1.1, 1.4e-17, 7e-12)
-    values = fit_stage(tmp_path, "s2", 2, [0], [0])
-    assert values["a2_0"] == pytest.approx(4.0, rel=1e-4)
-    assert values["fp2_0"] == pytest.approx(50e6, rel=0.01)
-    assert values["k2_0"] == pytest.approx(-1.1, rel=1e-4)
-    assert values["nw2_0"] == pytest.approx(1.4e-17, rel=1e-6, abs=0)
-    assert values["nf2_0"] == pytest.approx(7e-12, rel=1e-6, abs=0)
+def test_stage_terms_from_records(tmp_path):
+    write_transfer(tmp_path / "s2_dc_4.txt", 4.0, -1.1)
+    record = stage_record(4.0, 50e6, white=1.4e-17, flicker=7e-12)
+    terms, pole = stage_terms(tmp_path, "s2", 2, 4, record, 40e6)
+    assert sorted(terms) == ["a2_4", "k2_4", "nf2_4", "nw2_4"]
+    assert terms["a2_4"] == pytest.approx(4.0, rel=1e-4)
+    assert pole == pytest.approx(50e6, rel=1e-3)
+    assert terms["k2_4"] == pytest.approx(-1.1, rel=1e-4)
+    assert terms["nw2_4"] == pytest.approx(1.4e-17, rel=1e-6, abs=0)
+    assert terms["nf2_4"] == pytest.approx(7e-12, rel=1e-6, abs=0)
 
 
 def test_missing_transfer_fails(tmp_path):
-    write_stage(tmp_path, 4.0, 50e6, -1.1, 1.4e-17, 7e-12)
-    (tmp_path / "s2_dc_0.txt").unlink()
     with pytest.raises(MeasureError, match="no such file"):
-        fit_stage(tmp_path, "s2", 2, [0], [0])
+        stage_terms(tmp_path, "s2", 2, 0, stage_record(4.0, 50e6), 40e6)
+
+
+# Records of a whole fit, each value telling where it came from. Stage 1's record at setting s has
+# the pole 200 - 4s MHz, and a gain of 2^code (1 + 0.01 k) and white noise (1 + k) 1e-18 V^2/Hz,
+# which are those of its own code only at k = 0. Stage 2's setting k has the gain 1 + k / 4, the
+# pole 150 - 8k MHz, white noise (20 + k) 1e-18 V^2/Hz and the cubic term -k / 10.
+def write_fit_records(folder):
+    for setting in range(31):
+        code1, code2 = stage_codes(setting)
+        record = stage_record(2.0**code1 * (1 + 0.01 * code2), 200e6 - 4e6 * setting, white=(1 + code2) * 1e-18,
+                              flicker=(1 + code1) * 1e-12)
+        write_table(folder / f"s1_noise_{setting}.txt", record)
+    for code in range(4):
+        write_transfer(folder / f"s1_dc_{code}.txt", 2.0**code, 0.5 * code)
+    for code in range(13):
+        record = stage_record(1 + code / 4, 150e6 - 8e6 * code, white=(20 + code) * 1e-18, flicker=3e-12)
+        write_table(folder / f"s2_noise_{code}.txt", record)
+        write_transfer(folder / f"s2_dc_{code}.txt", 1 + code / 4, -code / 10)
+
+
+def test_fit_takes_each_parameter_from_its_own_record(tmp_path):
+    write_fit_records(tmp_path)
+    values = fit(tmp_path)
+    assert sorted(values) == sorted(PARAMETERS)
+    for setting in (0, 5, 6, 17, 18, 24, 30):
+        assert values[f"fp1_{setting}"] == pytest.approx(200e6 - 4e6 * setting, rel=1e-3)
+    for code in range(4):
+        assert values[f"a1_{code}"] == pytest.approx(2.0**code, rel=1e-4)
+        assert values[f"k1_{code}"] == pytest.approx(0.5 * code, rel=1e-4, abs=1e-9)
+        assert values[f"nw1_{code}"] == pytest.approx(1e-18, rel=1e-6, abs=0)
+        assert values[f"nf1_{code}"] == pytest.approx((1 + code) * 1e-12, rel=1e-6, abs=0)
+    for code in (0, 1, 6, 11, 12):
+        assert values[f"a2_{code}"] == pytest.approx(1 + code / 4, rel=1e-4)
+        assert values[f"fp2_{code}"] == pytest.approx(150e6 - 8e6 * code, rel=1e-3)
+        assert values[f"k2_{code}"] == pytest.approx(-code / 10, rel=1e-4, abs=1e-9)
+        assert values[f"nw2_{code}"] == pytest.approx((20 + code) * 1e-18, rel=1e-6, abs=0)
+
+
+def test_fit_without_a_stage1_setting_fails(tmp_path):
+    write_fit_records(tmp_path)
+    (tmp_path / "s1_noise_23.txt").unlink()
+    with pytest.raises(MeasureError, match="s1_noise_23"):
+        fit(tmp_path)
 
 
 def test_garbled_record_fails(tmp_path):
-    write_stage(tmp_path, 4.0, 50e6, -1.1, 1.4e-17, 7e-12)
-    path = tmp_path / "s2_noise_0.txt"
+    write_fit_records(tmp_path)
+    path = tmp_path / "s2_noise_12.txt"
     path.write_text(path.read_text().replace("e-", "x-", 1))
     with pytest.raises(MeasureError, match="cannot read"):
-        fit_stage(tmp_path, "s2", 2, [0], [0])
+        fit(tmp_path)
 
 
-def test_parameter_file(tmp_path):
+def test_model_card(tmp_path):
     values = {name: 1.0 + index for index, name in enumerate(PARAMETERS)}
     write_parameters(tmp_path / "p.spice", values, "tt")
-    text = (tmp_path / "p.spice").read_text()
-    assert ".param a1_0 = 1.000000000e+00" in text
-    assert text.count(".param") == len(PARAMETERS)
-    del values["k2_1"]
-    with pytest.raises(MeasureError, match="k2_1"):
+    lines = (tmp_path / "p.spice").read_text().splitlines()
+    assert lines[1] == ".model clugain_fit clugain"
+    assert lines[2] == "+ a1_0=1.000000000e+00"
+    assert "+ fp1_30=" in "\n".join(lines) and "+ nf2_12=" in "\n".join(lines)
+    assert len(lines) == 2 + 112
+    del values["k2_11"]
+    with pytest.raises(MeasureError, match="k2_11"):
         write_parameters(tmp_path / "p.spice", values, "tt")
+
+
+def test_gain_table(tmp_path):
+    pins = [(0, 3), (7, 7)]
+    model = {"model_g0f3_db": 3.05, "model_g7f7_db": 30.1}
+    channel = {"channel_g0f3_db": 3.0, "channel_g7f7_db": 30.25}
+    write_gains(tmp_path / "gain.csv", pins, model, channel)
+    lines = (tmp_path / "gain.csv").read_text().splitlines()
+    assert lines[2:] == ["3,0,3,3.0500,3.0000,+0.0500", "30,7,7,30.1000,30.2500,-0.1500"]
 
 
 def test_band_pole_of_a_stage_flat_over_the_band():
