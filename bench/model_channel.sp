@@ -21,6 +21,10 @@ vf2 fine2 0 dc 0
 vf1 fine1 0 dc 0
 vf0 fine0 0 dc 0
 
+* Every operating point of this bench has needed gmin stepping, so the direct Newton attempt
+* before it is skipped, which nearly halves the time of each setting.
+.option noopiter
+
 .control
 op
 .endc

@@ -47,4 +47,8 @@ rs2w9 s2line9 s2w9 1k
 rs2w10 s2line10 s2w10 1k
 rs2w11 s2line11 s2w11 1k
 
+* Every operating point of this bench has needed gmin stepping, so the direct Newton attempt
+* before it is skipped, which nearly halves the time of each setting.
+.option noopiter
+
 * The analyses and the probes of the extracted stage's devices are written by model/fit.py.

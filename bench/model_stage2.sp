@@ -55,4 +55,8 @@ rsw9 line9 sw9 1k
 rsw10 line10 sw10 1k
 rsw11 line11 sw11 1k
 
+* Every operating point of this bench has needed gmin stepping, so the direct Newton attempt
+* before it is skipped, which nearly halves the time of each setting.
+.option noopiter
+
 * The analyses are written by model/fit.py.
