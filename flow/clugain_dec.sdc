@@ -18,8 +18,10 @@ set_driving_cell -lib_cell sg13g2_buf_1 -pin X [all_inputs]
 set_load 0.055 [get_ports {sw1[0]}]
 set_load 0.100 [get_ports {sw1[1]}]
 set_load 0.330 [get_ports {sw1[2]}]
-set_load 0.180 [get_ports {sw2[0]}]
-set_load 0.295 [get_ports {sw2[1]}]
+
+# Every ladder line carries the load of the first release's largest stage-2 line (320 um switch
+# and 60 fF of wire), which bounds the ladder's switches of 7.98 to 94.62 um.
+set_load 0.295 [get_ports {sw2[*]}]
 
 set_timing_derate -early 0.95
 set_timing_derate -late 1.05
