@@ -205,7 +205,7 @@ def write_png(path, rows, corners, vdd, made):
     matplotlib.use("Agg")
     import matplotlib.pyplot as plt
 
-    figure, axes = plt.subplots(2, len(corners), figsize=(4 * len(corners), 6.4), sharey=True, dpi=90,
+    figure, axes = plt.subplots(2, len(corners), figsize=(4 * len(corners), 6.4), sharey="row", dpi=90,
                                 squeeze=False)
     for column, corner in enumerate(corners):
         # level sweep at the G codes
