@@ -330,7 +330,7 @@ code 5 reads 30.74 dB at ss_cold and 28.94 dB at ss_hot (run 1).
    * - 4
      - The bias core's PMOS mirror at L = 8 um, so its current ratio holds over the supply (see
        the bias notes)
-     - 28.74 dB (ss_hot_rbcs) to 31.32 dB (ff_cold_rwcs), run 1; adopted
+     - 28.74 dB (ss_hot_rbcs) to 31.32 dB (ff_cold_rwcs) when adopted; 28.76 to 31.30 dB in run 1, with stage 2's fine ladder; adopted
    * - 5
      - R_B in the kit's rppd, whose lower temperature coefficient would flatten the temperature
        slope (the trial of the design review of the repaired release, RV14, not repeated here)
@@ -784,6 +784,23 @@ Model
 The model (model/clugain.va) is fitted at each corner by the model bench (model/fit.py) from
 block benches of stage 1 and stage 2, each loaded by what follows it, and held to a
 whole-channel .ac run that supplied none of its parameters.
+
+**One stage-1 pole a stage-1 code is off by up to two times with the fine code.** Stage 2's input
+changes with its setting, and stage 1's pole with it: at tt the fitted pole falls from 227 to
+111 MHz over stage 2's settings 0 to 5 with stage 1 at 0 dB, and from 130 to 69 MHz over 0 to
+12 dB with stage 1 at 18 dB (model bench, scratch copy of the fit). The model therefore takes
+stage 1's pole per channel setting (31 values, exactly the pairs of stage settings that occur),
+stage 2's gain, pole, cubic term and noise per stage-2 setting (13), and stage 1's other
+parameters per stage-1 code (4), 112 parameters in all; fit.py writes them as the model card.
+Stage 2's pole at setting k is fitted up to the channel's band edge at 18 + k dB, the one
+stage-1 code that every k meets. The bench compares 35 settings with the transistors (all 31,
+codes 6 and 7 at F = 0, and F = 7 at G = 4 and 7).
+
+**Every operating point of the model's transistor benches went through gmin stepping.** The
+direct solve failed at every one of the 31 stage-1 settings and 35 channel settings, which took
+the bench from 22 s to 85 s at tt. `.option noopiter` skips the direct solve in those benches,
+the gains moved by less than 1e-6 dB, and the bench takes about 62 s at tt (scratch runs of
+`signoff sim signoff/clugain.toml model --corner tt -j 1`).
 
 **A polynomial fit of the DC transfer misplaces the cubic term.** The sweep runs to 880 mVppd at
 the stage's output, past the knee where the pairs reach triode, and a polynomial of the whole

@@ -81,18 +81,20 @@ on signoff/pending. It is recorded out of reach in this topology with five attem
 (doc/records/max_gain_1.txt to max_gain_5.txt, and doc/design_notes.rst, "Maximum gain sags at
 slow and hot"): the top code of each stage follows the pair's intrinsic gain, which falls with
 temperature, and the bleed's gds and the bias mirror over the supply, as well as the resistor
-ratios, and code 5 moves from 28.74 dB at ss_hot_rbcs to 31.32 dB at ff_cold_rwcs. The
+ratios, and code 5 moves from 28.76 dB at ss_hot_rbcs to 31.30 dB at ff_cold_rwcs. The
 specification's yield row holds. `signoff run signoff/clugain_stage1.toml` ends SIGNOFF PASS, with
 its planted layout fault caught by LVS; the drawn stage takes 17,267 um^2, and our rule script
 puts every N+ area within 11.0 um of a substrate tie that metal joins to VSS. The decoder's rows
 are judged once in the same run, on the RTL in Icarus and on the routed block at the flow's slow
-and fast Liberty corners. The run's four planted faults are caught: the swapped stage-2 switch
-lines by function_typ and by model_gain, the start-up slip by bias_startup, and the decoder's
-missing default by logic_bench. Five planted slips in the noise arithmetic are each caught by the
+and fast Liberty corners. The run's six fault checks of five planted patches are caught: the
+swapped stage-2 switch lines by function_typ and by model_gain, the start-up slip by
+bias_startup, the decoder's missing default and its wrong 9 dB entry by logic_bench, and a
+slipped decimal point in one ladder branch by fine_steps. Five planted slips in the noise arithmetic are each caught by the
 tests (tests/test_noise_slips.py).
 
-With the drawn stage's wiring resistance extracted too (`make rc-check`, not in CI), the stage's
-worst step is 0.31 dB and the channel's 0.31 dB, both at ss_cold (doc/design_notes.rst).
+With the drawn stage's wiring resistance extracted too (`make rc-check`, not in CI, last run on
+the revision before the fine ladder, with stage 1 as it is now), the stage's worst step is
+0.31 dB and the channel's 0.31 dB, both at ss_cold (doc/design_notes.rst).
 
 In 300 fixed-seed mismatch samples with the stage extracted, code 5 gives a mean of 28.74 dB at
 ss_hot_rbcs (lowest 28.45 dB) and 28.92 dB at ss_hot (lowest 28.59 dB), none below the 28 dB of
@@ -122,6 +124,20 @@ the common-centroid input pair at the centre with the switch row under it and th
 tracks running over both, RS0 at the left and RS1 and RS2 at the right in A B B A banks with end
 dummies, the bleeds in their n-well above the pair and the load bank at the top right. Made by
 `make layout-png` from `make layout`.
+
+## Fine gain
+
+The fine pins F2 F1 F0 add 0 to 5 dB to the gain code: the setting is
+N = min(6 min(G, 5) + min(F, 5), 30) dB, and F = 0 gives the 6 dB steps alone. Stage 1 keeps its
+0, 6, 12 and 18 dB and its drawn layout, and stage 2 takes the rest, 0 to 12 dB in 1 dB steps,
+through a thermometer ladder of twelve rsil branches beside its always-on resistor, each with a
+switch of 2% of its branch's resistance at tt so that the steps hold as the switches slow down.
+The three carries (5 to 6, 11 to 12 and 17 to 18 dB) step stage 1 up 6 dB and stage 2 down 5 dB
+at once, so they are held to the 0.5 dB of the 6 dB steps and the other 27 steps to 0.25 dB.
+The fine bench runs the whole channel through the decoder at all 31 settings:
+
+<!-- the fine table below is typed out by make datasheet-table -->
+<!-- end of the typed-out fine table -->
 
 ## Getting started
 

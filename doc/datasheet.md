@@ -366,8 +366,10 @@ come in (HD3 sweep above); at 800 mVppd and code 0 the stage transfers give -26.
 **Noise below 1 MHz.** The noise row is judged at 1 MHz. Flicker noise takes the density above
 8 nV/rtHz below 82 kHz at tt (125 kHz at ss_hot).
 
-**Gain code.** The gain pins are static: a change of code while the channel runs is not
-characterised, and the model reads the code once. Codes 6 and 7 give the 30 dB of code 5.
+**Gain code.** The gain and fine pins are static: the function bench switches them every 4 us
+and judges each setting after it settles, but the transient of a change is not characterised.
+Codes 6 and 7 of either pin group count as 5, and no setting goes above 30 dB, so G = 5 with any
+F gives 30 dB.
 
 **Beyond the locked corners.** `make crossings` (not run in CI) found two misses, both at code 0
 and 400 mVppd with fast NMOS, 1.08 V, 85 C and the lowest rsil: HD3 is -36.2 dBc at ff and
@@ -378,8 +380,8 @@ outside its 6 dB ladder (design notes). Both are listed in signoff/pending. Ever
 least 60 mV of Vds above its saturation voltage at the crossings with no signal, and the bias
 loop keeps at least 90.4 deg.
 
-**Maximum gain over corners.** Code 5 gives 30.06 dB at tt but 28.74 dB at ss_hot_rbcs and
-31.32 dB at ff_cold_rwcs, because the top code of each stage depends on the pair's intrinsic gain
+**Maximum gain over corners.** Code 5 gives 30.06 dB at tt but 28.76 dB at ss_hot_rbcs and
+31.30 dB at ff_cold_rwcs, because the top code of each stage depends on the pair's intrinsic gain
 and the bleed's output conductance as well as on resistor ratios. The specification's yield row
 (28 dB or more) holds; our tighter row max_gain (29.5 to 30.5 dB) does not, and is recorded out of
 reach with its five attempts (doc/records) and listed in signoff/pending.
@@ -394,7 +396,7 @@ counting only ties that metal joins to VSS.
 
 **What is left out.** Only the input stage is drawn and extracted, and its sign-off extraction
 holds capacitance only (with its wiring resistance too, the worst gain step is 0.31 dB, from
-`make rc-check`). Stage 2, both CMFB amplifiers and the bias are their schematics with estimated
+`make rc-check` on the revision before the fine ladder). Stage 2, both CMFB amplifiers and the bias are their schematics with estimated
 wire loads, and the decoder is its routed netlist of kit cells, not its layout. There are no
 pads, ESD or IO cells. Supply rejection, common-mode rejection, offset drift and ageing were not run.
 IBIAS comes from a PMOS mirror in the benches, which is part of the bench, not of clugain.
