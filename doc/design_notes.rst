@@ -847,8 +847,9 @@ Crossings
 
 `make crossings` runs the shortest bench of each block once at the crossings that the ranges
 allow beyond the locked corners, from crossings/clugain_crossings.toml, which CI does not run.
-The run of this revision (input stage extracted; the device margin names the device with the
-least, start-up is the longer of IBIAS with VDD and 20 us late):
+The run of this revision, with the fine ladder (input stage extracted; start-up is the longer
+of IBIAS with VDD and 20 us late; the device margin names the device with the least, the
+signal margin the device with the least over a period at 400 mVppd):
 
 .. list-table::
    :header-rows: 1
@@ -858,23 +859,43 @@ least, start-up is the longer of IBIAS with VDD and 20 us late):
      - Result
    * - ff_hot_low (fastest CMFB)
      - ff, 1.08 V, 85 C, bcs
-     - HD3 at code 0 and 400 mVppd -37.3 dBc, missed (see the gain stages' notes); HD3 at code 5
-       -50.7 dBc, stage-1 steps 0.17 dB, channel steps 0.17 dB, pm1 64.3 deg, pm2 66.7 deg,
-       start-up 0.51 us, device margin 61 mV (MVB of the bias)
+     - HD3 at code 0 -36.2 dBc and signal margin -65.3 mV (stage 1's pair at code 0), both
+       missed (see the gain stages' notes); HD3 at code 5 -50.7 dBc, stage-1 steps 0.21 dB,
+       channel steps 0.21 dB, fine steps 0.020 dB, carries 0.18 dB, least bandwidth 40.7 MHz,
+       pm1 62.4 deg, pm2 66.3 deg, bias loop 92.9 deg, start-up 3.22 us, device margin 60 mV
+       (MVB of the bias)
    * - ss_cold_rbcs (tail headroom)
      - ss, 1.08 V, -40 C, bcs
-     - every row met; HD3 at code 0 -55.6 dBc, at code 5 -58.3 dBc, stage-1 steps 0.19 dB,
-       pm1 71.3 deg, pm2 75.7 deg, start-up 0.86 us, device margin 71 mV (MC of the bias)
+     - every row met; HD3 at code 0 -55.5 dBc, at code 5 -58.3 dBc, stage-1 steps 0.22 dB,
+       fine steps 0.019 dB, carries 0.25 dB, least bandwidth 51.4 MHz, pm1 70.0 deg,
+       pm2 75.3 deg, start-up 2.05 us, device margin 71 mV (MC of the bias), signal margin
+       47 mV (stage 2's tail)
    * - ff_cold_rbcs (passives against transistors)
      - ff, 1.32 V, -40 C, bcs
-     - every row met; HD3 at code 0 -65.8 dBc, stage-1 steps 0.17 dB, channel steps 0.17 dB,
-       pm1 69.3 deg, pm2 77.6 deg, device margin 88 mV (MP2 of clugain_cmfb2)
+     - every row met; HD3 at code 0 -65.7 dBc, stage-1 steps 0.16 dB, channel steps 0.16 dB,
+       fine steps 0.022 dB, carries 0.06 dB, least bandwidth 56.0 MHz, pm1 68.4 deg,
+       pm2 78.3 deg, device margin 133 mV (MP2 of clugain_cmfb2)
    * - fs_hot_low (bias cascode, CMFB input)
      - fs, 1.08 V, 85 C, bcs
-     - every row met; HD3 at code 0 -40.4 dBc, the closest to its limit, at code 5 -52.2 dBc,
-       stage-1 steps 0.19 dB, pm1 68.1 deg, pm2 70.9 deg, start-up 0.99 us, device margin 78 mV
-       (MVB)
+     - HD3 at code 0 -39.7 dBc and signal margin -44.5 mV (stage 1's pair at code 0), both
+       missed; HD3 at code 5 -52.2 dBc, stage-1 steps 0.21 dB, fine steps 0.022 dB, carries
+       0.16 dB, least bandwidth 35.9 MHz, pm1 66.6 deg, pm2 70.7 deg, start-up 3.13 us, device
+       margin 78 mV (MVB)
    * - sf_hot_low
      - sf, 1.08 V, 85 C, bcs
-     - every row met; HD3 at code 0 -45.2 dBc, stage-1 steps 0.12 dB, pm1 68.0 deg,
-       pm2 70.7 deg, device margin 116 mV (MVB)
+     - every row met; HD3 at code 0 -45.0 dBc, signal margin 3.3 mV (stage 1's pair at code 0),
+       stage-1 steps 0.15 dB, fine steps 0.023 dB, least bandwidth 36.1 MHz, pm1 66.5 deg,
+       pm2 70.5 deg, start-up 3.27 us, device margin 115 mV (MVB)
+   * - sf_cold_high (CMFB output highest)
+     - sf, 1.32 V, -40 C, wcs
+     - every row met; stage-1 steps 0.13 dB, fine steps 0.023 dB, least bandwidth 37.7 MHz,
+       pm1 71.4 deg, pm2 83.1 deg, bias loop 90.8 deg, device margin 72 mV (MP2 of
+       clugain_cmfb2)
+   * - fs_cold_high (CMFB output highest)
+     - fs, 1.32 V, -40 C, wcs
+     - every row met; stage-1 steps 0.16 dB, fine steps 0.023 dB, least bandwidth 37.5 MHz,
+       pm1 71.2 deg, pm2 82.9 deg, bias loop 90.4 deg, device margin 158 mV (MP2 of
+       clugain_cmfb2)
+
+The bias loop keeps at least 90.4 deg at every crossing. The start-up of up to 3.27 us at the hot
+crossings is inside the 10 us row and above the 2 us target of the plan.

@@ -99,10 +99,10 @@ With the drawn stage's wiring resistance extracted too (`make rc-check`, not in 
 the revision before the fine ladder, with stage 1 as it is now), the stage's worst step is
 0.31 dB and the channel's 0.31 dB, both at ss_cold (doc/design_notes.rst).
 
-In 300 fixed-seed mismatch samples with the stage extracted, code 5 gives a mean of 28.74 dB at
-ss_hot_rbcs (lowest 28.45 dB) and 28.92 dB at ss_hot (lowest 28.59 dB), none below the 28 dB of
-the yield row; the output common mode stays within 8.6 mV of VCM, and the untrimmed output offset
-has a sigma of 18.7 mV at tt (0.59 mV referred to the input) (`signoff sim signoff/clugain.toml
+In 300 fixed-seed mismatch samples with the stage extracted, code 5 gives a mean of 28.76 dB at
+ss_hot_rbcs (lowest 28.43 dB) and 28.89 dB at ss_hot (lowest 28.53 dB), none below the 28 dB of
+the yield row; the output common mode stays within 8.1 mV of VCM, and the untrimmed output offset
+has a sigma of 17.8 mV at tt (0.56 mV referred to the input) (`signoff sim signoff/clugain.toml
 mismatch --corner tt,ss_hot,ss_hot_rbcs --samples 300 -j 4`, from `make curves`; the gain and
 common-mode figures tallied from its sample records).
 

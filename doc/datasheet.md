@@ -251,12 +251,12 @@ Time is counted from the first 5% of the offered IBIAS.
 
 | Corner | Mean gain | Sigma | Lowest | Output CM from VCM |
 |---|---|---|---|---|
-| tt | 30.06 dB | 0.14 dB | 29.66 dB | -3.8 to +8.6 mV |
-| ss_hot | 28.92 dB | 0.12 dB | 28.59 dB | -6.0 to +6.5 mV |
-| ss_hot_rbcs | 28.74 dB | 0.10 dB | 28.45 dB | -6.6 to +6.2 mV |
+| tt | 30.06 dB | 0.14 dB | 29.63 dB | -4.3 to +8.1 mV |
+| ss_hot | 28.89 dB | 0.12 dB | 28.53 dB | -6.4 to +6.0 mV |
+| ss_hot_rbcs | 28.76 dB | 0.11 dB | 28.43 dB | -6.9 to +5.7 mV |
 
 No sample falls below the 28 dB of the yield row or leaves the 50 mV common-mode window, so the
-yield is 1 at all three corners; ss_hot_rbcs has the least margin, 0.45 dB. The gain and
+yield is 1 at all three corners; ss_hot_rbcs has the least margin, 0.43 dB. The gain and
 common-mode columns were tallied from the run's 300 sample records at each corner. Every sample at the
 hot corners lies below the 29.5 dB of our row max_gain (the corner loss, not mismatch).
 
@@ -389,9 +389,9 @@ of the histogram run above, at code 5:
 
 | Corner | Output offset, sigma | Largest of 300 | Referred to the input, sigma |
 |---|---|---|---|
-| tt | 18.7 mV | 58.7 mV | 0.59 mV |
-| ss_hot | 16.5 mV | 52.4 mV | 0.59 mV |
-| ss_hot_rbcs | 16.2 mV | 51.5 mV | 0.59 mV |
+| tt | 17.8 mV | 62.8 mV | 0.56 mV |
+| ss_hot | 15.8 mV | 55.5 mV | 0.57 mV |
+| ss_hot_rbcs | 15.6 mV | 55.0 mV | 0.57 mV |
 
 The input-referred figure divides each sample's output offset by its own gain at code 5
 (`make curves-plots` prints these lines). Only code 5 was run for offset.
