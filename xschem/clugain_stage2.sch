@@ -92,12 +92,10 @@ as=2.713p ad=1.516p ps=17.32u pd=8.74u}
 C {sg13g2_pr/rsil.sym} 200 -210 3 1 {name=RS1N w=1e-6 l=598.63e-6 model=rsil body=vss spiceprefix=X b=0 m=1}
 N -340 -390 -340 -210 {lab=sp}
 N -340 -210 -230 -210 {lab=sp}
-N -170 -210 -30 -210 {lab=a1}
-N 30 -210 170 -210 {lab=b1}
+N -170 -210 -30 -210 {lab=#net1}
+N 30 -210 170 -210 {lab=#net2}
 N 230 -210 340 -210 {lab=sn}
 N 340 -390 340 -210 {lab=sn}
-C {lab_wire.sym} -80 -210 0 0 {name=l6 lab=a1}
-C {lab_wire.sym} 110 -210 0 0 {name=l7 lab=b1}
 N 0 -250 0 -270 {lab=sw[0]}
 C {lab_pin.sym} 0 -270 0 0 {name=l8 lab=sw[0]}
 N 0 -210 0 -160 {lab=vss}
@@ -113,12 +111,10 @@ as=3.121p ad=1.744p ps=19.72u pd=9.94u}
 C {sg13g2_pr/rsil.sym} 200 -50 3 1 {name=RS2N w=1e-6 l=509.79e-6 model=rsil body=vss spiceprefix=X b=0 m=1}
 N -340 -210 -340 -50 {lab=sp}
 N -340 -50 -230 -50 {lab=sp}
-N -170 -50 -30 -50 {lab=a2}
-N 30 -50 170 -50 {lab=b2}
+N -170 -50 -30 -50 {lab=#net3}
+N 30 -50 170 -50 {lab=#net4}
 N 230 -50 340 -50 {lab=sn}
 N 340 -210 340 -50 {lab=sn}
-C {lab_wire.sym} -80 -50 0 0 {name=l10 lab=a2}
-C {lab_wire.sym} 110 -50 0 0 {name=l11 lab=b2}
 N 0 -90 0 -110 {lab=sw[1]}
 C {lab_pin.sym} 0 -110 0 0 {name=l12 lab=sw[1]}
 N 0 -50 0 0 {lab=vss}
@@ -134,12 +130,10 @@ as=3.618p ad=2.022p ps=22.64u pd=11.4u}
 C {sg13g2_pr/rsil.sym} 200 110 3 1 {name=RS3N w=1e-6 l=431.20e-6 model=rsil body=vss spiceprefix=X b=0 m=1}
 N -340 -50 -340 110 {lab=sp}
 N -340 110 -230 110 {lab=sp}
-N -170 110 -30 110 {lab=a3}
-N 30 110 170 110 {lab=b3}
+N -170 110 -30 110 {lab=#net5}
+N 30 110 170 110 {lab=#net6}
 N 230 110 340 110 {lab=sn}
 N 340 -50 340 110 {lab=sn}
-C {lab_wire.sym} -80 110 0 0 {name=l14 lab=a3}
-C {lab_wire.sym} 110 110 0 0 {name=l15 lab=b3}
 N 0 70 0 50 {lab=sw[2]}
 C {lab_pin.sym} 0 50 0 0 {name=l16 lab=sw[2]}
 N 0 110 0 160 {lab=vss}
@@ -155,12 +149,10 @@ as=3.125p ad=3.125p ps=18.8u pd=18.8u}
 C {sg13g2_pr/rsil.sym} 200 270 3 1 {name=RS4N w=1e-6 l=361.78e-6 model=rsil body=vss spiceprefix=X b=0 m=1}
 N -340 110 -340 270 {lab=sp}
 N -340 270 -230 270 {lab=sp}
-N -170 270 -30 270 {lab=a4}
-N 30 270 170 270 {lab=b4}
+N -170 270 -30 270 {lab=#net7}
+N 30 270 170 270 {lab=#net8}
 N 230 270 340 270 {lab=sn}
 N 340 110 340 270 {lab=sn}
-C {lab_wire.sym} -80 270 0 0 {name=l18 lab=a4}
-C {lab_wire.sym} 110 270 0 0 {name=l19 lab=b4}
 N 0 230 0 210 {lab=sw[3]}
 C {lab_pin.sym} 0 210 0 0 {name=l20 lab=sw[3]}
 N 0 270 0 320 {lab=vss}
@@ -176,12 +168,10 @@ as=3.679p ad=3.679p ps=21.88u pd=21.88u}
 C {sg13g2_pr/rsil.sym} 200 430 3 1 {name=RS5N w=1e-6 l=300.62e-6 model=rsil body=vss spiceprefix=X b=0 m=1}
 N -340 270 -340 430 {lab=sp}
 N -340 430 -230 430 {lab=sp}
-N -170 430 -30 430 {lab=a5}
-N 30 430 170 430 {lab=b5}
+N -170 430 -30 430 {lab=#net9}
+N 30 430 170 430 {lab=#net10}
 N 230 430 340 430 {lab=sn}
 N 340 270 340 430 {lab=sn}
-C {lab_wire.sym} -80 430 0 0 {name=l22 lab=a5}
-C {lab_wire.sym} 110 430 0 0 {name=l23 lab=b5}
 N 0 390 0 370 {lab=sw[4]}
 C {lab_pin.sym} 0 370 0 0 {name=l24 lab=sw[4]}
 N 0 430 0 480 {lab=vss}
@@ -197,12 +187,10 @@ as=4.993p ad=3.58p ps=30.38u pd=20.36u}
 C {sg13g2_pr/rsil.sym} 200 590 3 1 {name=RS6N w=1e-6 l=246.91e-6 model=rsil body=vss spiceprefix=X b=0 m=1}
 N -340 430 -340 590 {lab=sp}
 N -340 590 -230 590 {lab=sp}
-N -170 590 -30 590 {lab=a6}
-N 30 590 170 590 {lab=b6}
+N -170 590 -30 590 {lab=#net11}
+N 30 590 170 590 {lab=#net12}
 N 230 590 340 590 {lab=sn}
 N 340 430 340 590 {lab=sn}
-C {lab_wire.sym} -80 590 0 0 {name=l26 lab=a6}
-C {lab_wire.sym} 110 590 0 0 {name=l27 lab=b6}
 N 0 550 0 530 {lab=sw[5]}
 C {lab_pin.sym} 0 530 0 0 {name=l28 lab=sw[5]}
 N 0 590 0 640 {lab=vss}
@@ -218,12 +206,10 @@ as=5.093p ad=5.093p ps=29.98u pd=29.98u}
 C {sg13g2_pr/rsil.sym} 200 750 3 1 {name=RS7N w=1e-6 l=201.15e-6 model=rsil body=vss spiceprefix=X b=0 m=1}
 N -340 590 -340 750 {lab=sp}
 N -340 750 -230 750 {lab=sp}
-N -170 750 -30 750 {lab=a7}
-N 30 750 170 750 {lab=b7}
+N -170 750 -30 750 {lab=#net13}
+N 30 750 170 750 {lab=#net14}
 N 230 750 340 750 {lab=sn}
 N 340 590 340 750 {lab=sn}
-C {lab_wire.sym} -80 750 0 0 {name=l30 lab=a7}
-C {lab_wire.sym} 110 750 0 0 {name=l31 lab=b7}
 N 0 710 0 690 {lab=sw[6]}
 C {lab_pin.sym} 0 690 0 0 {name=l32 lab=sw[6]}
 N 0 750 0 800 {lab=vss}
@@ -239,12 +225,10 @@ as=6.926p ad=5.483p ps=41.36u pd=31.14u}
 C {sg13g2_pr/rsil.sym} 200 910 3 1 {name=RS8N w=1e-6 l=160.25e-6 model=rsil body=vss spiceprefix=X b=0 m=1}
 N -340 750 -340 910 {lab=sp}
 N -340 910 -230 910 {lab=sp}
-N -170 910 -30 910 {lab=a8}
-N 30 910 170 910 {lab=b8}
+N -170 910 -30 910 {lab=#net15}
+N 30 910 170 910 {lab=#net16}
 N 230 910 340 910 {lab=sn}
 N 340 750 340 910 {lab=sn}
-C {lab_wire.sym} -80 910 0 0 {name=l34 lab=a8}
-C {lab_wire.sym} 110 910 0 0 {name=l35 lab=b8}
 N 0 870 0 850 {lab=sw[7]}
 C {lab_pin.sym} 0 850 0 0 {name=l36 lab=sw[7]}
 N 0 910 0 960 {lab=vss}
@@ -260,12 +244,10 @@ as=7.726p ad=7.726p ps=44.72u pd=44.72u}
 C {sg13g2_pr/rsil.sym} 200 1070 3 1 {name=RS9N w=1e-6 l=124.88e-6 model=rsil body=vss spiceprefix=X b=0 m=1}
 N -340 910 -340 1070 {lab=sp}
 N -340 1070 -230 1070 {lab=sp}
-N -170 1070 -30 1070 {lab=a9}
-N 30 1070 170 1070 {lab=b9}
+N -170 1070 -30 1070 {lab=#net17}
+N 30 1070 170 1070 {lab=#net18}
 N 230 1070 340 1070 {lab=sn}
 N 340 910 340 1070 {lab=sn}
-C {lab_wire.sym} -80 1070 0 0 {name=l38 lab=a9}
-C {lab_wire.sym} 110 1070 0 0 {name=l39 lab=b9}
 N 0 1030 0 1010 {lab=sw[8]}
 C {lab_pin.sym} 0 1010 0 0 {name=l40 lab=sw[8]}
 N 0 1070 0 1120 {lab=vss}
@@ -281,12 +263,10 @@ as=10.67p ad=9.215p ps=62.6u pd=52.3u}
 C {sg13g2_pr/rsil.sym} 200 1230 3 1 {name=RS10N w=1e-6 l=94.59e-6 model=rsil body=vss spiceprefix=X b=0 m=1}
 N -340 1070 -340 1230 {lab=sp}
 N -340 1230 -230 1230 {lab=sp}
-N -170 1230 -30 1230 {lab=a10}
-N 30 1230 170 1230 {lab=b10}
+N -170 1230 -30 1230 {lab=#net19}
+N 30 1230 170 1230 {lab=#net20}
 N 230 1230 340 1230 {lab=sn}
 N 340 1070 340 1230 {lab=sn}
-C {lab_wire.sym} -80 1230 0 0 {name=l42 lab=a10}
-C {lab_wire.sym} 110 1230 0 0 {name=l43 lab=b10}
 N 0 1190 0 1170 {lab=sw[9]}
 C {lab_pin.sym} 0 1170 0 0 {name=l44 lab=sw[9]}
 N 0 1230 0 1280 {lab=vss}
@@ -302,12 +282,10 @@ as=13.28p ad=13.28p ps=76.22u pd=76.22u}
 C {sg13g2_pr/rsil.sym} 200 1390 3 1 {name=RS11N w=1e-6 l=68.97e-6 model=rsil body=vss spiceprefix=X b=0 m=1}
 N -340 1230 -340 1390 {lab=sp}
 N -340 1390 -230 1390 {lab=sp}
-N -170 1390 -30 1390 {lab=a11}
-N 30 1390 170 1390 {lab=b11}
+N -170 1390 -30 1390 {lab=#net21}
+N 30 1390 170 1390 {lab=#net22}
 N 230 1390 340 1390 {lab=sn}
 N 340 1230 340 1390 {lab=sn}
-C {lab_wire.sym} -80 1390 0 0 {name=l46 lab=a11}
-C {lab_wire.sym} 110 1390 0 0 {name=l47 lab=b11}
 N 0 1350 0 1330 {lab=sw[10]}
 C {lab_pin.sym} 0 1330 0 0 {name=l48 lab=sw[10]}
 N 0 1390 0 1440 {lab=vss}
@@ -323,12 +301,10 @@ as=18.72p ad=18.72p ps=107.1u pd=107.1u}
 C {sg13g2_pr/rsil.sym} 200 1550 3 1 {name=RS12N w=1e-6 l=47.70e-6 model=rsil body=vss spiceprefix=X b=0 m=1}
 N -340 1390 -340 1550 {lab=sp}
 N -340 1550 -230 1550 {lab=sp}
-N -170 1550 -30 1550 {lab=a12}
-N 30 1550 170 1550 {lab=b12}
+N -170 1550 -30 1550 {lab=#net23}
+N 30 1550 170 1550 {lab=#net24}
 N 230 1550 340 1550 {lab=sn}
 N 340 1390 340 1550 {lab=sn}
-C {lab_wire.sym} -80 1550 0 0 {name=l50 lab=a12}
-C {lab_wire.sym} 110 1550 0 0 {name=l51 lab=b12}
 N 0 1510 0 1490 {lab=sw[11]}
 C {lab_pin.sym} 0 1490 0 0 {name=l52 lab=sw[11]}
 N 0 1550 0 1600 {lab=vss}
