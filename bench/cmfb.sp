@@ -15,15 +15,18 @@ vg0 gate0 0 dc {vdd}
 vf2 fine2 0 dc 0
 vf1 fine1 0 dc 0
 vf0 fine0 0 dc 0
+* the offset loop open unless a row sets dcoc = 1
+.param dcoc=0
+vdcoc loop_enable 0 dc {vdd * dcoc}
 
 * The channel with both CM loops open at the bleed gates. Each break holds a zero-volt
 * injection source, so the DC path stays closed.
-.subckt clugain_open inp inn outp outn g2 g1 g0 f2 f1 f0 vcm ibias vbp1 bleed1 vbp2 bleed2 vdd vss
-xch inp inn outp outn g2 g1 g0 f2 f1 f0 vcm ibias vbp1 bleed1 vbp2 bleed2 vdd vss clugain_channel
+.subckt clugain_open inp inn outp outn g2 g1 g0 f2 f1 f0 dcoc vcm ibias vbp1 bleed1 vbp2 bleed2 vdd vss
+xch inp inn outp outn g2 g1 g0 f2 f1 f0 dcoc vcm ibias vbp1 bleed1 vbp2 bleed2 outp outn vdd vss clugain_channel
 .ends clugain_open
 
 * floating 2 pF next stage (xload in surround.spice)
-xdut inp inn outp outn g2 g1 g0 f2 f1 f0 vcm ibias vbp1 bleed1 vbp2 bleed2 vdd 0 clugain_open
+xdut inp inn outp outn g2 g1 g0 f2 f1 f0 dcoc vcm ibias vbp1 bleed1 vbp2 bleed2 vdd 0 clugain_open
 vinj1 bleed1 vbp1 dc 0 ac 0
 iinj1 0 bleed1 dc 0 ac 0
 vinj2 bleed2 vbp2 dc 0 ac 0
@@ -33,7 +36,7 @@ iinj2 0 bleed2 dc 0 ac 0
 * load, with common-mode current. Its own
 * supply keeps the supply balance of xdut in probes.spice.
 vdd_g vdd_g 0 {vdd}
-xgnd inp_g inn_g outp_g outn_g g2 g1 g0 f2 f1 f0 vcm_g ibias_g vbp1_g bleed1_g vbp2_g bleed2_g vdd_g 0 clugain_open
+xgnd inp_g inn_g outp_g outn_g g2 g1 g0 f2 f1 f0 dcoc vcm_g ibias_g vbp1_g bleed1_g vbp2_g bleed2_g vdd_g 0 clugain_open
 xload_p outp_g 0 cap_cmim w=51.6u l=51.6u
 xload_n outn_g 0 cap_cmim w=51.6u l=51.6u
 rsp_g src_p inp_g r=50 noisy=0

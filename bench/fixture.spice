@@ -11,3 +11,5 @@ rg0 gate0 g0 1k
 rf2 fine2 f2 1k
 rf1 fine1 f1 1k
 rf0 fine0 f0 1k
+* DCOC through 1 kohm like the gain pins
+rdcoc loop_enable dcoc 1k

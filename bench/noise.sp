@@ -2,7 +2,7 @@
 
 .include fixture.spice
 
-xdut inp inn outp outn g2 g1 g0 f2 f1 f0 vcm ibias vdd 0 clugain
+xdut inp inn outp outn g2 g1 g0 f2 f1 f0 dcoc vcm ibias vdd 0 clugain
 
 vdd vdd 0 {vdd}
 vdd_ref vdd_ref 0 {vdd}
@@ -20,6 +20,9 @@ vg0 gate0 0 dc {vdd}
 vf2 fine2 0 dc 0
 vf1 fine1 0 dc 0
 vf0 fine0 0 dc 0
+* the offset loop open unless a row sets dcoc = 1
+.param dcoc=0
+vdcoc loop_enable 0 dc {vdd * dcoc}
 
 .control
 op

@@ -49,7 +49,18 @@ let probe = -i(vdd)
 if length(probe) > 1
   let probe = probe[length(probe) - 1]
 end
-let i_tail1 = (probe - i_ibias - i_bias_cmfb - i_tail2p - i_tail2n) / 2
+let i_supply = probe
+* the offset loop's draw from VDD: its bias, integrator and follower, and the returns, whose
+* current leaves through the injector rather than stage 1's tails
+let probe = @n.xdut.xch.xdcoc.xmbd.nsg13_lv_pmos[ids] + @n.xdut.xch.xdcoc.xmbm.nsg13_lv_pmos[ids]
+let probe = probe + @n.xdut.xch.xdcoc.xmld.nsg13_lv_pmos[ids] + @n.xdut.xch.xdcoc.xmlo.nsg13_lv_pmos[ids]
+let probe = probe + @n.xdut.xch.xdcoc.xmrd.nsg13_lv_pmos[ids] + @n.xdut.xch.xdcoc.xmrp.nsg13_lv_pmos[ids]
+let probe = probe + @n.xdut.xch.xdcoc.xmrn.nsg13_lv_pmos[ids] + @n.xdut.xch.xdcoc.xmf.nsg13_lv_nmos[ids]
+if length(probe) > 1
+  let probe = probe[length(probe) - 1]
+end
+let i_dcoc = probe
+let i_tail1 = (i_supply - i_ibias - i_bias_cmfb - i_tail2p - i_tail2n - i_dcoc) / 2
 
 let probe = (v(xdut.xch.o1p) + v(xdut.xch.o1n)) / 2
 if length(probe) > 1
@@ -62,5 +73,5 @@ if length(probe) > 1
 end
 let v_out_cm = probe
 print i_ibias i_vbn_ref i_bias_cmfb i_tail1 i_tail2p i_tail2n
-print i_bleed2p i_bleed2n v_o1_cm v_out_cm
+print i_bleed2p i_bleed2n i_dcoc v_o1_cm v_out_cm
 .endc

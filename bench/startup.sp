@@ -2,7 +2,7 @@
 
 .include fixture.spice
 
-xdut inp inn outp outn g2 g1 g0 f2 f1 f0 vcm ibias vdd 0 clugain
+xdut inp inn outp outn g2 g1 g0 f2 f1 f0 dcoc vcm ibias vdd 0 clugain
 
 * ibias_on = 0 leaves IBIAS out, to show the core's state without its start-up current
 .param ibias_delay_us=0 ibias_on=1
@@ -19,6 +19,9 @@ vg0 gate0 0 pwl(0 0 1u {vdd})
 vf2 fine2 0 dc 0
 vf1 fine1 0 dc 0
 vf0 fine0 0 dc 0
+* the offset loop open unless a row sets dcoc = 1
+.param dcoc=0
+vdcoc loop_enable 0 dc {vdd * dcoc}
 
 * stage 1's tails come from the supply balance, as in probes.spice
 .save v(vdd) i(vdd) @iref[current] @n.xmirror_out.nsg13_lv_pmos[ids]
@@ -27,6 +30,10 @@ vf0 fine0 0 dc 0
 .save @n.xdut.xch.xcm1.xmt.nsg13_lv_nmos[ids] @n.xdut.xch.xcm2.xmt.nsg13_lv_nmos[ids]
 .save @n.xdut.xch.xcm1.xmf.nsg13_lv_nmos[ids] @n.xdut.xch.xcm2.xmf.nsg13_lv_nmos[ids]
 .save @n.xdut.xch.xs2.xmtp.nsg13_lv_nmos[ids] @n.xdut.xch.xs2.xmtn.nsg13_lv_nmos[ids]
+.save @n.xdut.xch.xdcoc.xmbd.nsg13_lv_pmos[ids] @n.xdut.xch.xdcoc.xmbm.nsg13_lv_pmos[ids]
+.save @n.xdut.xch.xdcoc.xmld.nsg13_lv_pmos[ids] @n.xdut.xch.xdcoc.xmlo.nsg13_lv_pmos[ids]
+.save @n.xdut.xch.xdcoc.xmrd.nsg13_lv_pmos[ids] @n.xdut.xch.xdcoc.xmrp.nsg13_lv_pmos[ids]
+.save @n.xdut.xch.xdcoc.xmrn.nsg13_lv_pmos[ids] @n.xdut.xch.xdcoc.xmf.nsg13_lv_nmos[ids]
 .save @n.xdut.xch.xbias.xmref.nsg13_lv_nmos[ids]
 .save v(outp) v(outn) v(xdut.xch.o1p) v(xdut.xch.o1n)
 

@@ -2,13 +2,13 @@
 
 .include clugain_wires.spice
 
-* The CM loops close here, at the bleed gates, so that the cmfb bench can break them in
-* clugain_channel without touching the product.
-.subckt clugain inp inn outp outn g2 g1 g0 f2 f1 f0 vcm ibias vdd vss
-xch inp inn outp outn g2 g1 g0 f2 f1 f0 vcm ibias vbp1 vbp1 vbp2 vbp2 vdd vss clugain_channel
+* The CM loops close here, at the bleed gates, and the offset loop at its sense inputs, so that
+* the cmfb and dcoc benches can break them in clugain_channel without touching the product.
+.subckt clugain inp inn outp outn g2 g1 g0 f2 f1 f0 dcoc vcm ibias vdd vss
+xch inp inn outp outn g2 g1 g0 f2 f1 f0 dcoc vcm ibias vbp1 vbp1 vbp2 vbp2 outp outn vdd vss clugain_channel
 .ends clugain
 
-.subckt clugain_channel inp inn outp outn g2 g1 g0 f2 f1 f0 vcm ibias vbp1 bleed1 vbp2 bleed2 vdd vss
+.subckt clugain_channel inp inn outp outn g2 g1 g0 f2 f1 f0 dcoc vcm ibias vbp1 bleed1 vbp2 bleed2 senp senn vdd vss
 
 * gain decoder
 xdec g2 g1 g0 f2 f1 f0 sw1_2 sw1_1 sw1_0
@@ -32,5 +32,9 @@ xs2 o1p o1n outp outn
 xs2_w outp outn bleed2 vss clugain_stage2_wires
 xcm2 outp outn vcm vbp2 vbn vdd vss clugain_cmfb2
 xcm2_w vcm vbp2 vss clugain_cmfb_wires
+
+* offset loop: senses the outputs (senp, senn), pulls stage 1's outputs
+xdcoc senp senn dcoc o1p o1n vbn vcm vdd vss clugain_dcoc
+xdcoc_w senp senn dcoc o1p o1n vcm vss clugain_dcoc_wires
 
 .ends clugain_channel

@@ -28,11 +28,11 @@ cs2_0 sw2_0 vss 60f
 .ends clugain_dec_wires
 
 .subckt clugain_bias_wires ibias vcm vbn vss
-* vbn runs to all four tails and both CMFB amplifiers, about 400 um; vcm's branch to the
+* vbn runs to all four tails, both CMFB amplifiers and the offset loop, about 500 um; vcm's branch to the
 * pair replica about 50 um
 cib ibias vss 20f
 cvcm vcm vss 10f
-cvbn vbn vss 80f
+cvbn vbn vss 100f
 .ends clugain_bias_wires
 
 .subckt clugain_stage2_wires outp outn bleed2 vss
@@ -57,3 +57,14 @@ co1p o1p vss 30f
 co1n o1n vss 30f
 cbl bleed1 vss 10f
 .ends clugain_stage1_route
+
+.subckt clugain_dcoc_wires senp senn dcoc o1p o1n vcm vss
+* sense lines from the output pins to the sense resistors, 100 um each; the DCOC pin 100 um;
+* the injector's and returns' drains to stage 1's outputs, 100 um each; VCM to the injector 50 um
+csenp senp vss 20f
+csenn senn vss 20f
+cdcoc dcoc vss 20f
+co1p o1p vss 20f
+co1n o1n vss 20f
+cvcm vcm vss 10f
+.ends clugain_dcoc_wires
