@@ -3,7 +3,7 @@ MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 PYTHON ?= python3
 KLAYOUT_PYTHON ?= $(or $(PYTHON_EXE),python3)
 
-CELLS := clugain_stage1 clugain_stage2 clugain_cmfb1 clugain_cmfb2 clugain_bias
+CELLS := clugain_stage1 clugain_stage2 clugain_cmfb1 clugain_cmfb2 clugain_bias clugain_dcoc
 NETLISTS := $(CELLS:%=build/xschem/%.spice)
 
 .PHONY: all setup netlists model sim test rules signoff plots curves curves-runs curves-plots datasheet-table layout layout-png rc-check density-check crossings hd3-sweep rtl-sim flow dec-netlist clean
