@@ -83,12 +83,12 @@ N -1160 -1150 -960 -1150 {lab=dd}
 N -960 -1150 -800 -1150 {lab=dd}
 C {lab_wire.sym} -880 -1150 0 0 {name=l6 lab=dd}
 
-C {sg13g2_pr/sg13_lv_pmos.sym} -780 -1250 0 1 {name=MLD l=45u w=0.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X
+C {sg13g2_pr/sg13_lv_pmos.sym} -780 -1250 0 1 {name=MLD l=63u w=0.7u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
-as=0.17p ad=0.17p ps=1.68u pd=1.68u}
-C {sg13g2_pr/sg13_lv_pmos.sym} -580 -1250 0 0 {name=MLO l=45u w=0.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X
+as=0.238p ad=0.238p ps=2.08u pd=2.08u}
+C {sg13g2_pr/sg13_lv_pmos.sym} -580 -1250 0 0 {name=MLO l=63u w=0.7u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
-as=0.17p ad=0.17p ps=1.68u pd=1.68u}
+as=0.238p ad=0.238p ps=2.08u pd=2.08u}
 N -800 -1280 -800 -1400 {lab=vdd}
 N -800 -1250 -820 -1250 {lab=vdd}
 N -820 -1250 -820 -1400 {lab=vdd}
@@ -103,7 +103,7 @@ N -800 -1150 -800 -1030 {lab=dd}
 N -560 -1220 -560 -1150 {lab=va}
 N -560 -1150 -560 -1030 {lab=va}
 T {MLD, MLO in strong inversion:
-gm_load / gm_in 0.24 to 0.29} -480 -1300 0 0 0.2 0.2 {}
+gm_load / gm_in 0.20 to 0.29} -480 -1300 0 0 0.2 0.2 {}
 
 C {sg13g2_pr/sg13_lv_pmos.sym} -680 -1340 0 0 {name=MGU l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
@@ -116,12 +116,12 @@ C {lab_pin.sym} -720 -1340 0 0 {name=l8 lab=dcoc}
 N -660 -1310 -660 -1250 {lab=gl}
 T {off: gl to VDD} -790 -1315 0 0 0.2 0.2 {}
 
-C {sg13g2_pr/sg13_hv_nmos.sym} -820 -1000 0 0 {name=MI1 l=4u w=100u ng=4 m=1 model=sg13_hv_nmos spiceprefix=X
+C {sg13g2_pr/sg13_hv_nmos.sym} -820 -1000 0 0 {name=MI1 l=5.6u w=140u ng=4 m=1 model=sg13_hv_nmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
-as=26.5p ad=19p ps=152.12u pd=101.52u}
-C {sg13g2_pr/sg13_hv_nmos.sym} -540 -1000 0 1 {name=MI2 l=4u w=100u ng=4 m=1 model=sg13_hv_nmos spiceprefix=X
+as=37.1p ad=26.6p ps=212.12u pd=141.52u}
+C {sg13g2_pr/sg13_hv_nmos.sym} -540 -1000 0 1 {name=MI2 l=5.6u w=140u ng=4 m=1 model=sg13_hv_nmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
-as=26.5p ad=19p ps=152.12u pd=101.52u}
+as=37.1p ad=26.6p ps=212.12u pd=141.52u}
 N -800 -1000 -560 -1000 {lab=vss}
 C {lab_wire.sym} -680 -1000 0 0 {name=l9 lab=vss}
 N -800 -970 -800 -920 {lab=si}
@@ -130,7 +130,7 @@ N -800 -920 -680 -920 {lab=si}
 N -680 -920 -560 -920 {lab=si}
 N -680 -920 -680 -170 {lab=si}
 C {lab_wire.sym} -740 -920 0 0 {name=l10 lab=si}
-T {400 um2 for a 0.3 mV offset; weak inversion for gm;
+T {784 um2 for a 0.35 mV offset (thick oxide mismatches 7 mV um); weak inversion for gm;
 thick oxide: its source sits low enough for the tail,
 and no gate leakage through the sense resistors} -1000 -960 0 0 0.2 0.2 {}
 T {matches MI1} -500 -960 0 0 0.2 0.2 {}
