@@ -537,6 +537,64 @@ two-branch stage, because the low steps are small conductances; stage 2 will be 
 F = 0 would see (scratch block bench). Without it stage 2's 0 dB setting is the resistor of the
 first release at every corner.
 
+Offset loop
+-----------
+
+The offset loop (xschem/clugain_dcoc.sch) senses OUTP and OUTN through 150 kohm rhigh resistors,
+integrates their difference on 20 pF and steers a degenerated NMOS pair that sinks current from
+stage 1's outputs. A thick-oxide input pair, a PMOS mirror lifted by a follower and sixteen
+29 x 29 um MIM units make the integrator; the injector runs on two 12 uA tail copies, and PMOS
+returns bring its common-mode current back from VDD so that CMFB1 never sees it. With DCOC low
+every branch is off and the integrator's output is parked at VCM.
+
+**A thin-oxide integrator pair sat too high for its own mirror.** The kit's thin-oxide NMOS at
+L = 10 um and 20 to 40 nA has a Vgs of only 0.05 to 0.2 V, so with its gates at the output's
+0.7 V its source sat at 0.50 to 0.66 V, above the mirror's diode at VDD - Vsg (0.47 to 0.65 V at
+1.08 V, strong inversion being needed for the mirror's offset share). The thick-oxide NMOS puts
+the source at 0.10 to 0.30 V, and it draws no gate current through the sense resistors
+(scratch decks of the device at each corner).
+
+**The diode side of the pair still lost its Vds at ff, 85 C, 1.08 V.** Its drain sits at the
+mirror's diode, 0.47 V there, over a source at 0.31 V and a Vdsat of 0.12 V, while a lower
+source would take the tail below 50 mV of margin at ss_cold (the two trade exactly over the
+pair's W/L). An NMOS follower (XMF) now drives the mirror's gate line from the diode side, so the
+drain sits one follower Vgs above the gates and the pair keeps 0.18 V at that crossing (scratch
+runs of the channel).
+
+**The lifted mirror rang at 1.6 MHz.** The follower and the mirror form a local loop whose second
+pole (the follower into the mirror's gates) was close to its crossover; at ff_cold_rwcs the diode
+node peaked 64 dB and the channel's response showed a 0.3 dB spike at 1.6 MHz with the loop on.
+200 fF on the diode node (XCDD) removes the spike (scratch runs); the local loop's margin is a row
+of its own.
+
+**The mirror's pole peaked the pass band.** With 85 nA in the integrator the mirror's pole sat
+near 80 kHz and its lag made the closed loop peak 0.25 dB near 35 kHz at tt. The pole grows with
+the square of the current at a set Vov, so we doubled the integrator's current and its capacitor
+(10 to 20 pF) and shortened the mirror. The in-band peak is now 0.1 to 0.25 dB near 30 to 60 kHz
+over the locked corners, the rest coming from the sense resistors into the larger input pair.
+
+**The loop's injector lowered the in-band gain by 0.10 dB.** At L = 1 um the injector's drain
+conductance on stage 1's outputs took 0.10 dB off the 1 MHz gain at code 0 and ss_hot with the
+loop on. At L = 4 um (W = 40 um) it takes 0.06 to 0.08 dB (scratch runs).
+
+**The channel lost its operating point with the loop off.** With DCOC low the integrator's
+nodes floated on nothing but leakage, and the gain bench's operating point failed in gmin and
+source stepping. Pull devices now hold every gate line of the loop at a rail while it is off
+(XMBU, XMRU, XMGU, XMDU, XMBN) and park the integrator's output at VCM (XMVR), which also starts
+each turn-on from the loop's centre.
+
+**Thick oxide mismatches nearly twice as much as thin.** The kit gives the thick-oxide NMOS
+7 mV um of Vt mismatch against 3.9 mV um for the thin one, so 400 um^2 pairs left an output
+offset sigma of 0.68 mV and a worst sample of 1.99 mV in 40 at ss_hot. At 784 um^2 (140/5.6) and
+with the mirror at 0.7/63 um the residual offset is 1.44 mV worst at ss_hot and 1.14 mV at ss_cold
+(signoff sim signoff/clugain.toml dcoc_offset, 40 samples, schematic).
+
+**A loop of the wrong sign still has an operating point.** With the injector's drains swapped,
+the operating point balances the loop (or parks it near a rail), so an offset read from .op would
+not catch the slip. The residual-offset bench steps the gain code from 0 to 5 and reads the
+output 600 us later: the product gives 0.1 mV at ss_hot without mismatch, the swapped injector
+91 mV (tests/faults/dcoc_injector_swapped.patch).
+
 Benches
 -------
 

@@ -1,6 +1,7 @@
 """Device margins: Vds - Vdsat of every bias, tail, bleed and CMFB device at the operating point,
 and of the stages' signal devices over a period of a 400 mVppd output."""
 
+import os
 import subprocess
 import sys
 from pathlib import Path
@@ -26,6 +27,16 @@ BLOCKS = [
     ("xs1", "clugain_stage1", "tails and bleeds"),
     ("xs2", "clugain_stage2", "tails and bleeds"),
 ]
+
+# the offset loop's devices, held when a row turns the loop on; its enable inverter, switches
+# and off-state pulls (gates on dcoc or dcob) stay out
+LOOP = ("xdcoc", "clugain_dcoc")
+ENABLE = ("dcoc", "dcob")
+
+# Under signal only the loop's devices whose drains carry stage 1's swing (injector, its tails and
+# the returns) are held. The integrator's nodes sit at megohms and take microseconds to settle
+# after the tone starts, longer than the record, so the operating-point row holds them.
+LOOP_SIGNAL_DRAINS = ("o1p", "o1n", "jp", "jn")
 
 # under signal
 STAGES = [("xs1", "clugain_stage1", "stage 1"), ("xs2", "clugain_stage2", "stage 2")]
@@ -53,17 +64,32 @@ def held(devices, which):
             continue
         if STARTUP in (drain, gate):
             continue
-        if which == "every" or (model, gate) in ((NMOS, "vbn"), (PMOS, "vbp")):
+        if which == "loop" and gate in ENABLE:
+            continue
+        if which in ("every", "loop") or (model, gate) in ((NMOS, "vbn"), (PMOS, "vbp")):
             chosen.append((name, model))
     if not chosen:
         raise MeasureError(f"no device held to the margin among {len(devices)} ({which})")
     return chosen
 
 
-def devices_of(text):
+def loop_on():
+    """Whether the row runs with the offset loop on (SIGNOFF_DCOC, 0 unless a row sets it)."""
+    value = os.environ.get("SIGNOFF_DCOC", "0")
+    try:
+        level = float(value)
+    except ValueError:
+        level = None
+    if level not in (0, 1):
+        raise MeasureError(f"SIGNOFF_DCOC is {value!r}, not 0 or 1")
+    return level == 1
+
+
+def devices_of(text, loop=False):
     """[(label, ngspice path)] of every device held to the margin, in block order."""
     found = []
-    for instance, cell, which in BLOCKS:
+    blocks = BLOCKS + [(*LOOP, "loop")] if loop else BLOCKS
+    for instance, cell, which in blocks:
         _, devices = read_subckt(text, cell)
         for name, model in held(devices, which):
             found.append((f"{instance}.{name}", f"@n.xdut.xch.{instance}.{name}.n{model}"))
@@ -86,10 +112,16 @@ def role(nodes, model):
     raise MeasureError(f"a {model} with gate on {gate} is no pair, tail, bleed or switch")
 
 
-def signal_devices(text):
-    """[(label, ngspice path, group)] of the stages' pairs, tails and bleeds. The switches work in
-    triode by design and stay out."""
+def signal_devices(text, loop=False):
+    """[(label, ngspice path, group)] of the stages' pairs, tails and bleeds, and of the offset
+    loop's devices when it runs. The switches work in triode by design and stay out."""
     found = []
+    if loop:
+        _, devices = read_subckt(text, LOOP[1])
+        drains = {name: nodes[0] for name, nodes, _ in devices}
+        for name, model in held(devices, "loop"):
+            if drains[name] in LOOP_SIGNAL_DRAINS:
+                found.append((f"{LOOP[0]}.{name}", f"@n.xdut.xch.{LOOP[0]}.{name}.n{model}", "offset loop"))
     for instance, cell, stage in STAGES:
         _, devices = read_subckt(text, cell)
         groups = set()
@@ -107,8 +139,8 @@ def signal_devices(text):
     return found
 
 
-def control(found):
-    lines = [".control"]
+def control(found, loop=False):
+    lines = [f".param dcoc={int(loop)}", ".control"]
     for index, (_, path) in enumerate(found):
         lines.append(f"let margin{index} = abs({path}[vds]) - abs({path}[vdss])")
         lines.append(f"print margin{index}")
@@ -123,10 +155,10 @@ def least(found, values):
     return value * 1e3, label
 
 
-def signal_control(found, code, amplitude, record, probes):
+def signal_control(found, code, amplitude, record, probes, loop=False):
     """A transient at one code. Without an amplitude the input is set from the small-signal gain
     and only the output is written; with one, every device's margin is written too."""
-    lines = [".control", "set wr_singlescale", "set wr_vecnames", f"alterparam code = {code}", "reset"]
+    lines = [f".param dcoc={int(loop)}", ".control", "set wr_singlescale", "set wr_vecnames", f"alterparam code = {code}", "reset"]
     if amplitude is None:
         lines += ["ac lin 1 1meg 1meg",
                   "let amplitude = 0.2 / abs((v(outp) - v(outn)) / (v(inp) - v(inn)))",
@@ -223,7 +255,7 @@ def by_group(margins):
     return groups
 
 
-def signal_margins(work, header, netlist, root, found, code):
+def signal_margins(work, header, netlist, root, found, code, loop=False):
     """Least margin of every device at one code, and the output level it was taken at."""
     bench = (root / "bench/margins_signal.sp").resolve()
     probes = (root / "bench/probes.spice").resolve()
@@ -231,7 +263,7 @@ def signal_margins(work, header, netlist, root, found, code):
 
     record = work / f"signal_code{code}_first.txt"
     log = run(f"signal_code{code}_first.sp", work,
-              bench_deck(title, header, netlist, bench, signal_control(found, code, None, record.name, probes)))
+              bench_deck(title, header, netlist, bench, signal_control(found, code, None, record.name, probes, loop)))
     bias.check(read_values(log, list(bias.HALF_DESIGN_A)))
     amplitude = read_values(log, ["amplitude"])["amplitude"]
     columns = read_table(record, ["time", "vout"])
@@ -239,7 +271,7 @@ def signal_margins(work, header, netlist, root, found, code):
 
     record = work / f"signal_code{code}.txt"
     log = run(f"signal_code{code}.sp", work,
-              bench_deck(title, header, netlist, bench, signal_control(found, code, amplitude, record.name, probes)))
+              bench_deck(title, header, netlist, bench, signal_control(found, code, amplitude, record.name, probes, loop)))
     bias.check(read_values(log, list(bias.HALF_DESIGN_A)))
     return read_signal(record, found)
 
@@ -248,21 +280,23 @@ def main():
     root, work, header, netlist = command_paths()
     text = netlist.read_text()
 
+    loop = loop_on()
+
     # operating point at code 5
-    found = devices_of(text)
+    found = devices_of(text, loop)
     log = run("margins.sp", work, bench_deck("device margins, code 5", header, netlist,
-                                            (root / "bench/margins.sp").resolve(), control(found)))
+                                            (root / "bench/margins.sp").resolve(), control(found, loop)))
     bias.check(read_values(log, list(bias.HALF_DESIGN_A)))
     values = read_values(log, [f"margin{index}" for index in range(len(found))])
     value, label = least(found, values)
     print(f"least margin: {label}")
 
     # 400 mVppd at codes 0 and 5
-    signal = signal_devices(text)
+    signal = signal_devices(text, loop)
     worst = None
     figures = {}
     for code in CODES:
-        margins, ppd = signal_margins(work, header, netlist, root, signal, code)
+        margins, ppd = signal_margins(work, header, netlist, root, signal, code, loop)
         for group, (group_value, group_label) in sorted(by_group(margins).items()):
             print(f"code {code}, {group}: {group_value * 1e3:.1f} mV ({group_label})")
         code_value, code_label, code_group = lowest(margins)

@@ -66,9 +66,36 @@ def test_least_picks_the_smallest_signed_margin(values, label):
 
 def test_control_prints_each_margin_in_volts():
     lines = margins.control([("xbias.xm1", "@n.xdut.xch.xbias.xm1.nsg13_lv_nmos")])
-    assert lines[1] == ("let margin0 = abs(@n.xdut.xch.xbias.xm1.nsg13_lv_nmos[vds])"
+    assert lines[:2] == [".param dcoc=0", ".control"]
+    assert lines[2] == ("let margin0 = abs(@n.xdut.xch.xbias.xm1.nsg13_lv_nmos[vds])"
                         " - abs(@n.xdut.xch.xbias.xm1.nsg13_lv_nmos[vdss])")
-    assert lines[2] == "print margin0"
+    assert lines[3] == "print margin0"
+
+
+LOOP_CELL = """.subckt clugain_dcoc outp outn dcoc o1p o1n vbn vcm vdd vss
+XMSW vbn dcoc vbs vss sg13_lv_nmos w=1u l=0.13u ng=1 m=1
+XMVR va dcob vcm vss sg13_lv_nmos w=0.5u l=0.13u ng=1 m=1
+XMJ1 o1p va jp vss sg13_lv_nmos w=40u l=4u ng=2 m=1
+XMRP o1p rd vdd vdd sg13_lv_pmos w=16u l=4u ng=4 m=1
+.ends
+"""
+
+
+def test_loop_devices_leave_out_the_enable_switches():
+    _, devices = margins.read_subckt(LOOP_CELL, "clugain_dcoc")
+    assert margins.held(devices, "loop") == [("xmj1", "sg13_lv_nmos"), ("xmrp", "sg13_lv_pmos")]
+
+
+def test_loop_state_comes_from_the_row(monkeypatch):
+    monkeypatch.delenv("SIGNOFF_DCOC", raising=False)
+    assert not margins.loop_on()
+    monkeypatch.setenv("SIGNOFF_DCOC", "1")
+    assert margins.loop_on()
+    monkeypatch.setenv("SIGNOFF_DCOC", "1.0")
+    assert margins.loop_on()
+    monkeypatch.setenv("SIGNOFF_DCOC", "on")
+    with pytest.raises(margins.MeasureError):
+        margins.loop_on()
 
 
 # under signal
@@ -218,3 +245,8 @@ def test_second_run_saves_and_writes_each_margin():
     assert "let margin1 = abs(@n.q[vds]) - abs(@n.q[vdss])" in lines
     assert "wrdata signal.txt vout margin0 margin1" in lines
     assert "tran 1e-09 3e-06 0 1e-09" in lines
+
+
+def test_under_signal_the_loop_holds_its_devices_on_stage_1s_swing():
+    found = margins.signal_devices(netlist() + LOOP_CELL, loop=True)
+    assert [label for label, _, group in found if group == "offset loop"] == ["xdcoc.xmj1", "xdcoc.xmrp"]

@@ -390,9 +390,9 @@ MRU pull gl, dd, bp and rd to VDD, which holds the PMOS devices off, and MVR par
 N 2740 -1150 2740 -700 {lab=va}
 N 2740 -700 2800 -700 {lab=va}
 
-C {sg13g2_pr/sg13_lv_pmos.sym} 2860 -1250 0 1 {name=MRP l=4u w=16u ng=4 m=1 model=sg13_lv_pmos spiceprefix=X
+C {sg13g2_pr/sg13_lv_pmos.sym} 2860 -1250 0 1 {name=MRP l=4u w=32u ng=8 m=1 model=sg13_lv_pmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
-as=4.24p ad=3.04p ps=26.12u pd=17.52u}
+as=7.28p ad=6.08p ps=43.64u pd=35.04u}
 N 2840 -1280 2840 -1400 {lab=vdd}
 N 2840 -1250 2820 -1250 {lab=vdd}
 N 2820 -1250 2820 -1400 {lab=vdd}
@@ -403,9 +403,9 @@ T {4 times MRD:
 returns the injector's
 common-mode current} 2650 -1360 0 0 0.2 0.2 {}
 
-C {sg13g2_pr/sg13_lv_pmos.sym} 3120 -1250 0 0 {name=MRD l=4u w=4u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X
+C {sg13g2_pr/sg13_lv_pmos.sym} 3120 -1250 0 0 {name=MRD l=4u w=8u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
-as=1.36p ad=1.36p ps=8.68u pd=8.68u}
+as=2.72p ad=2.72p ps=16.68u pd=16.68u}
 N 3140 -1280 3140 -1400 {lab=vdd}
 N 3140 -1250 3160 -1250 {lab=vdd}
 N 3160 -1250 3160 -1400 {lab=vdd}
@@ -425,9 +425,9 @@ C {lab_pin.sym} 3280 -1250 0 0 {name=l24 lab=dcoc}
 N 3340 -1220 3340 -1150 {lab=rd}
 T {off: rd to VDD} 3380 -1200 0 0 0.2 0.2 {}
 
-C {sg13g2_pr/sg13_lv_pmos.sym} 3540 -1250 0 0 {name=MRN l=4u w=16u ng=4 m=1 model=sg13_lv_pmos spiceprefix=X
+C {sg13g2_pr/sg13_lv_pmos.sym} 3540 -1250 0 0 {name=MRN l=4u w=32u ng=8 m=1 model=sg13_lv_pmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
-as=4.24p ad=3.04p ps=26.12u pd=17.52u}
+as=7.28p ad=6.08p ps=43.64u pd=35.04u}
 N 3560 -1280 3560 -1400 {lab=vdd}
 N 3560 -1250 3580 -1250 {lab=vdd}
 N 3580 -1250 3580 -1400 {lab=vdd}
