@@ -104,6 +104,7 @@ CURVES_RUN := signoff run curves/clugain_curves.toml -j 4
 CMFB_RUN := signoff sim signoff/clugain.toml cmfb --samples 0 -j 4
 STARTUP_RUN := signoff sim signoff/clugain.toml startup --corner ss_cold -j 4
 MISMATCH_RUN := signoff sim signoff/clugain.toml mismatch --corner tt,ss_hot,ss_hot_rbcs --samples 300 -j 4
+RESIDUAL_RUN := signoff sim signoff/clugain.toml dcoc_offset --corner tt,ss_hot --samples 300 -j 4
 PLOT := $(PYTHON) -m curves.plot_curves
 
 curves: curves-runs
@@ -114,6 +115,7 @@ curves-runs: netlists layout
 	$(CMFB_RUN)
 	$(STARTUP_RUN)
 	$(MISMATCH_RUN)
+	$(RESIDUAL_RUN)
 
 curves-plots:
 	$(PLOT) response build/signoff/clugain_curves/spec/response doc/curves_gain.png \
@@ -125,6 +127,8 @@ curves-plots:
 		--corner ss_cold --command "$(STARTUP_RUN)"
 	$(PLOT) mismatch build/signoff/clugain.sim.mismatch/spec/mismatch doc/curves_mismatch.png \
 		--corners tt,ss_hot,ss_hot_rbcs --samples 300 --command "$(MISMATCH_RUN)"
+	$(PLOT) residual build/signoff/clugain.sim.dcoc_offset/spec/dcoc_offset doc/curves_residual.png \
+		--corners tt,ss_hot --samples 300 --command "$(RESIDUAL_RUN)"
 
 # typed into doc/datasheet.md and README.md from the last whole runs of both configurations in signoff/
 datasheet-table:

@@ -332,20 +332,57 @@ def print_offsets(runs, corners, samples):
               f"(largest {offset['output_largest_mv']:.1f} mV), input-referred sigma {offset['input_sigma_mv']:.3f} mV")
 
 
+def residual_values(runs, corner, samples):
+    """Residual output offset (mV, signed) of each sample of the offset loop's bench at one corner;
+    every sample must be there."""
+    pattern = re.compile(rf"{re.escape(corner)}_sample_(\d+)")
+    folders = {int(match[1]): path for path in Path(runs).glob(f"{corner}_sample_*")
+               if (match := pattern.fullmatch(path.name))}
+    expected = set(range(1, samples + 1))
+    if set(folders) != expected:
+        raise MeasureError(f"{runs}: {corner} has {len(folders)} sample folders, not {samples}")
+    records = [read_values(folders[number] / "run.log", ["offset_code0_mv", "offset_mv"]) for number in sorted(folders)]
+    # offset_mv is the magnitude; the sign is the settled loop's at code 0, the integrator's own
+    return np.array([np.copysign(record["offset_mv"], record["offset_code0_mv"]) for record in records])
+
+
+def plot_residual(runs, corners, samples, output, command):
+    """Histogram of the residual output offset with the offset loop on, one colour a corner."""
+    figure, axes = plt.subplots(figsize=(6, 3.6))
+    records = {corner: residual_values(runs, corner, samples) for corner in corners}
+    edges = np.linspace(-2.5, 2.5, 51)
+    for (corner, values), colour in zip(records.items(), ["tab:blue", "tab:orange", "tab:green"]):
+        axes.hist(values, bins=edges, histtype="step", lw=1.2, color=colour,
+                  label=f"{corner}: sigma {np.std(values, ddof=1):.2f} mV, largest {np.max(np.abs(values)):.2f} mV")
+    for limit in (-2, 2):
+        axes.axvline(limit, color="tab:red", lw=1.2, label="2 mV, the offset loop's row" if limit > 0 else None)
+    axes.set_xlabel("output offset with the offset loop on, code 5 (mV)")
+    axes.set_ylabel(f"samples (of {samples})")
+    axes.grid(True, alpha=0.3)
+    axes.legend(fontsize=6, loc="upper left")
+    figure.suptitle(f"clugain residual offset over {samples} mismatch samples a corner, dcoc_offset bench", fontsize=9)
+    caption(figure, command, source_text([Path(runs) / f"{corner}_sample_1" for corner in corners]))
+    figure.tight_layout(rect=(0, 0.06, 1, 1))
+    save(figure, output)
+    for corner, values in records.items():
+        print(f"{corner}: {samples} samples, residual offset sigma {np.std(values, ddof=1):.3f} mV, "
+              f"largest {np.max(np.abs(values)):.3f} mV, above 2 mV {int(np.sum(np.abs(values) > 2))}")
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__)
     kinds = parser.add_subparsers(dest="kind", required=True)
-    for kind in ("response", "noise", "loops", "startup", "mismatch"):
+    for kind in ("response", "noise", "loops", "startup", "mismatch", "residual"):
         sub = kinds.add_parser(kind)
         sub.add_argument("runs", help="the bench's folder of run folders, such as build/signoff/NAME/spec/BENCH")
         sub.add_argument("output")
         sub.add_argument("--command", required=True, help="the command that made the runs, for the caption")
-        if kind in ("response", "noise", "mismatch"):
+        if kind in ("response", "noise", "mismatch", "residual"):
             sub.add_argument("--corners", required=True)
         if kind == "startup":
             sub.add_argument("--corner", required=True)
             sub.add_argument("--delays", default="0,20")
-        if kind == "mismatch":
+        if kind in ("mismatch", "residual"):
             sub.add_argument("--samples", type=int, required=True)
     args = parser.parse_args(argv)
     if args.kind == "response":
@@ -357,6 +394,8 @@ def main(argv=None):
         plot_loops(args.runs, args.output, args.command)
     elif args.kind == "startup":
         plot_startup(args.runs, args.corner, [int(delay) for delay in args.delays.split(",")], args.output, args.command)
+    elif args.kind == "residual":
+        plot_residual(args.runs, args.corners.split(","), args.samples, args.output, args.command)
     else:
         plot_mismatch(args.runs, args.corners.split(","), args.samples, args.output, args.command)
         print_offsets(args.runs, args.corners.split(","), args.samples)

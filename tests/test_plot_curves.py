@@ -252,3 +252,33 @@ def test_the_limit_is_crossed_where_flicker_falls_through_it():
     assert plot_curves.crossing_frequency(frequency, density, level) == pytest.approx(1e5, rel=1e-3)
     with pytest.raises(MeasureError, match="never falls"):
         plot_curves.crossing_frequency(frequency, density, 1e-12)
+
+
+# residual offset with the loop on
+
+def residual_runs(tmp_path, offsets):
+    for corner, values in offsets.items():
+        for number, offset in enumerate(values, 1):
+            folder = run_folder(tmp_path / f"{corner}_sample_{number}")
+            (folder / "run.log").write_text(f"offset_code0_mv = {offset * 0.9}\noffset_mv = {abs(offset)}\n"
+                                            "offset_100us_mv = 3\n")
+    return tmp_path
+
+
+def test_residual_offset_keeps_its_sign(tmp_path):
+    runs = residual_runs(tmp_path, {"ss_hot": [0.5, -1.2, 0.3], "ss_hot_rbcs": [9.0, 9.0, 9.0]})
+    assert list(plot_curves.residual_values(runs, "ss_hot", 3)) == [0.5, -1.2, 0.3]
+
+
+def test_a_missing_residual_sample_is_refused(tmp_path):
+    runs = residual_runs(tmp_path, {"tt": [0.5, -1.2]})
+    with pytest.raises(MeasureError, match="2 sample folders, not 3"):
+        plot_curves.residual_values(runs, "tt", 3)
+
+
+def test_residual_plot_is_small(tmp_path):
+    generator = np.random.default_rng(7)
+    runs = residual_runs(tmp_path / "runs", {"tt": generator.normal(0, 0.4, 30), "ss_hot": generator.normal(0, 0.5, 30)})
+    output = tmp_path / "residual.png"
+    plot_curves.plot_residual(runs, ["tt", "ss_hot"], 30, output, "x")
+    assert 10_000 < output.stat().st_size < 150_000
