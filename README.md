@@ -6,7 +6,9 @@ gives 0 to 30 dB in 1 dB steps, set by three static gain pins in 6 dB steps and 
 fine pins that add 0 to 5 dB. Each stage is an NMOS pair with switched rsil degeneration between
 its two tail sources (in stage 2 a thermometer ladder of twelve branches), an rsil load and a PMOS bleed beside the
 load that a CMFB loop controls. A constant-gm bias holds gm times Rs over corners, so the gain
-steps are ratios of rsil resistors.
+steps are ratios of rsil resistors. A static pin DCOC closes a DC-offset loop that integrates the
+output's offset and pulls stage 1's outputs against it, which makes the channel a band-pass from
+a few kHz.
 
 ```
            G2 G1 G0  F2 F1 F0
@@ -17,8 +19,13 @@ steps are ratios of rsil resistors.
                              +------v-------+       +------v-------+
   INP --[source 2x50 ohm]--->|clugain_stage1|-o1p-->|clugain_stage2|--> OUTP -+
   INN ---------------------->| 0/6/12/18 dB |-o1n-->| 0 to 12 dB   |--> OUTN -+- 2 pF MIM (next stage)
-                             +--^--------^--+       +--^--------^--+
-                           vbp1 |        | vbn    vbp2 |        | vbn
+                             +--^--------^--+   ^   +--^--------^--+          |
+                           vbp1 |        | vbn  |  vbp2 |        | vbn         |
+                                |        |   +--+--------------------+        |
+                                |        |   |      clugain_dcoc     |<-------+ senses OUTP, OUTN
+                                |        |   | integrator on 20 pF,  |<------ DCOC
+                                |        |   | injector into o1p/o1n |
+                                |        |   +-----------------------+
                              +--+--------+---+      +--+------------+
                    VCM ----->| clugain_cmfb1 |      | clugain_cmfb2 |<---- VCM
                              +---------------+      +---------------+
@@ -224,6 +231,7 @@ both configurations.
 | OUTP, OUTN | output | differential output, common mode at VCM; the next stage may be 2 pF between OUTP and OUTN or up to 4 pF from each output to ground |
 | G2, G1, G0 | input | static gain code, CMOS levels of VDD; codes 6 and 7 give 30 dB |
 | F2, F1, F0 | input | static fine code, CMOS levels of VDD: adds 0 to 5 dB (6 and 7 add 5 dB), up to 30 dB in all |
+| DCOC | input | static, CMOS level of VDD: high closes the DC-offset loop, low leaves the channel DC-coupled |
 | VCM | input | common-mode reference, 0.70 V at every supply, draws no DC current |
 | IBIAS | input | 10 uA reference current sunk by the bias |
 | VDD, VSS | supply | 1.2 V sg13_lv supply and ground |

@@ -20,8 +20,13 @@ stage 2 takes the rest, 0 to 12 dB in 1 dB steps through a thermometer ladder of
                              +------v-------+       +------v-------+
   INP --[source 2x50 ohm]--->|clugain_stage1|-o1p-->|clugain_stage2|--> OUTP -+
   INN ---------------------->| 0/6/12/18 dB |-o1n-->| 0 to 12 dB   |--> OUTN -+- 2 pF (next stage)
-                             +--^--------^--+       +--^--------^--+
-                           vbp1 |        | vbn    vbp2 |        | vbn
+                             +--^--------^--+   ^   +--^--------^--+          |
+                           vbp1 |        | vbn  |  vbp2 |        | vbn         |
+                                |        |   +--+--------------------+        |
+                                |        |   |      clugain_dcoc     |<-------+ senses OUTP, OUTN
+                                |        |   | integrator on 20 pF,  |<------ DCOC
+                                |        |   | injector into o1p/o1n |
+                                |        |   +-----------------------+
                              +--+--------+---+      +--+------------+
                    VCM ----->| clugain_cmfb1 |      | clugain_cmfb2 |<---- VCM
                              +---------------+      +---------------+
@@ -36,6 +41,7 @@ stage 2 takes the rest, 0 to 12 dB in 1 dB steps through a thermometer ladder of
 | OUTP, OUTN | output | differential output, common mode at VCM |
 | G2, G1, G0 | input | static gain code, CMOS levels of VDD |
 | F2, F1, F0 | input | static fine code, CMOS levels of VDD: adds 0 to 5 dB; tie low for the 6 dB steps alone |
+| DCOC | input | static, CMOS level of VDD: high closes the DC-offset loop; tie low for a DC-coupled channel |
 | VCM | input | common-mode reference, 0.70 V, draws no DC current |
 | IBIAS | input | 10 uA reference current, sunk by the bias |
 | VDD, VSS | supply | 1.2 V sg13_lv supply and ground |
@@ -50,7 +56,7 @@ stage 2 takes the rest, 0 to 12 dB in 1 dB steps through a thermometer ladder of
 | IBIAS | 10 uA, from a PMOS mirror on VDD; it may arrive up to 20 us after VDD |
 | Source | 50 ohm on each input |
 | Load | 2 pF between OUTP and OUTN, or up to 4 pF from each output to ground |
-| Gain and fine pins | static, CMOS levels of VDD |
+| Gain, fine and DCOC pins | static, CMOS levels of VDD |
 
 ## Gain code
 
