@@ -301,20 +301,23 @@ Review of the second release's plan
      - An integrator whose gates sit on the outputs loads them below the bandwidth row.
      - high
      - The integrator is fed through poly resistors of 100 kohm or more.
-     - the bandwidth row with the offset loop present (not built yet, on signoff/pending)
+     - the bandwidth row with the offset loop present and off; our row bandwidth_dcoc with it on;
+       our row dcoc_gain_shift (1 MHz gain within 0.1 dB of the loop off at every setting)
    * - SR4
      - 100 um2 input devices do not close the 2 mV offset limit.
      - high
      - Input devices of 400 um2 or more, mirror loads in strong inversion, integrator gain of
        50 dB or more at ss_hot.
-     - the offset loop's residual-offset row (not built yet, on signoff/pending)
+     - our row dcoc_offset (40 samples at ss_cold and ss_hot), our row integrator_dc_gain, and
+       the 300-sample run of `make curves` (doc/curves_residual.png); the thick-oxide pair needed
+       784 um^2 (PC13)
    * - SR5
      - The injector's common-mode current would push stage 1's bleed share past the CMFB's range.
      - medium
      - The injector's common-mode current returns from VDD through a source that DCOC switches,
        and its devices join the device-margin row.
-     - our row device_margin with the loop on; cmfb rows with the loop on (not built yet, on
-       signoff/pending)
+     - our rows device_margin_dcoc, signal_margin_dcoc, cmfb1_phase_margin_dcoc and
+       cmfb2_phase_margin_dcoc at every locked corner, and the same at the crossings
 
 Review of the repaired release
 ------------------------------
@@ -363,7 +366,8 @@ stage extracted and the other blocks from their schematics, unless a row names a
      - medium
      - Taken into the plan of the fine gain and the offset loop (thermometer ladder, switched
        return of the injector's common-mode current).
-     - the fine bench and the offset-loop rows (not built yet, on signoff/pending)
+     - the fine bench at every locked corner; our rows device_margin_dcoc and
+       cmfb1_phase_margin_dcoc with the loop on
    * - RV18
      - LU.b passes only by counting two p+ strips beside the input pair that no metal joins to
        VSS; with the joined ring alone the pair's N+ lies 36.15 um from a tie.
@@ -529,3 +533,34 @@ Plan changes
        with the carries 5 to 6 and 17 to 18 dB taken directly and F = 6 and 7, and G = 5 with
        F = 3. Each is judged against its own nominal gain, and the run grows from 42 to 66 us.
      - function_typ and function_corners
+   * - PC11
+     - The plan gives clugain_dcoc no VCM, but the injector's second gate needs a reference at the
+       integrator's working level that draws no current, and the loop needs a place to be broken
+       for its phase margin.
+     - medium
+     - clugain_dcoc takes vcm as a ninth port (a gate only), and clugain_channel takes the sense
+       inputs senp and senn as ports that clugain ties to OUTP and OUTN, as it ties the bleed gates
+       for the CM loops.
+     - our rows offset_loop_phase_margin and dcoc_corner at every setting and locked corner
+   * - PC12
+     - A fully differential integrator needs its own CM loop, and its thin-oxide pair at the
+       output's 0.7 V leaves its mirror no headroom at 1.08 V.
+     - medium
+     - The integrator is single-ended: a thick-oxide pair into a PMOS mirror whose gate line a
+       follower lifts, on 20 pF in sixteen units, driving one gate of the injector against VCM.
+       No CM loop is left inside the block; the follower mirror is a local loop, with a row.
+     - our rows mirror_loop_phase_margin, device_margin_dcoc and integrator_dc_gain
+   * - PC13
+     - The kit's thick-oxide NMOS mismatches 7 mV um, not the 3.9 mV um of the plan's thin one, so
+       400 um^2 input devices leave a worst sample of 1.99 mV in 40 at ss_hot.
+     - high
+     - The pair is 784 um^2 (140/5.6 um) and the mirror 0.7/63 um.
+     - our row dcoc_offset; doc/curves_residual.png
+   * - PC14
+     - The mirror's pole and the sense resistors into the input pair's gates add a few degrees of
+       lag near ten times the corner, so the closed loop peaks in the pass band.
+     - low
+     - Accepted at 0.1 to 0.25 dB near 30 to 60 kHz over the locked corners, with the
+       integrator's current and capacitor doubled to lift the mirror's pole; stated in the
+       datasheet.
+     - the dcoc bench's peaking figure (printed, no row)
