@@ -54,12 +54,12 @@ reset
 tran 200n 800u 0 2u
 let output = v(outp) - v(outn)
 meas tran final_gain avg output from=780u to=800u
-meas tran peak_gain max output from=10u to=800u
 let error = abs(output - final_gain)
+meas tran peak_gain max error from=10u to=800u
 meas tran t_gain when error=tolerance cross=last
 let t_gain_us = t_gain * 1e6 - 10
-let gain_step_peak_mv = peak_gain * 1e3
-print t_gain_us gain_step_peak_mv
+let gain_step_mv = peak_gain * 1e3
+print t_gain_us gain_step_mv
 
 * DCOC from 0 to 1 at 10 us, code 5
 alterparam code_start=5
