@@ -3,12 +3,12 @@
 `include "constants.vams"
 `include "disciplines.vams"
 
-module clugain(inp, inn, outp, outn, g2, g1, g0, f2, f1, f0, vcm, ibias, vdd, vss);
-    inout inp, inn, outp, outn, g2, g1, g0, f2, f1, f0, vcm, ibias, vdd, vss;
-    electrical inp, inn, outp, outn, g2, g1, g0, f2, f1, f0, vcm, ibias, vdd, vss;
+module clugain(inp, inn, outp, outn, g2, g1, g0, f2, f1, f0, dcoc, vcm, ibias, vdd, vss);
+    inout inp, inn, outp, outn, g2, g1, g0, f2, f1, f0, dcoc, vcm, ibias, vdd, vss;
+    electrical inp, inn, outp, outn, g2, g1, g0, f2, f1, f0, dcoc, vcm, ibias, vdd, vss;
 
-    // stage inputs with their noise, stage outputs behind their poles
-    electrical x1, y1, x2, y2;
+    // stage inputs with their noise, stage outputs behind their poles, the offset loop's correction
+    electrical x1, y1, x2, y2, z;
 
     // stage 1 by its code 0..3: gain at 1 MHz, cubic term in 1/V^2 at its input (y = a (x + k x^3)),
     // white input noise in V^2/Hz and flicker in V^2 at 1 Hz
@@ -58,8 +58,21 @@ module clugain(inp, inn, outp, outn, g2, g1, g0, f2, f1, f0, vcm, ibias, vdd, vs
         nf2_9 = 0.0 from [0:inf), nf2_10 = 0.0 from [0:inf), nf2_11 = 0.0 from [0:inf),
         nf2_12 = 0.0 from [0:inf);
 
-    integer coarse, fine, setting, code1, code2;
-    real half, a1, a2, fp1, fp2, k1, k2, nw1, nf1, nw2, nf2;
+    // offset loop's high-pass corner in Hz at each of the 31 settings
+    parameter real fhp_0 = 2e3 from (0:inf), fhp_1 = 2e3 from (0:inf), fhp_2 = 2e3 from (0:inf),
+        fhp_3 = 2e3 from (0:inf), fhp_4 = 2e3 from (0:inf), fhp_5 = 2e3 from (0:inf),
+        fhp_6 = 2e3 from (0:inf), fhp_7 = 2e3 from (0:inf), fhp_8 = 2e3 from (0:inf),
+        fhp_9 = 2e3 from (0:inf), fhp_10 = 2e3 from (0:inf), fhp_11 = 2e3 from (0:inf),
+        fhp_12 = 2e3 from (0:inf), fhp_13 = 2e3 from (0:inf), fhp_14 = 2e3 from (0:inf),
+        fhp_15 = 2e3 from (0:inf), fhp_16 = 2e3 from (0:inf), fhp_17 = 2e3 from (0:inf),
+        fhp_18 = 2e3 from (0:inf), fhp_19 = 2e3 from (0:inf), fhp_20 = 2e3 from (0:inf),
+        fhp_21 = 2e3 from (0:inf), fhp_22 = 2e3 from (0:inf), fhp_23 = 2e3 from (0:inf),
+        fhp_24 = 2e3 from (0:inf), fhp_25 = 2e3 from (0:inf), fhp_26 = 2e3 from (0:inf),
+        fhp_27 = 2e3 from (0:inf), fhp_28 = 2e3 from (0:inf), fhp_29 = 2e3 from (0:inf),
+        fhp_30 = 2e3 from (0:inf);
+
+    integer coarse, fine, setting, code1, code2, loop;
+    real half, a1, a2, fp1, fp2, fhp, k1, k2, nw1, nf1, nw2, nf2;
     real vin, vx1, vx2;
 
     analog begin
@@ -67,6 +80,7 @@ module clugain(inp, inn, outp, outn, g2, g1, g0, f2, f1, f0, vcm, ibias, vdd, vs
         half = 0.5 * V(vdd, vss);
         coarse = 4 * (V(g2, vss) > half) + 2 * (V(g1, vss) > half) + (V(g0, vss) > half);
         fine = 4 * (V(f2, vss) > half) + 2 * (V(f1, vss) > half) + (V(f0, vss) > half);
+        loop = V(dcoc, vss) > half;
 
         // setting N = min(6 min(G, 5) + min(F, 5), 30) dB, split as 6 code1 + code2
         setting = 6 * ((coarse < 5) ? coarse : 5) + ((fine < 5) ? fine : 5);
@@ -82,39 +96,39 @@ module clugain(inp, inn, outp, outn, g2, g1, g0, f2, f1, f0, vcm, ibias, vdd, vs
             default: begin a1 = a1_3; k1 = k1_3; nw1 = nw1_3; nf1 = nf1_3; end
         endcase
 
-        // stage 1's pole at the setting
+        // stage 1's pole and the offset loop's corner at the setting
         case (setting)
-            0: fp1 = fp1_0;
-            1: fp1 = fp1_1;
-            2: fp1 = fp1_2;
-            3: fp1 = fp1_3;
-            4: fp1 = fp1_4;
-            5: fp1 = fp1_5;
-            6: fp1 = fp1_6;
-            7: fp1 = fp1_7;
-            8: fp1 = fp1_8;
-            9: fp1 = fp1_9;
-            10: fp1 = fp1_10;
-            11: fp1 = fp1_11;
-            12: fp1 = fp1_12;
-            13: fp1 = fp1_13;
-            14: fp1 = fp1_14;
-            15: fp1 = fp1_15;
-            16: fp1 = fp1_16;
-            17: fp1 = fp1_17;
-            18: fp1 = fp1_18;
-            19: fp1 = fp1_19;
-            20: fp1 = fp1_20;
-            21: fp1 = fp1_21;
-            22: fp1 = fp1_22;
-            23: fp1 = fp1_23;
-            24: fp1 = fp1_24;
-            25: fp1 = fp1_25;
-            26: fp1 = fp1_26;
-            27: fp1 = fp1_27;
-            28: fp1 = fp1_28;
-            29: fp1 = fp1_29;
-            default: fp1 = fp1_30;
+            0: begin fp1 = fp1_0; fhp = fhp_0; end
+            1: begin fp1 = fp1_1; fhp = fhp_1; end
+            2: begin fp1 = fp1_2; fhp = fhp_2; end
+            3: begin fp1 = fp1_3; fhp = fhp_3; end
+            4: begin fp1 = fp1_4; fhp = fhp_4; end
+            5: begin fp1 = fp1_5; fhp = fhp_5; end
+            6: begin fp1 = fp1_6; fhp = fhp_6; end
+            7: begin fp1 = fp1_7; fhp = fhp_7; end
+            8: begin fp1 = fp1_8; fhp = fhp_8; end
+            9: begin fp1 = fp1_9; fhp = fhp_9; end
+            10: begin fp1 = fp1_10; fhp = fhp_10; end
+            11: begin fp1 = fp1_11; fhp = fhp_11; end
+            12: begin fp1 = fp1_12; fhp = fhp_12; end
+            13: begin fp1 = fp1_13; fhp = fhp_13; end
+            14: begin fp1 = fp1_14; fhp = fhp_14; end
+            15: begin fp1 = fp1_15; fhp = fhp_15; end
+            16: begin fp1 = fp1_16; fhp = fhp_16; end
+            17: begin fp1 = fp1_17; fhp = fhp_17; end
+            18: begin fp1 = fp1_18; fhp = fhp_18; end
+            19: begin fp1 = fp1_19; fhp = fhp_19; end
+            20: begin fp1 = fp1_20; fhp = fhp_20; end
+            21: begin fp1 = fp1_21; fhp = fhp_21; end
+            22: begin fp1 = fp1_22; fhp = fhp_22; end
+            23: begin fp1 = fp1_23; fhp = fhp_23; end
+            24: begin fp1 = fp1_24; fhp = fhp_24; end
+            25: begin fp1 = fp1_25; fhp = fhp_25; end
+            26: begin fp1 = fp1_26; fhp = fhp_26; end
+            27: begin fp1 = fp1_27; fhp = fhp_27; end
+            28: begin fp1 = fp1_28; fhp = fhp_28; end
+            29: begin fp1 = fp1_29; fhp = fhp_29; end
+            default: begin fp1 = fp1_30; fhp = fhp_30; end
         endcase
 
         // stage 2 at its setting
@@ -154,8 +168,13 @@ module clugain(inp, inn, outp, outn, g2, g1, g0, f2, f1, f0, vcm, ibias, vdd, vs
         I(y2) <+ V(y2) - a2 * (vx2 + k2 * vx2 * vx2 * vx2);
         I(y2) <+ ddt(V(y2)) / (`M_TWO_PI * fp2);
 
+        // Offset loop: the correction z integrates the output, dz/dt = wc (y2 - z), and is taken
+        // off it, so the output y2 - z is s / (s + wc) times y2. With the loop off the same
+        // equation without y2 holds z at 0.
+        I(z) <+ ddt(V(z)) / (`M_TWO_PI * fhp) + V(z) - loop * V(y2);
+
         // outputs about VCM
-        V(outp, vss) <+ V(vcm, vss) + 0.5 * V(y2);
-        V(outn, vss) <+ V(vcm, vss) - 0.5 * V(y2);
+        V(outp, vss) <+ V(vcm, vss) + 0.5 * (V(y2) - V(z));
+        V(outn, vss) <+ V(vcm, vss) - 0.5 * (V(y2) - V(z));
     end
 endmodule

@@ -1,4 +1,5 @@
-"""Verilog-A model of clugain: fitted from stage benches at the corner, then held to the transistor channel."""
+"""Verilog-A model of clugain: fitted from stage benches and the offset loop's gain at the corner, then held to the
+transistor channel."""
 
 import json
 import math
@@ -37,19 +38,24 @@ STAGE2_LINES = 12
 # Every setting once (G = 0 to 4 with F = 0 to 5, then G = 5), the codes G = 6 and 7, and F past 5.
 PINS = ([(coarse, fine) for coarse in range(5) for fine in range(6)]
         + [(5, 0), (6, 0), (7, 0), (4, 7), (7, 7)])
-# bandwidth and noise at 30 dB, the rows' setting
+# bandwidth, noise and the offset loop's corner at 30 dB, the rows' setting
 BAND_PINS = (5, 0)
+# the offset loop's gain and the closed loop's high-pass, 10 Hz to 1 MHz
+LOOP_SWEEP = "ac dec 20 10 1meg"
 
 PARAMETERS = (
     [f"{name}1_{code}" for name in ("a", "k", "nw", "nf") for code in STAGE1_CODES]
     + [f"fp1_{setting}" for setting in SETTINGS]
     + [f"{name}2_{code}" for name in ("a", "fp", "k", "nw", "nf") for code in STAGE2_CODES]
+    + [f"fhp_{setting}" for setting in SETTINGS]
 )
 MODEL_CARD = "clugain_fit"
 
 PARAMETER_FILE = "model_params.spice"
 RUN_FILE = "model_run.json"
 GAIN_FILE = "model_gain.csv"
+LOOP_COLUMNS = ["frequency", "loop_re", "loop_im"]
+HIGH_PASS_COLUMNS = ["frequency", "gain"]
 
 
 # settings
@@ -189,6 +195,44 @@ def cubic_term(vin, vout, peak=MATCH_PEAK_V):
     return 4 * ratio / (amplitude**2 * (1 - 3 * ratio))
 
 
+def crossover(frequency, loop):
+    """Unity-gain frequency of a loop gain record (complex), log interpolated. The loop must be
+    negative feedback (positive real gain) and above 1 at the bottom of the record."""
+    frequency, loop = np.asarray(frequency, float), np.asarray(loop, complex)
+    if frequency.size < 2 or np.any(np.diff(frequency) <= 0):
+        raise MeasureError("a frequency record must rise and hold at least two points")
+    if not loop[0].real > 0:
+        raise MeasureError(f"the offset loop's gain at {frequency[0]:.3g} Hz is {loop[0]:.3g}, "
+                           "which is no negative feedback")
+    magnitude = np.log(np.maximum(np.abs(loop), 1e-300))
+    below = np.nonzero(magnitude <= 0)[0]
+    if not below.size or below[0] == 0:
+        raise MeasureError(f"the offset loop's gain does not cross 1 between {frequency[0]:.3g} and "
+                           f"{frequency[-1]:.3g} Hz")
+    index = below[0]
+    share = magnitude[index - 1] / (magnitude[index - 1] - magnitude[index])
+    return math.exp(math.log(frequency[index - 1]) + share * math.log(frequency[index] / frequency[index - 1]))
+
+
+def high_pass_corner(frequency, gain):
+    """Frequency below 1 MHz where the gain has fallen 3 dB from its 1 MHz value, the nearest
+    such crossing to 1 MHz, log interpolated."""
+    frequency, gain = np.asarray(frequency, float), np.abs(np.asarray(gain, float))
+    if np.any(gain <= 0):
+        raise MeasureError("a gain in the record is zero")
+    level = value_at(frequency, 20 * np.log10(gain), FREQUENCY)
+    under = frequency <= FREQUENCY * (1 + 1e-9)
+    decibels = 20 * np.log10(gain[under]) - level + 3.0
+    below = np.nonzero(decibels < 0)[0]
+    if not below.size:
+        raise MeasureError("the gain does not fall by 3 dB within the record below 1 MHz")
+    index = below[-1]
+    span = frequency[under][index:index + 2]
+    edge = decibels[index:index + 2]
+    share = edge[0] / (edge[0] - edge[1])
+    return math.exp(math.log(span[0]) + share * math.log(span[1] / span[0]))
+
+
 def gain_error(model_db, channel_db):
     """Worst |model - channel| over the settings, in dB."""
     if len(model_db) != len(channel_db) or not model_db:
@@ -286,8 +330,9 @@ def gain_name(side, coarse, fine):
 
 def comparison_control(side, pins=PINS):
     """The analyses that the model and the transistor channel share: the gain at 1 MHz at every
-    pin setting, then bandwidth and noise at BAND_PINS. Figures are named after side."""
-    lines = [".control", "let high = @vdd[dc]", "set high = $&high"]
+    pin setting, then bandwidth and noise at BAND_PINS, all with the offset loop open, and last
+    the high-pass of the closed loop at BAND_PINS. Figures and records are named after side."""
+    lines = [".control", "set wr_singlescale", "set wr_vecnames", "let high = @vdd[dc]", "set high = $&high"]
     for coarse, fine in pins:
         name = gain_name(side, coarse, fine)
         lines += pin_lines(coarse, fine)
@@ -299,6 +344,26 @@ def comparison_control(side, pins=PINS):
               f"let {side}_vn_1mhz_nv = inoise_spectrum * 1e9", f"print {side}_vn_1mhz_nv",
               "noise v(outp, outn) vdiff lin 1 10meg 10meg",
               f"let {side}_vn_10mhz_nv = inoise_spectrum * 1e9", f"print {side}_vn_10mhz_nv"]
+    lines += ["alter vdcoc dc = $high", LOOP_SWEEP,
+              "let gain = mag((v(outp) - v(outn)) / (v(inp) - v(inn)))",
+              f"wrdata {side}_high_pass.txt gain"]
+    return lines + [".endc"]
+
+
+def loop_control(groups):
+    """The offset loop's gain at every setting, broken at the sense inputs, with the tail currents."""
+    lines = [".control", "set wr_singlescale", "set wr_vecnames", "let high = @vdd[dc]", "set high = $&high"]
+    tail = stage1_tail_probe(groups, "xdut.xs1")
+    for setting in SETTINGS:
+        lines.append(f"* setting {setting}")
+        lines += pin_lines(*pins_of(setting))
+        lines += [LOOP_SWEEP,
+                  "let loop = -(v(outp) - v(outn)) / (v(senp) - v(senn))",
+                  "let loop_re = real(loop)",
+                  "let loop_im = imag(loop)",
+                  f"wrdata dcoc_loop_{setting}.txt loop_re loop_im",
+                  f"let i_tail1_c{setting} = {tail}", *stage2_tail_lines(f"c{setting}", "xdut.xs2"),
+                  f"print i_tail1_c{setting} i_tail2p_c{setting} i_tail2n_c{setting}", "destroy all"]
     return lines + [".endc"]
 
 
@@ -315,11 +380,11 @@ def bandwidth_lines(prefix):
     ]
 
 
-def bandwidth_error(model_mhz, channel_mhz):
-    """|model - channel| bandwidth as a percentage of the channel's."""
-    if not channel_mhz > 0 or not model_mhz > 0:
-        raise MeasureError("a bandwidth is not positive")
-    return 100 * abs(model_mhz - channel_mhz) / channel_mhz
+def bandwidth_error(model, channel):
+    """|model - channel| of a bandwidth or a high-pass corner as a percentage of the channel's."""
+    if not channel > 0 or not model > 0:
+        raise MeasureError("a corner frequency is not positive")
+    return 100 * abs(model - channel) / channel
 
 
 def noise_error(model_nv, channel_nv):
@@ -399,12 +464,13 @@ def stage_terms(work, prefix, stage, code, record, top):
 
 
 def fit(work):
-    """Every model parameter from the stage benches' records in work.
+    """Every model parameter from the block benches' records in work.
 
     Each pole is fitted up to the channel's band edge at the setting that it serves. Stage 1's
     pole is fitted at every setting, since stage 2's input loads it. Stage 2's setting k is fitted
     at channel setting 18 + k, with stage 1 at its top code, which is the one stage-1 code that
-    every k meets and the one of the bandwidth row."""
+    every k meets and the one of the bandwidth row. The offset loop's corner at each setting is
+    its loop gain's crossover."""
     first = stage_records(work, "s1", SETTINGS)
     second = stage_records(work, "s2", STAGE2_CODES)
     edges = band_edges(first, second)
@@ -418,6 +484,12 @@ def fit(work):
     for code in STAGE2_CODES:
         terms, values[f"fp2_{code}"] = stage_terms(work, "s2", 2, code, second[code], edges[18 + code])
         values.update(terms)
+
+    # The loop has one pole inside the band, so its closed-loop corner sits at the crossover to
+    # within a few percent.
+    for setting in SETTINGS:
+        record = read_table(work / f"dcoc_loop_{setting}.txt", LOOP_COLUMNS)
+        values[f"fhp_{setting}"] = crossover(record["frequency"], record["loop_re"] + 1j * record["loop_im"])
     return values
 
 
@@ -445,9 +517,11 @@ def main():
 
     # block benches
     groups = stage1_points.points(stage1_points.read_cell(netlist.read_text(), "clugain_stage1"))
-    for name, control, tails in (("model_stage1", stage1_control(groups), stage1_tails()),
-                                 ("model_stage2", stage2_control(), stage2_tails())):
-        log = run(f"{name}.sp", work, bench_deck(f"clugain model, {name[6:]} block bench", header, netlist,
+    for name, title, control, tails in (
+            ("model_stage1", "stage1 block bench", stage1_control(groups), stage1_tails()),
+            ("model_stage2", "stage2 block bench", stage2_control(), stage2_tails()),
+            ("model_dcoc", "offset loop gain", loop_control(groups), stage1_tails())):
+        log = run(f"{name}.sp", work, bench_deck(f"clugain model, {title}", header, netlist,
                                                  (root / "bench" / name).with_suffix(".sp"), control))
         check_tails(read_values(log, tails), tails)
 
@@ -488,6 +562,15 @@ def main():
                   f"channel_code{coarse}_db": channel[gain_name("channel", coarse, 0)]})
     report(**{f"{side}_{name}": figures[f"{side}_{name}"]
               for name in extras for side, figures in (("model", model), ("channel", channel))})
+
+    # offset loop closed: the model's corner came from the loop gain, the channel's is measured here
+    corners = {}
+    for side in ("model", "channel"):
+        record = read_table(work / f"{side}_high_pass.txt", HIGH_PASS_COLUMNS)
+        corners[side] = high_pass_corner(record["frequency"], record["gain"])
+    report(model_hp_err_pct=bandwidth_error(corners["model"], corners["channel"]), model_hp_khz=corners["model"] / 1e3,
+           channel_hp_khz=corners["channel"] / 1e3, model_fhp_0_khz=values["fhp_0"] / 1e3,
+           model_fhp_30_khz=values["fhp_30"] / 1e3)
     # named after the G code as the datasheet table reads them: both poles at 30 dB
     report(model_fp1_5_mhz=values["fp1_30"] / 1e6, model_fp2_2_mhz=values["fp2_12"] / 1e6)
 

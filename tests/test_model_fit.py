@@ -5,9 +5,10 @@ import pytest
 
 from helpers import write_table
 from model.fit import (BAND_PINS, PARAMETERS, PINS, band_edge, band_edges, band_pole, bandwidth_error, check_tails,
-                       comparison_control, cubic_term, fit, gain_and_pole, gain_error, harmonic_ratio, levels,
-                       noise_error, noise_terms, pin_lines, pins_of, setting_of, stage1_control, stage2_control,
-                       stage_codes, stage_terms, write_gains, write_parameters)
+                       comparison_control, crossover, cubic_term, fit, gain_and_pole, gain_error, harmonic_ratio,
+                       high_pass_corner, levels, loop_control, noise_error, noise_terms, pin_lines, pins_of,
+                       setting_of, stage1_control, stage2_control, stage_codes, stage_terms, write_gains,
+                       write_parameters)
 from measure.records import MeasureError
 
 FREQUENCY = np.logspace(5, 9, 41)
@@ -129,6 +130,74 @@ def test_noise_error_of_bad_input_fails(model, channel):
 def test_bandwidth_error_of_a_dead_channel_fails():
     with pytest.raises(MeasureError):
         bandwidth_error(40.0, 0.0)
+
+
+# offset loop
+LOOP_FREQUENCY = np.logspace(1, 6, 101)
+
+
+def loop_gain(dc_gain, unity, frequency=LOOP_FREQUENCY):
+    """A one-pole loop of the given DC gain that crosses 1 at unity."""
+    pole = unity / math.sqrt(dc_gain**2 - 1)
+    return dc_gain / (1 + 1j * frequency / pole)
+
+
+@pytest.mark.parametrize("dc_gain, unity", [(140.0, 1.68e3), (300.0, 4.2e3), (30.0, 9e3)])
+def test_crossover_of_one_pole(dc_gain, unity):
+    assert crossover(LOOP_FREQUENCY, loop_gain(dc_gain, unity)) == pytest.approx(unity, rel=1e-3)
+
+
+def test_closed_loop_corner_sits_at_the_crossover():
+    loop = loop_gain(140.0, 1.68e3)
+    closed = 31.6 * np.abs(1 / (1 + loop))
+    assert high_pass_corner(LOOP_FREQUENCY, closed) == pytest.approx(crossover(LOOP_FREQUENCY, loop), rel=0.03)
+
+
+def test_positive_feedback_has_no_crossover():
+    with pytest.raises(MeasureError, match="negative feedback"):
+        crossover(LOOP_FREQUENCY, -loop_gain(140.0, 1.68e3))
+
+
+@pytest.mark.parametrize("loop, message", [
+    (loop_gain(1e4, 5e6), "cross 1"), (loop_gain(140.0, 1.68e3) / 500, "cross 1"),
+    (np.zeros(101), "negative feedback")])
+def test_loop_that_misses_1_fails(loop, message):
+    with pytest.raises(MeasureError, match=message):
+        crossover(LOOP_FREQUENCY, loop)
+
+
+@pytest.mark.parametrize("corner", [1.7e3, 4.2e3, 9.5e3])
+def test_high_pass_corner_of_one_zero(corner):
+    ratio = LOOP_FREQUENCY / corner
+    gain = 31.6 * ratio / np.sqrt(1 + ratio**2)
+    # 3 dB down, not a factor of two in power, and the 1 MHz gain itself sits a hair under the top;
+    # at 20 points a decade the interpolation stays within 0.3%
+    level = 1 / math.sqrt(1 + (corner / 1e6) ** 2)
+    expected = corner / math.sqrt(10 ** 0.3 / level**2 - 1)
+    assert high_pass_corner(LOOP_FREQUENCY, gain) == pytest.approx(expected, rel=3e-3)
+
+
+def test_flat_closed_loop_fails():
+    with pytest.raises(MeasureError, match="3 dB"):
+        high_pass_corner(LOOP_FREQUENCY, np.full(101, 31.6))
+
+
+def test_closed_loop_record_without_1mhz_fails():
+    with pytest.raises(MeasureError, match="misses"):
+        high_pass_corner(LOOP_FREQUENCY[:90], np.abs(1 / (1 + loop_gain(140.0, 1.68e3, LOOP_FREQUENCY[:90]))))
+
+
+def test_loop_bench_breaks_the_loop_at_every_setting():
+    lines = loop_control({"tail": ["x1", "x2"]})
+    setting = block(lines, "* setting 17")
+    assert setting[1:7] == pin_lines(2, 5)
+    assert "let loop = -(v(outp) - v(outn)) / (v(senp) - v(senn))" in setting
+    assert "wrdata dcoc_loop_17.txt loop_re loop_im" in setting
+    assert ("let i_tail1_c17 = abs(@n.xdut.xs1.x1.nsg13_lv_nmos[ids]) + abs(@n.xdut.xs1.x2.nsg13_lv_nmos[ids])"
+            in setting)
+    assert "let i_tail2p_c17 = @n.xdut.xs2.xmtp.nsg13_lv_nmos[ids]" in setting
+    assert sum(line.startswith("wrdata dcoc_loop_") for line in lines) == 31
+    assert not any("vdcoc" in line for line in lines)
 
 
 # white and flicker noise
@@ -287,6 +356,12 @@ def test_model_and_channel_run_the_same_analyses():
     # bandwidth and noise at G = 5, F = 0
     start = channel.index("ac dec 40 1meg 1g")
     assert channel[start - 6:start] == pin_lines(5, 0)
+    # the offset loop closes only after the last noise run, and stays at G = 5, F = 0
+    closing = channel.index("alter vdcoc dc = $high")
+    assert closing > max(index for index, line in enumerate(channel) if line.startswith("noise"))
+    assert not any(line.startswith("alter vg") or line.startswith("alter vf") for line in channel[closing:])
+    assert channel[closing + 1] == "ac dec 20 10 1meg"
+    assert "wrdata channel_high_pass.txt gain" in channel[closing:]
 
 
 # bias and records
@@ -322,7 +397,8 @@ def test_missing_transfer_fails(tmp_path):
 # Records of a whole fit, each value telling where it came from. Stage 1's record at setting s has
 # the pole 200 - 4s MHz, and a gain of 2^code (1 + 0.01 k) and white noise (1 + k) 1e-18 V^2/Hz,
 # which are those of its own code only at k = 0. Stage 2's setting k has the gain 1 + k / 4, the
-# pole 150 - 8k MHz, white noise (20 + k) 1e-18 V^2/Hz and the cubic term -k / 10.
+# pole 150 - 8k MHz, white noise (20 + k) 1e-18 V^2/Hz and the cubic term -k / 10. The offset
+# loop at setting s crosses 1 at 1 + 0.1 s kHz.
 def write_fit_records(folder):
     for setting in range(31):
         code1, code2 = stage_codes(setting)
@@ -335,6 +411,10 @@ def write_fit_records(folder):
         record = stage_record(1 + code / 4, 150e6 - 8e6 * code, white=(20 + code) * 1e-18, flicker=3e-12)
         write_table(folder / f"s2_noise_{code}.txt", record)
         write_transfer(folder / f"s2_dc_{code}.txt", 1 + code / 4, -code / 10)
+    for setting in range(31):
+        loop = loop_gain(200.0, 1e3 + 100 * setting)
+        write_table(folder / f"dcoc_loop_{setting}.txt",
+                    {"frequency": LOOP_FREQUENCY, "loop_re": loop.real, "loop_im": loop.imag})
 
 
 def test_fit_takes_each_parameter_from_its_own_record(tmp_path):
@@ -353,6 +433,15 @@ def test_fit_takes_each_parameter_from_its_own_record(tmp_path):
         assert values[f"fp2_{code}"] == pytest.approx(150e6 - 8e6 * code, rel=1e-3)
         assert values[f"k2_{code}"] == pytest.approx(-code / 10, rel=1e-4, abs=1e-9)
         assert values[f"nw2_{code}"] == pytest.approx((20 + code) * 1e-18, rel=1e-6, abs=0)
+    for setting in (0, 5, 17, 30):
+        assert values[f"fhp_{setting}"] == pytest.approx(1e3 + 100 * setting, rel=1e-3)
+
+
+def test_fit_without_a_loop_record_fails(tmp_path):
+    write_fit_records(tmp_path)
+    (tmp_path / "dcoc_loop_30.txt").unlink()
+    with pytest.raises(MeasureError, match="dcoc_loop_30"):
+        fit(tmp_path)
 
 
 def test_fit_without_a_stage1_setting_fails(tmp_path):
@@ -377,7 +466,8 @@ def test_model_card(tmp_path):
     assert lines[1] == ".model clugain_fit clugain"
     assert lines[2] == "+ a1_0=1.000000000e+00"
     assert "+ fp1_30=" in "\n".join(lines) and "+ nf2_12=" in "\n".join(lines)
-    assert len(lines) == 2 + 112
+    assert "+ fhp_30=" in "\n".join(lines)
+    assert len(lines) == 2 + 143
     del values["k2_11"]
     with pytest.raises(MeasureError, match="k2_11"):
         write_parameters(tmp_path / "p.spice", values, "tt")
