@@ -340,7 +340,10 @@ MODEL_FIGURES = [("gain_err_max_db", "model_gain", "{:.3f} dB"), ("model_f3db_mh
                  ("channel_vn_10mhz_nv", "Transistors' noise, 10 MHz", "{:.2f} nV/rtHz"),
                  ("noise_err_db", "model_noise", "{:.3f} dB"),
                  ("model_fp1_5_mhz", "Stage-1 pole, code 5", "{:.0f} MHz"),
-                 ("model_fp2_2_mhz", "Stage-2 pole, code 5", "{:.0f} MHz")]
+                 ("model_fp2_2_mhz", "Stage-2 pole, code 5", "{:.0f} MHz"),
+                 ("model_hp_khz", "Model high-pass, code 5", "{:.2f} kHz"),
+                 ("channel_hp_khz", "Transistors' high-pass, code 5", "{:.2f} kHz"),
+                 ("model_hp_err_pct", "model_hp", "{:.1f}%")]
 
 
 def model_table(config_path, build, root=Path(".")):

@@ -322,6 +322,9 @@ channel_vn_10mhz_nv = 2.51146
 noise_err_db = 0.00246
 model_fp1_5_mhz = 68.7005
 model_fp2_2_mhz = 53.3622
+model_hp_khz = 4.14
+channel_hp_khz = 4.09
+model_hp_err_pct = 1.34
 """
 
 
@@ -334,7 +337,7 @@ def test_model_table_from_the_command_logs(project):
     table = datasheet_table.model_table("signoff/demo.toml", project / "build", project)
     lines = [line for line in table.splitlines() if line.startswith("| tt") or line.startswith("| ss_hot")]
     assert lines[0] == ("| tt | 0.004 dB | 38.5 MHz | 40.2 MHz | 3.26 nV/rtHz | 3.26 nV/rtHz | 2.51 nV/rtHz "
-                        "| 2.51 nV/rtHz | 0.002 dB | 69 MHz | 53 MHz |")
+                        "| 2.51 nV/rtHz | 0.002 dB | 69 MHz | 53 MHz | 4.14 kHz | 4.09 kHz | 1.3% |")
     assert "| 30.1 MHz |" in lines[1]
     assert "model against stage 1 extracted" in table.splitlines()[0]
 
