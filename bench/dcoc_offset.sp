@@ -32,9 +32,10 @@ tran 100n 600u 0 1u
 let output = v(outp) - v(outn)
 meas tran settled avg output from=580u to=600u
 meas tran early avg output from=100u to=110u
-let offset_mv = abs(settled) * 1e3
+let residual_mv = settled * 1e3
+let offset_mv = abs(residual_mv)
 let offset_100us_mv = early * 1e3
-print offset_mv offset_100us_mv
+print residual_mv offset_mv offset_100us_mv
 .endc
 
 .include probes.spice

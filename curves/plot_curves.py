@@ -341,9 +341,8 @@ def residual_values(runs, corner, samples):
     expected = set(range(1, samples + 1))
     if set(folders) != expected:
         raise MeasureError(f"{runs}: {corner} has {len(folders)} sample folders, not {samples}")
-    records = [read_values(folders[number] / "run.log", ["offset_code0_mv", "offset_mv"]) for number in sorted(folders)]
-    # offset_mv is the magnitude; the sign is the settled loop's at code 0, the integrator's own
-    return np.array([np.copysign(record["offset_mv"], record["offset_code0_mv"]) for record in records])
+    records = [read_values(folders[number] / "run.log", ["residual_mv"]) for number in sorted(folders)]
+    return np.array([record["residual_mv"] for record in records])
 
 
 def plot_residual(runs, corners, samples, output, command):

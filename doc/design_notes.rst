@@ -564,7 +564,7 @@ runs of the channel).
 **The lifted mirror rang at 1.6 MHz.** The follower and the mirror form a local loop whose second
 pole (the follower into the mirror's gates) was close to its crossover; at ff_cold_rwcs the diode
 node peaked 64 dB and the channel's response showed a 0.3 dB spike at 1.6 MHz with the loop on.
-200 fF on the diode node (XCDD) removes the spike (scratch runs); the local loop's margin is a row
+300 fF on the diode node (XCDD) removes the spike (scratch runs); the local loop's margin is a row
 of its own.
 
 **The mirror's pole peaked the pass band.** With 85 nA in the integrator the mirror's pole sat

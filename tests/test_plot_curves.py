@@ -260,8 +260,7 @@ def residual_runs(tmp_path, offsets):
     for corner, values in offsets.items():
         for number, offset in enumerate(values, 1):
             folder = run_folder(tmp_path / f"{corner}_sample_{number}")
-            (folder / "run.log").write_text(f"offset_code0_mv = {offset * 0.9}\noffset_mv = {abs(offset)}\n"
-                                            "offset_100us_mv = 3\n")
+            (folder / "run.log").write_text(f"offset_code0_mv = 0.1\nresidual_mv = {offset}\noffset_mv = {abs(offset)}\n")
     return tmp_path
 
 

@@ -71,10 +71,10 @@ C {lab_pin.sym} -1220 -1250 0 0 {name=l5 lab=dcoc}
 N -1160 -1220 -1160 -1150 {lab=dd}
 T {off: dd to VDD} -1240 -1330 0 0 0.2 0.2 {}
 
-C {sg13g2_pr/cap_cmim.sym} -960 -1250 2 0 {name=CDD model=cap_cmim w=11.5e-6 l=11.5e-6 m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} -960 -1250 2 0 {name=CDD model=cap_cmim w=14.1e-6 l=14.1e-6 m=1 spiceprefix=X}
 N -960 -1280 -960 -1400 {lab=vdd}
 N -960 -1220 -960 -1150 {lab=dd}
-T {200 fF damps the follower
+T {300 fF damps the follower
 mirror's local loop
 (it rang at 1.6 MHz)} -1060 -1340 0 0 0.2 0.2 {}
 
