@@ -305,9 +305,9 @@ def test_garbled_noise_log_fails(project, log, message):
 
 def test_every_kind_of_mark_is_spliced(project):
     document = "\n".join(f"{begin}\nold\n{end}" for begin, end in datasheet_table.MARKS.values())
-    assert datasheet_table.marks_in(document) == ["table", "summary", "noise", "model", "fine"]
+    assert datasheet_table.marks_in(document) == ["table", "summary", "noise", "model", "fine", "dcoc"]
     spliced = datasheet_table.splice(document, "| n |\n", "noise")
-    assert spliced.count("| n |") == 1 and spliced.count("old") == 4
+    assert spliced.count("| n |") == 1 and spliced.count("old") == 5
     with pytest.raises(MeasureError, match="no table mark"):
         datasheet_table.marks_in("plain text\n")
 
@@ -372,3 +372,30 @@ def test_fine_table_with_a_missing_corner_fails(project):
     write_fine(project, corners=("tt",))
     with pytest.raises(MeasureError, match="ss_hot"):
         datasheet_table.fine_table("signoff/demo.toml", project / "build", project)
+
+
+def test_offset_loop_table_reads_both_benches(project):
+    spec = project / "build" / "signoff" / "demo" / "spec"
+    for corner in ("tt", "ss_hot"):
+        (spec / "dcoc" / corner).mkdir(parents=True)
+        (spec / "dcoc" / corner / "post.log").write_text(
+            "f_hp_setting0_khz = 1.7\nf_hp_max_khz = 4.1\npeaking_max_db = 0.12\ngain_shift_max_db = 0.05\n"
+            "vn_1mhz_on_nv = 3.28\nvn_rise_nv = 0.021\n")
+        (spec / "dcoc_loop" / corner).mkdir(parents=True)
+        (spec / "dcoc_loop" / corner / "command.log").write_text(
+            "offset_pm_min_deg = 89.2\noffset_loop_dc_db = 38.9\nintegrator_dc_db = 58.0\nmirror_pm_min_deg = 73.2\n")
+    (project / "build" / "signoff" / "demo" / "report.json").write_text(json.dumps({"verdict": "OPEN"}))
+    table = datasheet_table.dcoc_table("signoff/demo.toml", project / "build", project)
+    line = [line for line in table.splitlines() if line.startswith("| tt")][0]
+    assert line == ("| tt | 1.70 kHz | 4.10 kHz | 0.12 dB | 0.050 dB | 3.28 nV/rtHz | 0.021 nV/rtHz | 89.2 deg "
+                    "| 38.9 dB | 58.0 dB | 73.2 deg |")
+
+
+def test_offset_loop_table_needs_the_loop_bench(project):
+    spec = project / "build" / "signoff" / "demo" / "spec"
+    for corner in ("tt", "ss_hot"):
+        (spec / "dcoc" / corner).mkdir(parents=True)
+        (spec / "dcoc" / corner / "post.log").write_text("f_hp_setting0_khz = 1.7\n")
+    (project / "build" / "signoff" / "demo" / "report.json").write_text(json.dumps({"verdict": "OPEN"}))
+    with pytest.raises(MeasureError):
+        datasheet_table.dcoc_table("signoff/demo.toml", project / "build", project)
