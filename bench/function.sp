@@ -27,10 +27,10 @@ vf2 fine2 0 pwl(0 0 18u 0 18.001u {vdd} 22u {vdd} 22.001u 0 42u 0 42.001u {vdd} 
 vf1 fine1 0 pwl(0 0 30u 0 30.001u {vdd} 34u {vdd} 34.001u 0 50u 0 50.001u {vdd} 54u {vdd} 54.001u 0
 + 58u 0 58.001u {vdd})
 vf0 fine0 0 pwl(0 0 18u 0 18.001u {vdd} 22u {vdd} 22.001u 0 30u 0 30.001u {vdd} 34u {vdd} 34.001u 0
++ 42u 0 42.001u {vdd} 46u {vdd} 46.001u 0 50u 0 50.001u {vdd} 54u {vdd} 54.001u 0 62u 0 62.001u {vdd})
 * the offset loop open unless a row sets dcoc = 1
 .param dcoc=0
 vdcoc loop_enable 0 dc {vdd * dcoc}
-+ 42u 0 42.001u {vdd} 46u {vdd} 46.001u 0 50u 0 50.001u {vdd} 54u {vdd} 54.001u 0 62u 0 62.001u {vdd})
 
 .control
 set wr_singlescale

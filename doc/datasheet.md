@@ -268,6 +268,31 @@ hot corners lies below the 29.5 dB of our row max_gain (the corner loss, not mis
 
 ![Mismatch histograms](curves_mismatch.png)
 
+## Offset loop
+
+clugain is DC-coupled, and its untrimmed output offset at 30 dB has a sigma of about 18 mV. With
+DCOC high a loop holds the output's differential DC at the integrator's own offset. The loop
+senses OUTP and OUTN through 150 kohm rhigh resistors, integrates their difference on 20 pF and
+steers a degenerated NMOS pair that sinks current from stage 1's outputs, while PMOS returns
+bring the pair's common-mode current back from VDD, so CMFB1 and the bleed's share do not see
+it. The channel becomes a band-pass from the high-pass corner to its bandwidth. With DCOC low
+every branch of the loop is off, the integrator's output is parked at VCM, and the channel is the
+DC-coupled one of the rows above, with the loop's sense resistors and devices present.
+
+The corner follows stage 2's gain, because the loop injects at stage 1's output, so it is lowest
+at 0 to 18 dB and highest at 30 dB. The table gives the loop's figures at every locked corner.
+
+<!-- the offset-loop table below is typed out by make datasheet-table -->
+<!-- end of the typed-out offset-loop table -->
+
+RESIDUAL_TEXT
+
+SETTLE_TEXT
+
+Note that the closed loop peaks slightly in the pass band (the Peaking column, near 30 to 60 kHz),
+because the integrator's mirror and the sense resistors into its input pair add a few degrees of
+lag there. The model's high-pass is first order and leaves the peak out.
+
 ## The Verilog-A model
 
 model/clugain.va has the pins of the channel. Its setting is read from G2 G1 G0 and F2 F1 F0
