@@ -285,9 +285,37 @@ at 0 to 18 dB and highest at 30 dB. The table gives the loop's figures at every 
 <!-- the offset-loop table below is typed out by make datasheet-table -->
 <!-- end of the typed-out offset-loop table -->
 
-RESIDUAL_TEXT
+The residual output offset with the loop on is the integrator's own input offset, one to one.
+Over 300 fixed-seed mismatch samples at code 5, read 600 us after a gain change from code 0,
+its sigma is 0.48 mV at tt and 0.53 mV at ss_hot, with the largest sample at 1.44 and 1.61 mV,
+against 17.8 mV of sigma with the loop off (`signoff sim signoff/clugain.toml dcoc_offset
+--corner tt,ss_hot --samples 300 -j 2`, from `make curves`, stage 1 extracted, other blocks
+schematic). Our row dcoc_offset holds every one of 40 samples at ss_cold and ss_hot to 2 mV.
 
-SETTLE_TEXT
+![Residual offset with the loop on](curves_residual.png)
+
+The loop's settling was run at every locked corner with a 1 mV offset applied at the input,
+about 1.7 times the channel's own input-referred sigma, and read as the time after which the
+output stays within 1 mV of its final value (`signoff sim signoff/clugain.toml dcoc_settle
+--corner tt,ss_cold,ss_hot,ss_hot_rbcs,ff_cold_rwcs -j 2`, stage 1 extracted, other blocks
+schematic).
+
+| Event at code 5 unless stated | tt | ss_cold | ss_hot | ss_hot_rbcs | ff_cold_rwcs |
+|---|---|---|---|---|---|
+| Power-up, integrator at VSS | 291 us | 470 us | 498 us | 345 us | 224 us |
+| Power-up, integrator at VDD | 291 us | 469 us | 497 us | 344 us | 223 us |
+| Gain code 0 to 5, settling | 256 us | 313 us | 404 us | 265 us | 220 us |
+| Gain code 0 to 5, largest excursion | 174 mV | 87 mV | 115 mV | 105 mV | 224 mV |
+| DCOC 0 to 1, offset removed | 201 us | 321 us | 410 us | 272 us | 97 us |
+| DCOC 0 to 1, offset before | 31.7 mV | 34.5 mV | 27.6 mV | 27.2 mV | 36.8 mV |
+| DCOC 0 to 1, common-mode step | 16.2 mV | 14.1 mV | 15.7 mV | 16.6 mV | 16.2 mV |
+
+From either rail the integrator first slews and then settles with the right sign. A gain change
+while the loop runs moves the output by the new gain times the input offset, plus the switching
+glitch of the code change, and the loop removes it with its own time constant. Turning DCOC on
+steps the output common mode by about 16 mV while the injector and its returns start, and the
+offset that the DC-coupled channel had goes in 0.1 to 0.4 ms. Turning DCOC off parks the
+integrator at VCM, so the next turn-on starts from the loop's centre.
 
 Note that the closed loop peaks slightly in the pass band (the Peaking column, near 30 to 60 kHz),
 because the integrator's mirror and the sense resistors into its input pair add a few degrees of
