@@ -189,6 +189,24 @@ is 0.18 dB (17 to 18 dB at ss_cold), inside the 0.5 dB of the 6 dB steps. The na
 is 11 dB at every locked corner (27.3 MHz at ss_hot, against 30.1 MHz at 30 dB), and the input
 noise falls with each stage-1 step because stage 1's gain divides stage 2's noise.
 
+## Offset loop
+
+With DCOC high a loop integrates the output's differential DC on 20 pF and sinks a correcting
+current from stage 1's outputs, so the output offset falls to the integrator's own, and the
+channel becomes a band-pass from a corner of 1 to 7 kHz (highest at 30 dB, where stage 2's gain
+is largest) to its bandwidth. The loop's integrator senses the outputs through 150 kohm rhigh
+resistors, so its gates never load them, and PMOS returns bring the injector's common-mode
+current back from VDD. With DCOC low the loop draws no current and the channel is DC-coupled.
+
+<!-- the offset-loop table below is typed out by make datasheet-table -->
+<!-- end of the typed-out offset-loop table -->
+
+Over 300 fixed-seed mismatch samples the residual output offset with the loop on has a sigma of
+0.48 mV at tt and 0.53 mV at ss_hot (largest 1.61 mV), against the row's 2 mV in every one of 40
+samples at ss_cold and ss_hot (`signoff sim signoff/clugain.toml dcoc_offset --corner tt,ss_hot
+--samples 300 -j 2`). The datasheet gives the settling from power-up, after a gain change and
+after DCOC, and the in-band peak of 0.1 to 0.25 dB near 30 to 60 kHz.
+
 ## Getting started
 
 clugain needs the `signoff` sign-off tool, ngspice, xschem, Magic, Icarus Verilog, Yosys,
