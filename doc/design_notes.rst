@@ -575,19 +575,29 @@ over the locked corners, the rest coming from the sense resistors into the large
 
 **The loop's injector lowered the in-band gain by 0.10 dB.** At L = 1 um the injector's drain
 conductance on stage 1's outputs took 0.10 dB off the 1 MHz gain at code 0 and ss_hot with the
-loop on. At L = 4 um (W = 40 um) it takes 0.06 to 0.08 dB (scratch runs).
+loop on (scratch runs). At L = 4 um (W = 40 um) the largest shift over the 31 settings is
+0.058 dB at ss_hot (run 1, our row dcoc_gain_shift).
+
+**The returns ran out of Vds on the code-0 swing.** At ss_hot_rbcs and code 0 stage 1's outputs
+swing 0.1 V up at 400 mVppd, and the PMOS returns at 16/4 um went 14.5 mV into triode (the
+margins bench with the loop on). At 32/4 um, with their diode at 8/4, the loop's least margin
+under signal is 10.8 mV at ss_hot, on the injector (run 1, our row signal_margin_dcoc).
 
 **The channel lost its operating point with the loop off.** With DCOC low the integrator's
 nodes floated on nothing but leakage, and the gain bench's operating point failed in gmin and
 source stepping. Pull devices now hold every gate line of the loop at a rail while it is off
 (XMBU, XMRU, XMGU, XMDU, XMBN) and park the integrator's output at VCM (XMVR), which also starts
-each turn-on from the loop's centre.
+each turn-on from the loop's centre. With the loop on, ngspice still reaches some operating points
+only through its transient fallback: setting 22 at ss_hot in the loop-gain decks, which now carry
+a 1e14 ohm shunt on every node, and one mismatch sample of the residual-offset bench in run 1,
+whose 600 us transient settles the loop whatever its start.
 
 **Thick oxide mismatches nearly twice as much as thin.** The kit gives the thick-oxide NMOS
 7 mV um of Vt mismatch against 3.9 mV um for the thin one, so 400 um^2 pairs left an output
-offset sigma of 0.68 mV and a worst sample of 1.99 mV in 40 at ss_hot. At 784 um^2 (140/5.6) and
-with the mirror at 0.7/63 um the residual offset is 1.44 mV worst at ss_hot and 1.14 mV at ss_cold
-(signoff sim signoff/clugain.toml dcoc_offset, 40 samples, schematic).
+offset sigma of 0.68 mV and a worst sample of 1.99 mV in 40 at ss_hot (signoff sim of the
+dcoc_offset bench, 40 samples). At 784 um^2 (140/5.6) and with the mirror at 0.7/63 um the worst
+of 40 samples is 1.17 mV at ss_hot and 1.46 mV at ss_cold (run 1), and over 300 samples the sigma
+is 0.48 mV at tt and 0.53 mV at ss_hot, largest 1.61 mV (the residual run of `make curves`).
 
 **A loop of the wrong sign still has an operating point.** With the injector's drains swapped,
 the operating point balances the loop (or parks it near a rail), so an offset read from .op would
