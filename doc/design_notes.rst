@@ -570,8 +570,9 @@ of its own.
 **The mirror's pole peaked the pass band.** With 85 nA in the integrator the mirror's pole sat
 near 80 kHz and its lag made the closed loop peak 0.25 dB near 35 kHz at tt. The pole grows with
 the square of the current at a set Vov, so we doubled the integrator's current and its capacitor
-(10 to 20 pF) and shortened the mirror. The in-band peak is now 0.1 to 0.25 dB near 30 to 60 kHz
-over the locked corners, the rest coming from the sense resistors into the larger input pair.
+(10 to 20 pF) and shortened the mirror. The in-band peak is now 0.15 to 0.26 dB near 30 to 60 kHz
+over the locked corners (run 1), the rest coming from the sense resistors into the larger input
+pair and the 300 fF that damps the mirror's local loop.
 
 **The loop's injector lowered the in-band gain by 0.10 dB.** At L = 1 um the injector's drain
 conductance on stage 1's outputs took 0.10 dB off the 1 MHz gain at code 0 and ss_hot with the
@@ -589,7 +590,7 @@ source stepping. Pull devices now hold every gate line of the loop at a rail whi
 (XMBU, XMRU, XMGU, XMDU, XMBN) and park the integrator's output at VCM (XMVR), which also starts
 each turn-on from the loop's centre. With the loop on, ngspice still reaches some operating points
 only through its transient fallback: setting 22 at ss_hot in the loop-gain decks, which now carry
-a 1e14 ohm shunt on every node, and one mismatch sample of the residual-offset bench in run 1,
+a 1e12 to 1e14 ohm shunt on every node, and one mismatch sample of the residual-offset bench in run 1,
 whose 600 us transient settles the loop whatever its start.
 
 **Thick oxide mismatches nearly twice as much as thin.** The kit gives the thick-oxide NMOS

@@ -560,7 +560,7 @@ Plan changes
      - The mirror's pole and the sense resistors into the input pair's gates add a few degrees of
        lag near ten times the corner, so the closed loop peaks in the pass band.
      - low
-     - Accepted at 0.1 to 0.25 dB near 30 to 60 kHz over the locked corners, with the
+     - Accepted at 0.15 to 0.26 dB near 30 to 60 kHz over the locked corners (run 1), with the
        integrator's current and capacitor doubled to lift the mirror's pole; stated in the
        datasheet.
      - the dcoc bench's peaking figure (printed, no row)
