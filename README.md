@@ -105,7 +105,7 @@ on signoff/pending. It is recorded out of reach in this topology with five attem
 (doc/records/max_gain_1.txt to max_gain_5.txt, and doc/design_notes.rst, "Maximum gain sags at
 slow and hot"): the top code of each stage follows the pair's intrinsic gain, which falls with
 temperature, and the bleed's gds and the bias mirror over the supply, as well as the resistor
-ratios, and code 5 moves from 28.76 dB at ss_hot_rbcs to 31.30 dB at ff_cold_rwcs. The
+ratios, and code 5 moves from 28.74 dB at ss_hot_rbcs to 31.29 dB at ff_cold_rwcs. The
 specification's yield row holds. `signoff run signoff/clugain_stage1.toml` ends SIGNOFF PASS, with
 its planted layout fault caught by LVS; the drawn stage takes 17,267 um^2, and our rule script
 puts every N+ area within 11.0 um of a substrate tie that metal joins to VSS. The decoder's rows
@@ -120,15 +120,16 @@ With the drawn stage's wiring resistance extracted too (`make rc-check`, not in 
 the revision before the fine ladder, with stage 1 as it is now), the stage's worst step is
 0.31 dB and the channel's 0.31 dB, both at ss_cold (doc/design_notes.rst).
 
-In 300 fixed-seed mismatch samples with the stage extracted, code 5 gives a mean of 28.76 dB at
+In 300 fixed-seed mismatch samples with the stage extracted (the revision before the offset loop),
+code 5 gives a mean of 28.76 dB at
 ss_hot_rbcs (lowest 28.43 dB) and 28.89 dB at ss_hot (lowest 28.53 dB), none below the 28 dB of
 the yield row; the output common mode stays within 8.1 mV of VCM, and the untrimmed output offset
 has a sigma of 17.8 mV at tt (0.56 mV referred to the input) (`signoff sim signoff/clugain.toml
 mismatch --corner tt,ss_hot,ss_hot_rbcs --samples 300 -j 4`, from `make curves`; the gain and
 common-mode figures tallied from its sample records).
 
-HD3 at code 0 and 400 mVppd misses -40 dBc at two crossings beyond the locked corners, -36.2 dBc at
-ff and -39.7 dBc at fs, both at 1.08 V, 85 C and low rsil (`make crossings`, stage 1 extracted),
+HD3 at code 0 and 400 mVppd misses -40 dBc at two crossings beyond the locked corners, -35.5 dBc at
+ff and -39.0 dBc at fs, both at 1.08 V, 85 C and low rsil (`make crossings`, stage 1 extracted),
 because both pairs reach triode on the peaks there; the same crossings miss our row
 signal_margin. The cause, three attempts and a split of code 0 between the stages that mends it
 are in doc/design_notes.rst, and both cases are on signoff/pending.
