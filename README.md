@@ -261,8 +261,8 @@ resistance extracted at every locked corner (not in CI, about half an hour), and
 is what CI runs. `make model` compiles model/clugain.va with OpenVAF,
 `make hd3-sweep` fits the model at tt and ss_hot_rbcs and writes its HD3 over code and level, and over every setting at 400 mVppd, to
 doc/hd3_sweep.csv and doc/hd3_sweep.png with the transistor checks, `make curves` makes the
-datasheet's curves from runs of their own (about 20 minutes at -j 4, most of it the 900 mismatch
-samples), and `make datasheet-table` types the datasheet's table out of the last whole runs of
+datasheet's curves from runs of their own (about 45 minutes at -j 4, most of it the 900 mismatch
+samples and the 600 residual-offset samples of the offset loop), and `make datasheet-table` types the datasheet's table out of the last whole runs of
 both configurations.
 
 ## Ports
@@ -328,7 +328,7 @@ DC current flows in the degeneration.
 | netlist/ | top level, estimated wire loads, and the routed decoder with the script that types it out |
 | layout/ | the Magic script that draws clugain_stage1 from the kit's device generators, our rule script (LU.b and wide-metal spacing) and the PNG renderer |
 | bench/ | one ngspice deck for each bench, and the pieces they include: the channel's fixture, the surround of load, source, VCM and IBIAS, the stage-1 block surround and the current probes |
-| measure/ | Python measurements that turn a bench's output into figures (tone fit, HD3, loop gain, start-up, gain steps, fine steps and carries, noise, device margins) and the logic and flow figures |
+| measure/ | Python measurements that turn a bench's output into figures (tone fit, HD3, loop gain, start-up, gain steps, fine steps and carries, noise, device margins, the offset loop's corners and loop gains) and the logic and flow figures |
 | tests/ | pytest tests of the measurements and the rule script; tests/cases/ holds the small inputs we wrote, tests/faults/ the planted faults |
 | model/ | the Verilog-A model of the channel, its fit from the stage benches (fit.py, the model bench) and its HD3 sweep (hd3_sweep.py) |
 | curves/ | the configuration and decks of the datasheet's gain and noise curves, run by `make curves` and not by CI, the scripts that draw the datasheet's plots and type its table |
