@@ -261,7 +261,7 @@ resistance extracted at every locked corner (not in CI, about half an hour), and
 is what CI runs. `make model` compiles model/clugain.va with OpenVAF,
 `make hd3-sweep` fits the model at tt and ss_hot_rbcs and writes its HD3 over code and level, and over every setting at 400 mVppd, to
 doc/hd3_sweep.csv and doc/hd3_sweep.png with the transistor checks, `make curves` makes the
-datasheet's curves from runs of their own (about 45 minutes at -j 4, most of it the 900 mismatch
+datasheet's curves from runs of their own (about an hour at -j 4, most of it the 900 mismatch
 samples and the 600 residual-offset samples of the offset loop), and `make datasheet-table` types the datasheet's table out of the last whole runs of
 both configurations.
 
