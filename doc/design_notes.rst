@@ -922,9 +922,10 @@ crossings: HD3 at code 0 gives -35.5 dBc at ff_hot_low and -39.0 dBc at fs_hot_l
 signal margin -66.0 and -45.1 mV there (-66.7 and -45.6 mV with the loop on). With the loop on,
 its corner stays at or below 8.6 kHz (ff_cold_rbcs), its phase margin at or above 88.0 deg and
 the mirror's at or above 63.5 deg, its 1 MHz gain shift at or below 0.05 dB, the device margin at
-or above 52.7 mV (sf_cold_high) and both CM loops at or above 62.2 deg. The integrator's DC gain
-falls to 47.2, 48.6 and 49.0 dB at ff_hot_low, fs_hot_low and sf_hot_low, below our 50 dB, where
-the offset loop keeps 28.3 dB or more of DC loop gain; it is on signoff/pending.
+or above 52.7 mV (sf_cold_high, thin-oxide devices only) and both CM loops at or above
+62.2 deg. The integrator's DC gain falls to 47.2, 48.6 and 49.0 dB at ff_hot_low, fs_hot_low and
+sf_hot_low, below our 50 dB, where the offset loop keeps 28.3 dB or more of DC loop gain; it is
+on signoff/pending.
 
 The table below is the run of the fine gain's revision, before the offset loop (input stage
 extracted; start-up is the longer

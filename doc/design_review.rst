@@ -7,7 +7,7 @@ was fixed before the blocks were sized, and no requirement was eased. The second
 cases of a later review of the plan; they were checked against the circuit as built. The third
 holds the review of the landed channel (RV1 to RV5), the fourth the review of the drawn input
 stage, the model and the logic (RV6 to RV13), the fifth the review of the second release's
-plan (SR1 to SR5), and the sixth the review of the repaired release (RV14 to RV26), each with the
+plan (SR1 to SR5), and the sixth the review of the repaired release (RV14 to RV27), each with the
 runs that answer it.
 
 First review
@@ -435,6 +435,12 @@ stage extracted and the other blocks from their schematics, unless a row names a
        long core mirror.
      - device_margin at the crossings sf_cold_high and fs_cold_high (`make crossings`); cmfb and
        mismatch rows
+   * - RV27
+     - The settling bench's later runs kept the power-up's hold of the integrator at VDD, and
+       device_margin_dcoc holds no thick-oxide device.
+     - medium
+     - The deck was mended and rerun, and the datasheet and row descriptions corrected.
+     - the dcoc_settle bench at the five locked corners
 
 Plan changes
 ------------

@@ -28,8 +28,9 @@ BLOCKS = [
     ("xs2", "clugain_stage2", "tails and bleeds"),
 ]
 
-# the offset loop's devices, held when a row turns the loop on; its enable inverter, switches
-# and off-state pulls (gates on dcoc or dcob) stay out
+# the offset loop's thin-oxide devices, held when a row turns the loop on; its enable inverter,
+# switches and off-state pulls (gates on dcoc or dcob) stay out, and so do its thick-oxide
+# devices, because held() takes sg13_lv devices only
 LOOP = ("xdcoc", "clugain_dcoc")
 ENABLE = ("dcoc", "dcob")
 

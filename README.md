@@ -132,7 +132,8 @@ HD3 at code 0 and 400 mVppd misses -40 dBc at two crossings beyond the locked co
 ff and -39.0 dBc at fs, both at 1.08 V, 85 C and low rsil (`make crossings`, stage 1 extracted),
 because both pairs reach triode on the peaks there; the same crossings miss our row
 signal_margin. The cause, three attempts and a split of code 0 between the stages that mends it
-are in doc/design_notes.rst, and both cases are on signoff/pending.
+are in doc/design_notes.rst, and both cases are on signoff/pending. The crossings run HD3 at
+codes 0 and 5 only, and at the ff crossing HD3 at 6 dB also misses -40 dBc.
 
 The noise figure is the amplifier's own, because the benches use noiseless 50 ohm source
 resistors. By hand (4kT times 100 ohm), the two sources add 1.4 nV/rtHz at 85 C (1.3 nV/rtHz at

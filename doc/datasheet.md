@@ -290,9 +290,9 @@ hot corners lies below the 29.5 dB of our row max_gain (the corner loss, not mis
 ## Offset loop
 
 clugain is DC-coupled, and its untrimmed output offset at 30 dB has a sigma of about 18 mV
-(limits of use). With
-DCOC high a loop holds the output's differential DC at the integrator's own offset. The loop
-senses OUTP and OUTN through 150 kohm rhigh resistors, integrates their difference on 20 pF and
+(limits of use). With DCOC high a loop holds the output's differential DC at the integrator's own
+offset. The loop is sized for the channel's own offset, so an input offset of a few mV, as from a
+previous stage, is not removed at 30 dB at every corner. The loop senses OUTP and OUTN through 150 kohm rhigh resistors, integrates their difference on 20 pF and
 steers a degenerated NMOS pair that sinks current from stage 1's outputs, while PMOS returns
 bring the pair's common-mode current back from VDD, so CMFB1 and the bleed's share do not see
 it. The channel becomes a band-pass from the high-pass corner to its bandwidth. With DCOC low
@@ -327,24 +327,26 @@ The loop's settling was run at every locked corner with a 1 mV offset applied at
 about 1.7 times the channel's own input-referred sigma, and read as the time after which the
 output stays within 1 mV of its final value (`signoff sim signoff/clugain.toml dcoc_settle
 --corner tt,ss_cold,ss_hot,ss_hot_rbcs,ff_cold_rwcs -j 2`, stage 1 extracted, other blocks
-schematic).
+schematic). The gain change starts from the loop settled at code 0 with DCOC high (the output
+moves by less than 0.01 uV in the 100 us before the change), and DCOC goes high with the
+integrator parked at VCM.
 
 | Event at code 5 unless stated | tt | ss_cold | ss_hot | ss_hot_rbcs | ff_cold_rwcs |
 |---|---|---|---|---|---|
 | Power-up, integrator at VSS | 291 us | 470 us | 498 us | 345 us | 224 us |
 | Power-up, integrator at VDD | 291 us | 469 us | 497 us | 344 us | 223 us |
-| Gain code 0 to 5, settling | 256 us | 313 us | 404 us | 265 us | 220 us |
-| Gain code 0 to 5, largest excursion | 174 mV | 87 mV | 115 mV | 105 mV | 224 mV |
-| DCOC 0 to 1, offset removed | 201 us | 321 us | 410 us | 272 us | 97 us |
-| DCOC 0 to 1, offset before | 31.7 mV | 34.5 mV | 27.6 mV | 27.2 mV | 36.8 mV |
-| DCOC 0 to 1, common-mode step | 16.2 mV | 14.1 mV | 15.7 mV | 16.6 mV | 16.2 mV |
+| Gain code 0 to 5, settling | 131 us | 179 us | 241 us | 164 us | 89 us |
+| Gain code 0 to 5, largest excursion | 29.0 mV | 31.4 mV | 25.4 mV | 25.0 mV | 33.3 mV |
+| DCOC 0 to 1, offset removed | 142 us | 195 us | 261 us | 179 us | 97 us |
+| DCOC 0 to 1, offset before | 31.8 mV | 34.5 mV | 27.8 mV | 27.4 mV | 36.8 mV |
+| DCOC 0 to 1, common-mode step | 16.4 mV | 13.9 mV | 15.8 mV | 16.6 mV | 16.2 mV |
 
 From either rail the integrator first slews and then settles with the right sign. A gain change
-while the loop runs moves the output by the new gain times the input offset, plus the switching
-glitch of the code change, and the loop removes it with its own time constant. Turning DCOC on
-steps the output common mode by about 16 mV while the injector and its returns start, and the
-offset that the DC-coupled channel had goes in 0.1 to 0.4 ms. Turning DCOC off parks the
-integrator at VCM, so the next turn-on starts from the loop's centre.
+while the loop runs moves the output by about the new gain times the input offset, less the
+correction that the loop held at the old code, and the loop removes it with its own time
+constant. Turning DCOC on steps the output common mode by about 16 mV while the injector and its
+returns start, and the offset that the DC-coupled channel had goes in 0.1 to 0.3 ms. Turning
+DCOC off parks the integrator at VCM, so the next turn-on starts from the loop's centre.
 
 Note that the closed loop peaks slightly in the pass band (the Peaking column, near 30 to 60 kHz),
 because the integrator's mirror and the sense resistors into its input pair add a few degrees of
@@ -492,10 +494,12 @@ or couples the channel in AC.
 
 **Offset loop.** With DCOC high the channel is a band-pass: signals below the corner (0.9 to
 6.2 kHz over the locked corners, up to 8.6 kHz at the crossings) are removed with the offset, and
-the pass band peaks by up to 0.26 dB near 30 to 60 kHz. After DCOC goes high or the gain code
-changes, the output needs 0.1 to 0.5 ms to settle within 1 mV. The integrator's DC gain falls
-below 50 dB (47.2 dB) at 85 C and 1.08 V with fast devices and low rsil, a crossing beyond the
-locked corners, where the loop still keeps 28 dB of DC loop gain.
+the pass band peaks by up to 0.26 dB near 30 to 60 kHz. At code 5, after DCOC goes high or the
+gain code changes, the output needs 0.09 to 0.26 ms to settle within 1 mV, and 0.22 to 0.50 ms
+after a power-up (settling table). At code 0, where the loop gain is least, a start with the
+integrator at a rail can take longer than 0.5 ms. The integrator's DC gain falls below 50 dB
+(47.2 dB) at 85 C and 1.08 V with fast devices and low rsil, a crossing beyond the locked
+corners, where the loop still keeps 28 dB of DC loop gain.
 
 **Load.** The rows hold with 2 pF between OUTP and OUTN or up to 4 pF from each output to
 ground (the next stage's input, a kit MIM capacitor in the benches); the second CM loop is judged
@@ -517,15 +521,18 @@ and judges each setting after it settles, but the transient of a change is not c
 Codes 6 and 7 of either pin group count as 5, and no setting goes above 30 dB, so G = 5 with any
 F gives 30 dB.
 
-**Beyond the locked corners.** `make crossings` (not run in CI) found two misses of the channel, both at code 0
-and 400 mVppd with fast NMOS, 1.08 V, 85 C and the lowest rsil: HD3 is -35.5 dBc at ff and
+**Beyond the locked corners.** `make crossings` (not run in CI), which runs HD3 on transistors
+at codes 0 and 5 only, found two misses of the channel, both at code 0 and 400 mVppd with fast
+NMOS, 1.08 V, 85 C and the lowest rsil: HD3 is -35.5 dBc at ff and
 -39.0 dBc at fs against -40 dBc, and both pairs reach triode on the peaks (least Vds - Vdsat
 -66.0 and -45.1 mV on stage 1's pair, row signal_margin). A split of code 0 between the stages
 (stage 1 at -6 dB, stage 2 at +6 dB) mends it on the schematic, but needs a stage-1 setting
-outside its 6 dB ladder (design notes). Both are listed in signoff/pending, as are the same
-margin with the offset loop on and the integrator's DC gain at the hot crossings (47.2 to
+outside its 6 dB ladder (design notes). At the ff crossing HD3 at 6 dB also misses -40 dBc,
+and 12 and 18 dB sit at the limit. Both code-0 misses are listed in signoff/pending, as are the
+same margin with the offset loop on and the integrator's DC gain at the hot crossings (47.2 to
 49.0 dB against 50 dB). Every device keeps at least 60.1 mV of Vds above its saturation voltage
-at the crossings with no signal (52.7 mV with the loop on, its own devices included), and the bias
+at the crossings with no signal (52.7 mV with the loop on, over the loop's thin-oxide devices;
+its thick-oxide devices are not in that row), and the bias
 loop keeps at least 90.4 deg.
 
 **Maximum gain over corners.** Code 5 gives 30.04 dB at tt but 28.74 dB at ss_hot_rbcs and
